@@ -3,7 +3,7 @@
 .include lowpass.inc
 
 .control
-ac dec 100 10k 100meg
+ac dec 100 10k 1g
 .include meas/lowpass_ac.ctl
 .endc
 .end

@@ -9,7 +9,7 @@ Vsig vin2 vin1 dc 0 sin(0 0.1 500k 6u)
 .control
 tran 2n 14u 0 2n
 let vout = v(out)
-let vsrc = v(vin2)-v(vin1)
+let vsrc = v(vin)
 .include meas/tone_gain.ctl
 .endc
 .end

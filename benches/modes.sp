@@ -18,7 +18,6 @@ Bsig vin2 vin1 v = 0.1*(
 
 .control
 tran 1n 22u 0 1n
-let vtone = v(out)
 let f0n = 4.8meg
 
 * tones at 500 kHz and 2 f0, f0 and f0/4, 2 f0 and f0/2
@@ -44,15 +43,19 @@ let counts[3] = 2
 let counts[4] = 10
 let counts[5] = 4
 
-* measure each tone against the 0.1 V source amplitude
+* measure each tone at out against the same tone at the vin pin
 let gains_db = vector(6)
 let k = 0
 repeat 6
   let ftone = x[k]*f0n
   let tstart = starts[k]
   let periods = counts[k]
+  let vtone = v(out)
 .include meas/tone_amplitude.ctl
-  let gains_db[k] = 20*log10(amp/0.1)
+  let amp_out = amp
+  let vtone = v(vin)
+.include meas/tone_amplitude.ctl
+  let gains_db[k] = 20*log10(amp_out/amp)
   let k = k+1
 end
 

@@ -29,19 +29,33 @@ def run_deck(folder, text):
 
 # low-pass AC measure
 
-def lowpass_deck(f0, q, gain, order=2):
-    stage = "L1 m out {lval}\nC1 out 0 {cval}" if order == 2 else "C1 m 0 {cval}\nRo m out 1"
+def lowpass_deck(f0, q, gain, order=2, feedthrough=0.0):
+    """A known low-pass from the vin pin to out, plus an optional flat path that sets a stop-band floor."""
+    stage = "L1 m lp {lval}\nC1 lp 0 {cval}" if order == 2 else "C1 m 0 {cval}\nRo m lp 1"
     return control_deck(f""".param f0={f0} q={q} k={gain}
 .param cval=10p
 .param lval='1/(4*3.14159265359*3.14159265359*f0*f0*cval)'
 .param rval='sqrt(lval/cval)/q'
-Vsig vin2 vin1 dc 0 ac 1
-Vbase vin1 0 0
-Ein a 0 vin2 vin1 {{k}}
+Vsig vin2 0 dc 0 ac 2
+Rsrc vin2 vin 1
+Rload vin 0 1
+Ein a 0 vin 0 {{k}}
 R1 a m {{rval}}
 {stage}
-""", f"""ac dec 200 10k 100meg
+Eout out 0 vol='v(lp)+{feedthrough}*v(vin)'
+""", f"""ac dec 200 10k 1g
 """, "lowpass_ac")
+
+
+def analytic_stop_db(f0, q, gain, feedthrough):
+    """Highest gain of the known low-pass plus its flat path from 50 MHz to 1 GHz, on a fine grid."""
+    highest = -1e9
+    for step in range(2001):
+        frequency = 50e6 * (20 ** (step / 2000))
+        x = frequency / f0
+        response = gain / complex(1 - x * x, x / q) + feedthrough
+        highest = max(highest, 20 * math.log10(abs(response)))
+    return highest
 
 
 @pytest.mark.parametrize("f0, q, gain", [(4.8e6, 0.72, 1.0), (3.0e6, 1.1, 0.9)])
@@ -50,6 +64,14 @@ def test_lowpass_known_answer(tmp_path, f0, q, gain):
     assert values["lp_f0_mhz"] == pytest.approx(f0 / 1e6, rel=0.005)
     assert values["lp_q"] == pytest.approx(q, rel=0.005)
     assert values["lp_gain_100k_db"] == pytest.approx(20 * math.log10(gain), abs=0.02)
+    assert values["lp_stop_db"] == pytest.approx(analytic_stop_db(f0, q, gain, 0.0), abs=0.05)
+
+
+@pytest.mark.parametrize("feedthrough", [0.03, -0.01])
+def test_lowpass_stop_band_floor(tmp_path, feedthrough):
+    # a flat path of 0.03 sets a floor near -30.5 dB that the second-order fall no longer hides
+    values, _ = run_deck(tmp_path, lowpass_deck(4.8e6, 0.72, 1.0, feedthrough=feedthrough))
+    assert values["lp_stop_db"] == pytest.approx(analytic_stop_db(4.8e6, 0.72, 1.0, feedthrough), abs=0.05)
 
 
 def test_lowpass_first_order_has_no_f0(tmp_path):
@@ -58,7 +80,7 @@ def test_lowpass_first_order_has_no_f0(tmp_path):
 
 
 def test_lowpass_missing_output_fails(tmp_path):
-    values, log = run_deck(tmp_path, lowpass_deck(4.8e6, 0.72, 1.0).replace(" out ", " outx ").replace(" out\n", " outx\n"))
+    values, log = run_deck(tmp_path, lowpass_deck(4.8e6, 0.72, 1.0).replace("Eout out ", "Eout outx "))
     assert "lp_f0_mhz" not in values
     assert re.search(r"(?i)error", log)
 
