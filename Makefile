@@ -2,11 +2,13 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test signoff check clean
+.PHONY: all rtl test rules signoff check clean
 
-# typical low-pass AC response: f0, Q and the 100 kHz gain at out
+# typical low-pass AC response: f0, Q, the 100 kHz gain and the stop band at out
 all: rtl
 	signoff sim signoff/dvcc_filter.toml ac --corner tt --samples 0
+
+include layout/layout.mk
 
 rtl: build/mode_ctrl.vvp
 
@@ -17,10 +19,15 @@ build/mode_ctrl.vvp: rtl/mode_ctrl.sv
 test:
 	python3 -m pytest -q tests
 
-signoff: rtl
+# the latch-up and wide-metal rules, measured by the project's own scripts
+rules: layout
+	python3 layout/rules/lu_b.py build/gds/core.gds
+	python3 layout/rules/wide_metal.py build/gds/core.gds
+
+signoff: rtl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test signoff
+check: test rules signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""LU.b substrate tie distance"""
+
+import argparse
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# kit layers (layer, datatype) from layers_def.drc
+ACTIV = (1, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+
+TIE_DISTANCE = 20.0
+CIRCLE_POINTS = 128
+
+
+def fail(message):
+    """Report why the check cannot run and exit 2."""
+    print(f"LU.b: cannot run: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def load(path, cell_name):
+    """Read a layout file and return it with the cell to check."""
+    if not os.path.isfile(path):
+        fail(f"no file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        fail(f"cannot read {path}: {error}")
+
+    if cell_name:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            fail(f"no cell {cell_name} in {path}")
+        return layout, cell
+    tops = layout.top_cells()
+    if not tops:
+        fail(f"no cell in {path}")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        fail(f"several top cells in {path} ({names}), name one with --cell")
+    return layout, tops[0]
+
+
+def region(layout, cell, layer):
+    """Flatten one layer of the cell into a region."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def disk(radius):
+    """Polygon close to a circle, with vertices on the axes and diagonals."""
+    points = []
+    for step in range(CIRCLE_POINTS):
+        angle = 2 * math.pi * step / CIRCLE_POINTS
+        points.append(db.Point(round(radius * math.cos(angle)), round(radius * math.sin(angle))))
+    return db.Polygon(points)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="LU.b: every N+ Activ outside NWell lies within 20 um of a ptap tie")
+    parser.add_argument("gds", help="layout file")
+    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    args = parser.parse_args()
+
+    # read layout
+    print(f"reading {args.gds}", flush=True)
+    layout, cell = load(args.gds, args.cell)
+    activ, nsd_block, psd, nwell, pwell_block = (
+        region(layout, cell, layer) for layer in (ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK))
+    if activ.is_empty():
+        fail(f"no Activ ({ACTIV[0]}/{ACTIV[1]}) in {cell.name}")
+
+    # derive N+ Activ and ptap
+    # Gates are not cut out of Activ, as in the kit deck, so a channel must be near a tie too.
+    not_substrate = nwell + pwell_block
+    n_active = activ - psd - nsd_block - not_substrate
+    ties = (activ & psd) - not_substrate
+    print(f"checking {cell.name}: {n_active.count()} N+ Activ areas, {ties.count()} ptap ties", flush=True)
+
+    # grow ties and keep N+ beyond reach
+    # The kit deck flags only N+ shapes that touch no grown tie. Here every part must be covered,
+    # and ties are grown by a 128-gon disk (Minkowski sum), a Euclidean distance that errs at
+    # most 6 nm short between vertices, where plain sizing would give square corners.
+    radius = round(TIE_DISTANCE / layout.dbu)
+    reach = ties.minkowski_sum(disk(radius)) if not ties.is_empty() else db.Region()
+    far = (n_active - reach).merged()
+
+    # report
+    boxes = sorted((polygon.bbox() for polygon in far.each()), key=lambda box: (box.left, box.bottom))
+    count = len(boxes)
+    print(f"LU.b: {count} violation{'' if count == 1 else 's'} in {cell.name}")
+    for box in boxes:
+        area = box.to_dtype(layout.dbu)
+        print(f"  Activ LU.b N+ beyond {TIE_DISTANCE:g} um of a ptap: "
+              f"({area.left:.3f}, {area.bottom:.3f}) ({area.right:.3f}, {area.top:.3f}) um")
+    sys.exit(1 if count else 0)
+
+
+if __name__ == "__main__":
+    main()
