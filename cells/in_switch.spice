@@ -12,7 +12,7 @@ XMP1 node sig_off sig vdd sg13_lv_pmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.7
 
 * pass the reference
 * same gate as the input, the vcm reference sits in the swing
-XMN2 node ref_on ref vss sg13_lv_nmos w=60u l=0.2u ng=3 as=14.4p ad=14.4p ps=81.4u pd=81.4u
+XMN2 node ref_on ref vss sg13_lv_nmos w=40u l=0.2u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u
 XMP2 node ref_off ref vdd sg13_lv_pmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * drive the input gate

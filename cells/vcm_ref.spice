@@ -6,7 +6,7 @@
 * mirror the bias 13x into the tail
 * 0.5 uA/um at l=1u keeps the tail saturated with 0.23 V at 1.08 V
 XMB ib ib vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XMT tail ib vdd vdd sg13_lv_pmos w=280u l=1u ng=28 as=56.2p ad=53.2p ps=311u pd=291u
+XMT tail ib vdd vdd sg13_lv_pmos w=260u l=1u ng=26 as=52.4p ad=49.4p ps=290u pd=270u
 
 * compare tap with fb
 * The pair is scaled 1:4 with a matching 1:4 mirror, so 4/5 of the tail flows
