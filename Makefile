@@ -9,6 +9,7 @@ all: rtl
 	signoff sim signoff/dvcc_filter.toml ac --corner tt --samples 0
 
 include layout/layout.mk
+include crossings/crossings.mk
 
 rtl: build/mode_ctrl.vvp
 

@@ -1,8 +1,9 @@
 * low-pass fixture around the analog top
 .include ../cells/filter.spice
 
-* supply, ramped from 0 when ramp=1 in transients
-Vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 1u {vdd})
+* supply, ramped from 0 over ramp_time when ramp=1 in transients
+.param ramp_time=1u
+Vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} {ramp_time} {vdd})
 
 * driving stage referenced to vcm, 100 Ohm source
 Evin vin1 0 vcm 0 1

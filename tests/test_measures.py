@@ -186,15 +186,17 @@ def test_worst_error_picks_largest_either_sign(tmp_path, gains, ideals, worst):
 
 # start-up settling and left-over start-up current
 
-def settling_deck(tau, kick):
-    return control_deck(f"""B1 r 0 v = (time < 1u) ? 0 : 6u*(1-exp(-(time-1u)/{tau}))
+def settling_deck(tau, kick, start="1u", stop="20u", settle_from=None):
+    """A reference current that rises from start with time constant tau, and a constant start-up current."""
+    origin = f'set settle_from = "{settle_from}"\n' if settle_from is not None else ""
+    return control_deck(f"""B1 r 0 v = (time < {start}) ? 0 : 6u*(1-exp(-(time-{start})/{tau}))
 B2 k 0 v = {kick}*6u
 R1 r 0 1
 R2 k 0 1
-""", f"""tran 5n 20u 0 5n
+""", f"""tran 5n {stop} 0 5n
 let iref = v(r)
 let ikick = v(k)
-""", "settling")
+{origin}""", "settling")
 
 
 @pytest.mark.parametrize("tau, kick", [(0.5e-6, 0.002), (2e-6, 0.03)])
@@ -207,6 +209,24 @@ def test_settling_known_answer(tmp_path, tau, kick):
 def test_settling_never_reached_fails(tmp_path):
     values, _ = run_deck(tmp_path, settling_deck(50e-6, 0.0))
     assert "settle_us" not in values or values["settle_us"] > 16
+
+
+@pytest.mark.parametrize("start, stop", [("3u", "30u"), ("50n", "22u")])
+def test_settling_from_the_ramp_end(tmp_path, start, stop):
+    # timed from settle_from, with the final values read over the last 2 us of a longer or shorter run
+    values, _ = run_deck(tmp_path, settling_deck(1e-6, 0.004, start=start, stop=stop, settle_from=start))
+    assert values["settle_us"] == pytest.approx(math.log(20), rel=0.02)
+    assert values["kick_pct"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_settling_done_before_the_ramp_end_reads_zero(tmp_path):
+    values, _ = run_deck(tmp_path, settling_deck(0.2e-6, 0.0, settle_from="5u"))
+    assert values["settle_us"] == 0
+
+
+def test_settling_with_a_garbled_origin_fails(tmp_path):
+    values, _ = run_deck(tmp_path, settling_deck(1e-6, 0.0, settle_from="ramp_end"))
+    assert "settle_us" not in values
 
 
 # distortion and noise
@@ -385,3 +405,101 @@ E1 out 0 vdd 0 {ripple}
 """, "psrr")
     values, _ = run_deck(tmp_path, deck)
     assert values["psrr_1m_db"] == pytest.approx(decibels, abs=0.01)
+
+
+# band-pass, high-pass and notch of the mode AC bench
+
+def mode_deck(kind, f0, q, gain, depth_db=None, sweep="ac dec 1000 100k 100meg", peak_hz=None):
+    """A series RLC from the vin pin, read across R (band-pass, inverted as in the filter), L (high-pass) or L and C
+    (notch, with a resistor below C that limits the depth to depth_db)."""
+    ratio = 10 ** (depth_db / 20) if depth_db else 1e12
+    networks = {
+        "bandpass": "L1 a m {lval}\nC1 m tap {cval}\nR1 tap 0 {rval}",
+        "highpass": "C1 a m {cval}\nR1 m tap {rval}\nL1 tap 0 {lval}",
+        "notch": "R1 a tap {rval-rzval}\nL1 tap m {lval}\nC1 m n {cval}\nRz n 0 {rzval}",
+    }
+    sign = -1 if kind == "bandpass" else 1
+    measure = "bandpass_ac" if kind == "bandpass" else "highpass_ac" if kind == "highpass" else "notch_ac"
+    origin = f'set peak_hz = "{peak_hz}"\n' if peak_hz is not None else ""
+    return control_deck(f""".param f0={f0} q={q} k={gain}
+.param cval=10p
+.param lval='1/(4*3.14159265359*3.14159265359*f0*f0*cval)'
+.param rval='sqrt(lval/cval)/q'
+.param rzval='rval/{ratio}'
+Vsig vin2 0 dc 0 ac 2
+Rsrc vin2 vin 1
+Rload vin 0 1
+Ein a 0 vin 0 {{k}}
+{networks[kind]}
+Eout out 0 tap 0 {sign}
+""", f"""{sweep}
+{origin}""", measure)
+
+
+def biquad(x, q, gain, kind, depth_db=None):
+    denominator = complex(1 - x * x, x / q)
+    if kind == "bandpass":
+        return -gain * complex(0, x / q) / denominator
+    if kind == "highpass":
+        return -gain * x * x / denominator
+    ratio = 10 ** (depth_db / 20)
+    return gain * complex(1 - x * x, x / q / ratio) / denominator
+
+
+def sweep_grid(start=100e3, stop=100e6, per_decade=1000):
+    count = round(math.log10(stop / start) * per_decade)
+    return [start * 10 ** (step / per_decade) for step in range(count + 1)]
+
+
+@pytest.mark.parametrize("f0, q, gain", [(4.8e6, 0.72, 0.8), (3.0e6, 2.0, 1.2)])
+def test_bandpass_known_answer(tmp_path, f0, q, gain):
+    values, _ = run_deck(tmp_path, mode_deck("bandpass", f0, q, gain))
+    assert values["bp_peak_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
+    assert values["bp_peak_mhz"] == pytest.approx(f0 / 1e6, rel=0.003)
+
+
+def test_bandpass_missing_output_fails(tmp_path):
+    values, log = run_deck(tmp_path, mode_deck("bandpass", 4.8e6, 0.72, 1.0).replace("Eout out ", "Eout outx "))
+    assert "bp_peak_db" not in values and "bp_peak_mhz" not in values
+    assert re.search(r"(?i)error", log)
+
+
+def highpass_edge(f0, q, gain):
+    """Frequency of the first rising crossing of the high-pass 3 dB below its gain at 4 f0, by bisection."""
+    edge = abs(biquad(4, q, gain, "highpass")) / 10 ** (3 / 20)
+    low, high = 0.01, 1.0
+    while abs(biquad(high, q, gain, "highpass")) < edge:
+        high *= 1.1
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if abs(biquad(middle, q, gain, "highpass")) < edge else (low, middle)
+    return low * f0
+
+
+@pytest.mark.parametrize("f0, q, gain", [(4.8e6, 0.72, 1.0), (3.0e6, 1.5, 0.7)])
+def test_highpass_known_answer(tmp_path, f0, q, gain):
+    values, _ = run_deck(tmp_path, mode_deck("highpass", f0, q, gain, peak_hz=f0))
+    assert values["hp_gain_4x_db"] == pytest.approx(20 * math.log10(abs(biquad(4, q, gain, "highpass"))), abs=0.01)
+    assert values["hp_3db_mhz"] == pytest.approx(highpass_edge(f0, q, gain) / 1e6, rel=0.003)
+
+
+def test_highpass_without_peak_frequency_fails(tmp_path):
+    values, _ = run_deck(tmp_path, mode_deck("highpass", 4.8e6, 0.72, 1.0))
+    assert "hp_gain_4x_db" not in values and "hp_3db_mhz" not in values
+
+
+@pytest.mark.parametrize("f0, q, depth_db", [(4.8e6, 0.72, 30.0), (2.5e6, 1.2, 15.0)])
+def test_notch_known_answer(tmp_path, f0, q, depth_db):
+    values, _ = run_deck(tmp_path, mode_deck("notch", f0, q, 1.0, depth_db=depth_db))
+    grid = sweep_grid()
+    responses = [abs(biquad(frequency / f0, q, 1.0, "notch", depth_db)) for frequency in grid]
+    lowest = min(range(len(grid)), key=lambda step: responses[step])
+    expected = 20 * math.log10(abs(biquad(100e3 / f0, q, 1.0, "notch", depth_db)) / responses[lowest])
+    assert values["notch_depth_db"] == pytest.approx(expected, abs=0.02)
+    assert expected == pytest.approx(depth_db, abs=0.1)
+    assert values["notch_mhz"] == pytest.approx(f0 / 1e6, rel=0.003)
+
+
+def test_notch_sweep_without_pass_band_fails(tmp_path):
+    values, _ = run_deck(tmp_path, mode_deck("notch", 4.8e6, 0.72, 1.0, depth_db=30.0, sweep="ac dec 1000 1meg 100meg"))
+    assert "notch_depth_db" not in values
