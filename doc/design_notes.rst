@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Every figure comes from the schematic at the corner named. Figures of the DVCC, the testbenches and the whole filter come from `signoff sim` on the testbench named, and the final ones from the CI run of commit 5f9575d. Figures of the output buffer, the vcm reference and the input switch come from block-level ngspice runs made while those blocks were sized, which are not part of CI.
+Each entry is a failure met while the filter was built, with its cause and the fix. Entries marked as first cut were met on the schematic and end with the CI run of commit 5f9575d. The later entries were met while the corners were closed and the core was drawn. Their sizing figures come from `signoff sim` runs of the testbench named, on the schematic core unless the entry says extracted, and are not part of CI. Final figures come from the CI run named in the README, where the core is simulated from its extracted layout (capacitance only) and the other blocks from their schematics. Figures of the output buffer, the vcm reference and the input switch in the first cut come from block-level ngspice runs, which are not part of CI.
 
 DVCC
 ----
@@ -10,16 +10,28 @@ DVCC
 
 **Cascode in triode at fast.** A small diode set the cascode gate. At fast it sat at 0.65 V and left 0.06 V across the cascode, and the gain fell to -0.52 dB. The cascode gate is now a replica at the cascode's current density plus 5 uA in 41 kOhm, a drop that tracks temperature with the beta multiplier.
 
-**X loop too slow.** With large X and Z sinks and a 0.3 pF cap on their gate node, the X loop crossed at 43 MHz. f0 fell, Q rose, and the low-pass response rolled off faster than a second-order one above f0, so the 2 f0 tone of the mode testbench read 1.75 dB under the ideal response. The pairs now run at 20 uA a device, the sinks are halved, the cascodes are shorter, and the cap is 150 fF. The loop crosses at 85 MHz with 47 deg of margin at tt, and the worst mode error is 0.82 dB.
+**X loop too slow (first cut).** With large X and Z sinks and a 0.3 pF cap on their gate node, the X loop crossed at 43 MHz. f0 fell, Q rose, and the low-pass response rolled off faster than a second-order one above f0, so the 2 f0 tone of the mode testbench read 1.75 dB under the ideal response. The pairs now run at 20 uA a device, the sinks are halved, the cascodes are shorter, and the cap is 150 fF. The loop crosses at 85 MHz with 47 deg of margin at tt, and the worst mode error is 0.82 dB.
 
-**No margin without the cap.** With the cap removed the loop crossed at 110 MHz with 25 deg of margin (tt). The 150 fF cap to vss sets the dominant pole. A Miller cap to x was not used, because its current would not be copied to Z.
+**No margin without the cap (first cut).** With the cap removed the loop crossed at 110 MHz with 25 deg of margin (tt). The 150 fF cap to vss sets the dominant pole. A Miller cap to x was not used, because its current would not be copied to Z.
 
-**Z error current over budget.** With the filter's DC connection, the Z error current has a sigma of 290 nA over 100 mismatch samples at slow, against the 180 nA budget. The output offset row still holds (3.66 mV against 4 mV). The row stays pending.
+**Z error current over budget.** With the filter's DC connection, the Z error current of the first cut had a sigma of 290 nA over 100 mismatch samples at slow, against the 180 nA budget, and the offset sigma was 3.66 mV. At slow the X sink ran at 18 uA with a gm of 245 uS, so its 0.8 mV threshold sigma (12 by 2 um) gave about 275 nA, and the 16 by 2 um PMOS sources gave about 85 nA. The error of a strong-inversion pair falls with L at a fixed current, so the sinks were lengthened and the sources enlarged. Three sizes were tried before the final one:
+
+- 12 by 4 um sinks gave 155 nA, but at fast and 110 C the X stage carries 40 uA, its sink needs 0.32 V of drain voltage, and the cascode fell into triode. THD at fast rose from -47 to -40.5 dB.
+- 24 by 4 um sinks gave 150 nA and clean THD, but their gates on nl slowed the X loop to 41 MHz. The low-pass notch moved down to 17 MHz and took 2.9 dB from the 2 f0 tone of the modes testbench.
+- 16 by 3 um sinks with 32 by 4 um sources gave 182 nA.
+
+The final 16 by 3 um sinks with 48 by 6 um sources give 178 nA and an offset sigma of 2.5 mV on the extracted core. The margin on the Z error row is small, but the offset row, which it serves, has 37% margin.
+
+**X loop margin.** The first cut had 47 deg at tt. Adding 50 fF to each node of the loop in the stability testbench showed that x and the cascode node nx set the second pole, because the 20 um2 gate of the xs device loads x. The y and x pairs were cut to 10 by 0.5 um (the same W/L, a quarter of the gate), the cascodes to 12 by 0.3 um, and the 150 fF cap on nl was removed, because the larger X and Z gates now set the dominant pole alone. The loop crosses at 64 MHz with 63 deg on the schematic core and keeps 60.5 deg on the extracted core. A smaller pair raises its own offset, which moves z and not the output, and its flicker noise, which leaves the output noise at 136 uV.
+
+**Low-pass notch and stop-band floor.** The low-pass has a pair of zeros near 22 MHz at tt and then settles near -26 dB up to about 100 MHz. Above the X loop's crossing the X port no longer holds x, and its output impedance rises like an inductance whose value is the crossing's inverse times R1 parallel to R2. Input a then reaches x through R2, and x reaches o through R1 into C1. This path cancels the filtered path at the zeros and sets a floor near (f0/fz) squared above them, so the floor falls only as fast as the crossing rises. The own row lp_stop (-30 dB from 50 MHz to 1 GHz) is missed by 5 dB at fast, 110 C. Three attempts are recorded, each in its own page under doc/attempts: a faster loop (1.4 dB for 46 uA), and a pole in the input path made by splitting R2 around a cap_cmim, which met the row with 3.2 pF but pulled lp_f0 under 3.5 MHz at slow and pushed the modes row to 2.9 dB. The row stays pending with its best figure.
+
+**Signal on the tap.** The first cut carried 1.3% of the input on the tap and on the vcm pin at 100 kHz, through the gate capacitance of the x pair's vref device into the 470 kOhm tap filter. The smaller x pair cut it to 0.31% at 100 kHz and 0.35% at 2.45 MHz in low-pass. In band-pass and high-pass the vcm pin also carries the R2 current through the follower's output impedance, 3.7% and 1.7% of the input at f0. These figures come from AC runs of the whole filter at tt with the schematic core, outside CI.
 
 Bias
 ----
 
-**Reference current above its design value.** The beta multiplier was sized for 5 uA a branch from the weak-inversion estimate n*Ut*ln(4)/R, but it carries 6.5 uA at tt (startup testbench). The devices sit closer to moderate inversion than assumed. Every block therefore runs at about 1.3 times its planned current, which is inside the supply row (654 uA). It is left as it is for now, because every row was checked in CI at this current.
+**Reference current above its design value.** The beta multiplier was sized for 5 uA a branch from the weak-inversion estimate n*Ut*ln(4)/R, but it carries 6.5 uA at tt. The devices sit closer to moderate inversion than assumed. The current stays at 6.5 uA. Every block was sized and every row closed at this current, the supply row keeps 13% margin (653 uA), and a lower current would slow the X loop, whose speed sets the modes row and the stop band, and raise the follower's output impedance. The current rises to about 10 uA at fast and 110 C, which is why the X stage needs its headroom there.
 
 Output buffer
 -------------
@@ -31,7 +43,7 @@ Output buffer
 vcm reference
 -------------
 
-**Output impedance.** A symmetric five-transistor follower cannot reach 2 mS within 150 uA. The pair and its mirror are now scaled 1:4, so 4/5 of the tail flows in the feedback device. Seen through switch a, the impedance is 3.9% of R2 at tt and 5.1% at fast (vcmz testbench), so that own row stays pending.
+**Output impedance.** A symmetric five-transistor follower cannot reach 2 mS within 150 uA. The pair and its mirror are now scaled 1:4, so 4/5 of the tail flows in the feedback device. Seen through switch a, the impedance is 3.2 to 4.0% of R2 over the corners (vcmz testbench).
 
 **Tail coupling into the tap.** The output impedance rose by about 10% above the tap filter's corner, because the tail swing coupled into the tap through the wells. The pair's wells are tied to vdd.
 
@@ -53,6 +65,32 @@ Testbenches
 
 **Z error read as the pair offset.** A first Z error testbench held x at vref, so it read the DVCC input offset divided by R2 (956 nA at tt). It now uses the filter's DC connection, with z free on C2.
 
-**R1 raised by the vcm impedance.** Adding the typical reference impedance of input a to R1, as planned, lowered the band-pass gain at f0 from -0.82 to -1.02 dB at tt. R1 = R2 is kept, and the reason for the shortfall is still open.
+**Reference impedance read through a loop in its testbench.** The vcmz testbench fed x back to the tap through 10 kOhm and left z free. x follows vref, which is the tap, so the tap ran away with it, and the follower read 5.1% of R2 at fast in the first cut and over 40000% with the extracted core. A 14-times tail and a wider reference gate were tried first, against a fault that lay in the testbench. x and z are now held at copies of the tap, the impedance is 3.2 to 4.0%, and the follower and switch keep their first-cut sizes.
+
+**Start-up read from device currents.** The start-up testbench read the reference and start-up currents from the devices of the bias block. The extraction renumbers the devices, so it now reads the reference through its mirror copy in the common-mode reference's bias diode and the start-up current from a replica biased at the start-up gate's final voltage. That gate is probed by its extracted name (xbias_st), because signoff does not map the schematic name of a net two levels down, so the testbench runs on the drawn core only.
+
+**Gains read against the driving source.** The testbench source rides on vcm, which carried 1.3% of the signal, so the first cut read -0.03 dB where the gain from the vin pin was -0.115 dB. Every gain, f0 and Q is now read against the vin pin, in AC as v(out)/v(vin) and in transients as the same tone at vin. The remaining loss at DC is the X stage's PMOS source conductance against R2, which Z does not copy (-0.09 dB at tt, -0.12 dB at fast).
+
+**R1 raised by the vcm impedance.** Adding the typical reference impedance of input a to R1, as planned, lowered the band-pass gain at f0 from -0.82 to -1.02 dB at tt. R1 = R2 is kept. Read against the vin pin, the band-pass tone at f0 is -0.10 dB with the resized DVCC (modes testbench, schematic core), so most of the shortfall was the source riding on vcm. The rest comes from the reference impedance of input a, 3.4% of R2 at tt, which lowers R1/R2 in the band-pass numerator.
 
 **Whole-circuit gain read against the drifting input.** The first whole-circuit testbench took the Fourier magnitude of the input node, which carries vcm while the tap settles, and read -0.10 to -0.20 dB. It now reads the gain against the source tone alone (vin2 minus vin1), which gives -0.06 to 0 dB.
+
+**A circuit fault the drawn core hid.** The first planted circuit fault narrowed the Z copy sink in cells/dvcc.spice. Once the core was simulated from its layout, the schematic change no longer reached any testbench, and signoff reported it as not caught. The circuit fault now swaps C1 and C2 in the filter, which the lp_q row catches.
+
+Layout
+------
+
+The core is drawn by layout/core.py from the kit's PCells (5710 um2, core configuration run in CI). Each trap below was met by the kit's DRC deck or by LVS in `signoff run signoff/core.toml`.
+
+- The rppd PCell's l is one stripe's length. The bent cascode-bias resistor sets l = (155 - 3 x 2.18)/4 um, so its centre line is 155 um. The model counts each bend as 2/1.85 squares, so the drawn resistor simulates about 1.75% low, which moves the cascode bias by about 2 mV.
+- An rppd with an odd number of bends and ps of 0.4 um raises an exception in the kit's code, and KLayout goes on with a broken cell. The script stops on any PCell failure.
+- rppd stripes at a 1.8 um pitch broke Sal.b (0.42 um between salicide blocks). The pitch is 2 um.
+- Metal2 tracks with one via broke M2.d (0.144 um2 minimum area). Every track runs 0.3 um past its last via.
+- Substrate-tie vias landed on gate vias on the vss track (V1.a, M1.b). Tie positions skip anything within 0.6 um of another via.
+- The deck does not know that the n-wells of the two pairs and the PMOS sources sit on different nets (NBL.b), so the wells are 2.6 um apart.
+- A resistor stub that ran to the nearest vss spine shorted sr to vss across its own stripe. Stubs keep off the far end.
+
+Crossings
+---------
+
+**Z conductance at fast and hot on the low supply.** At ff, 1.08 V and 110 C the Z output conductance is 3.88 uS against the 3 uS budget (doc/crossings.rst). The bias current is at its highest there and the supply at its lowest, so the Z cascode has too little drain voltage. Q is 0.69 at that corner, so the effect on the filter is small, and the case stands in signoff/pending.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first cut. The first review broke the earlier topology and its budgets, and the plan was changed as each fix says. The second review worked four cases through the changed plan. The rows give the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Row names refer to signoff/dvcc_filter.toml and its locked limits.
+The plan was reviewed twice before the first cut, and the first cut was reviewed once more before the corners were closed. The first review broke the earlier topology and its budgets, and the plan was changed as each fix says. The second review worked four cases through the changed plan. The third read the first cut cell by cell and ran it at the locked corners and at crossings. The rows give the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Row names refer to signoff/dvcc_filter.toml and its locked limits.
 
 First review
 ------------
@@ -11,7 +11,7 @@ First review
 === ==================================================== ======== ============================================================ ==============================================
 1   Z conductance divided against R2 in low-pass,        High     C2 from z to c, C1 from o to b, so z is pinned at vref at DC  lp_gain, mc_gain, func, z_conductance
     -0.7 to -6.3 dB at 100 kHz                                    and Gz only lowers Q
-2   Same-gate replicas of a high-gm X driver gave 12 to  High     X drives R1 and R2. Z is copied from the gates of a cascoded  mc_offset, z_error (pending at 290 nA)
+2   Same-gate replicas of a high-gm X driver gave 12 to  High     X drives R1 and R2. Z is copied from the gates of a cascoded  mc_offset, z_error
     16 mV offset sigma                                            strong-inversion X stage of moderate gm, 24 um2 a sink
 3   f0 at slow fell under 3.5 MHz                        High     4.8 MHz is the target for the built circuit at tt             lp_f0, mc_f0
 4   f0 lowest hot with wcs passives, where no row        Medium   lp_f0 and lp_q run at 0 and 110 C at every corner            lp_f0, lp_q
@@ -19,13 +19,13 @@ First review
 5   Output noise 253 to 301 uV                           High     R halved to 10 kOhm, lower X and Z currents                  noise
 6   Replicas copied the Miller current, f0 -11%          Medium   Z copies the X stage's channel current only, and the X loop  modes, z_transfer
                                                                   is compensated by a cap to vss, not to x
-7   vcm follower impedance broke R1 = R2 in band-pass    Medium   1:4 follower, 3.9% of R2 at tt. Adding it to R1 lowered the    modes, vcm_impedance (pending at 5.1% at fast)
+7   vcm follower impedance broke R1 = R2 in band-pass    Medium   1:4 follower, 3.9% of R2 at tt. Adding it to R1 lowered the    modes, vcm_impedance
     and high-pass                                                 band-pass peak, so R1 = R2 is kept
 8   Capacitance on o divided C1                          Medium   Counted in C1, which is sized for the built circuit           modes
 9   Skewed mode bits passed through a third mode         Medium   mode_ctrl acts on a code seen on two cycles in a row          modes, logic_bench (pending)
-10  Supply ripple reached o through the vdd/3 tap        Medium   tap filtered below 100 kHz                                    psrr (stretch, 23.7 dB), startup
+10  Supply ripple reached o through the vdd/3 tap        Medium   tap filtered below 100 kHz                                    psrr (stretch, 24.0 dB), startup
 11  Offset budget used typical R2 at slow                Medium   Budget uses R2 at wcs with margin                             mc_offset
-12  Input pairs at slow left too little for the tail     Low      Pair wells tied to their sources, weak-inversion pairs        thd, func, crossing runs (pending)
+12  Input pairs at slow left too little for the tail     Low      Pair wells tied to their sources, weak-inversion pairs        thd, func, crossing runs
 === ==================================================== ======== ============================================================ ==============================================
 
 Second review
@@ -45,4 +45,23 @@ Second review
     quasi-floating buffer gate, and no testbench moved            it recovers within 5 us. The whole-circuit testbench ramps   block run of the
     the rail                                                      to 1.32 V and steps to the corner's supply in 100 ns before  droop during design, outside CI
                                                                   its tone
+=== ==================================================== ======== ============================================================ ==============================================
+
+Review of the first cut
+-----------------------
+
+=== ==================================================== ======== ============================================================ ==============================================
+#   Failing case                                         Severity Fix                                                          Covered by
+=== ==================================================== ======== ============================================================ ==============================================
+13  The testbench source rode on vcm, which carried      Medium   Every gain, f0 and Q is read against the vin pin. The        lp_gain, lp_f0, lp_q, func, modes
+    1.3% of the signal, so lp_gain read -0.03 dB where            smaller x pair cut the tap's share to 0.31%, and the
+    the gain from vin was -0.115 dB                               datasheet states what vcm carries in each mode
+14  After its notch the low-pass rose to -25 dB near     High     Own row lp_stop. Three attempts (a faster loop, and two      lp_stop (pending, three recorded attempts)
+    100 MHz                                                       poles in the input path) did not meet it without breaking
+                                                                  lp_f0 or the modes row
+15  X loop margin of 47 deg left nothing for the layout  Medium   Smaller pairs and cascodes, no cap on nl. 63 deg on the      pm_dvcc
+                                                                  schematic core, 60.5 deg extracted
+16  Offset sigma 3.66 mV at slow, Z error 290 nA         Medium   16 by 3 um sinks, 48 by 6 um sources. 178 nA and 2.5 mV      mc_offset, z_error
+17  Band-pass read -0.82 dB at f0 against the source     Low      Read at the vin pin, -0.10 dB. The rest is the reference     modes
+    riding on vcm                                                 impedance of input a in R2
 === ==================================================== ======== ============================================================ ==============================================

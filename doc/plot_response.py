@@ -37,8 +37,9 @@ Rsrc vin2 vin 100
 Xdut vdd 0 vin vcm out {pins} filter
 Cload out 0 2p
 .control
-ac dec 40 100k 100meg
-wrdata {data} vdb(out)
+ac dec 40 100k 1g
+let gain = db(v(out)/v(vin))
+wrdata {data} gain
 .endc
 .end
 """
@@ -58,11 +59,11 @@ def main():
         frequency, gain = np.loadtxt(data, usecols=(0, 1), unpack=True)
         axes.semilogx(frequency / 1e6, gain, label=name)
     axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("Gain at out (dB)")
-    axes.set_ylim(-40, 5)
+    axes.set_ylabel("Gain from vin to out (dB)")
+    axes.set_ylim(-60, 5)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    axes.set_title("dvcc_filter at tt, 1.2 V, 27 C, schematic")
+    axes.set_title("dvcc_filter at tt, 1.2 V, 27 C, schematic core")
     figure.tight_layout()
     output = ROOT / "doc" / "response_tt.png"
     figure.savefig(output)
