@@ -9,7 +9,7 @@ dvcc_filter is a second-order continuous-time filter IP for IHP SG13G2, built fr
                       |
  vin --+--[sw_a]-- R2 -- x --R1--+-- o --[out_buf]-- out (2 pF)
        |                         |
-       +--[sw_b]-- C1 -----------+      [core: dvcc + bias_ref]
+       +--[sw_b]-- C1 -----------+      [core: dvcc + bias_ref, drawn]
        +--[sw_c]-- C2 -- z              y1 = o, y2 = z = Z, X = x
                                [vcm_ref] -- vcm (pin, sw_a reference), tap (vref)
 ```
@@ -18,43 +18,46 @@ The datasheet (doc/datasheet.rst) gives the ports, modes and operating condition
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the CI run of commit 5f9575d (`bash .ci/run` on a clean clone, which runs `signoff run signoff/dvcc_filter.toml`). Each figure is the one nearest its limit over the three corners (tt 1.2 V 27 C, slow 1.08 V 0 C with wcs passives, fast 1.32 V 110 C with bcs passives), and over both temperature ends where the row asks for them.
+The figures below come from the CI run of commit 2566e69 (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml and signoff/dvcc_filter.toml and took 139 s on eight cores). The core (dvcc and bias_ref) is simulated from its drawn layout, extracted with capacitance only. vcm_ref, out_buf and in_switch are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks, and the core's schematic carries none. Each figure is the one nearest its limit over the three corners (tt 1.2 V 27 C, slow 1.08 V 0 C with wcs passives, fast 1.32 V 110 C with bcs passives), and over both temperature ends where the row asks for them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Low-pass f0 at out | 3.5 to 6.5 MHz | 3.91 MHz (tt: 4.77 MHz) | slow, 110 C | met |
-| Low-pass Q at out | 0.6 to 0.85 | 0.699 | fast, 110 C | met |
-| Low-pass gain at 100 kHz | -0.5 to +0.3 dB | -0.029 dB | tt | met |
-| THD, 200 mVpp at 500 kHz | below -40 dB | -47.0 dB | fast | met |
-| Output noise, 10 kHz to 10 MHz | below 300 uV | 139 uV | tt | met |
-| f0 over 100 mismatch samples | 3.5 to 6.5 MHz | 3.93 MHz | slow | met |
-| Gain over 100 mismatch samples | -0.5 to +0.3 dB | -0.036 dB | slow | met |
-| Output offset sigma, 100 samples | below 4 mV | 3.66 mV | slow | met |
-| Supply current | below 750 uA | 654 uA | tt | met |
+| Low-pass f0 at out | 3.5 to 6.5 MHz | 4.00 and 6.04 MHz (tt: 4.91 MHz at 0 C) | slow, 110 C and fast, 0 C | met |
+| Low-pass Q at out | 0.6 to 0.85 | 0.694 | fast, 110 C | met |
+| Low-pass gain at 100 kHz, from the vin pin | -0.5 to +0.3 dB | -0.122 dB | fast | met |
+| THD, 200 mVpp at 500 kHz | below -40 dB | -47.3 dB | fast | met |
+| Output noise, 10 kHz to 10 MHz | below 300 uV | 136 uV | tt | met |
+| f0 over 100 mismatch samples | 3.5 to 6.5 MHz | 4.02 MHz | slow | met |
+| Gain over 100 mismatch samples | -0.5 to +0.3 dB | -0.100 to -0.086 dB | slow | met |
+| Output offset sigma, 100 samples | below 4 mV | 2.52 mV | slow | met |
+| Supply current | below 750 uA | 653 uA | tt | met |
 | Switch a on-resistance against R2 | below 2% | 0.93% | slow | met |
-| Whole circuit with its logic, 500 kHz gain | -0.5 to +0.3 dB | -0.055 to -0.003 dB | every corner | met |
-| Modes, worst tone error | below 1 dB | 0.82 dB | tt | met |
-| Phase margin, DVCC X loop | above 45 deg | 47.2 deg | tt | met |
+| Whole circuit with its logic, 500 kHz gain | -0.5 to +0.3 dB | -0.154 dB | fast | met |
+| Modes, worst tone error | below 1 dB | 0.86 dB | tt | met |
+| Phase margin, DVCC X loop | above 45 deg | 60.5 deg | tt | met |
 | Phase margin, output buffer | above 45 deg | 52.0 deg | fast | met |
-| Phase margin, vcm follower | above 45 deg | 62.2 deg | fast | met |
-| Bias settled, from the ramp start | below 10 us | 0.97 us | tt | met |
-| Start-up current left over | below 1% | 0.22% | fast | met |
-| PSRR at 1 MHz (stretch) | above 30 dB | 23.7 dB | fast | missed |
-| f0 at 1.0 V (stretch) | 3.5 to 6.5 MHz | 3.96 MHz | slow | met |
-| Whole circuit at 1.0 V (stretch) | -0.5 to +0.3 dB | -0.28 dB | fast | met |
+| Phase margin, vcm follower | above 45 deg | 62.6 deg | fast | met |
+| Bias settled, from the ramp start | below 10 us | 1.73 us | fast | met |
+| Start-up current left over | below 1% | 0.16% | fast | met |
+| PSRR at 1 MHz (stretch) | above 30 dB | 24.0 dB | fast | missed |
+| f0 at 1.0 V (stretch) | 3.5 to 6.5 MHz | 4.06 MHz | slow | met |
+| Whole circuit at 1.0 V (stretch) | -0.5 to +0.3 dB | -0.39 dB | fast | met |
+| Core area (reported only) | | 5710 um2 | drawn core | |
 | Model f0 against transistors | within 3% | | | not built |
 | Mode logic bench, flow slack and DRC | 0 failures, slack 0 or more, 0 violations | | | not built |
 
-The project's own rows, from the budgets of the architecture:
+The project's own rows, from the budgets of the architecture and the review of the first cut:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| DVCC i(z)/i(x) error at 10 MHz | below 2% | 0.62% | slow | met |
-| Z output conductance | below 3 uS | 2.66 uS | fast | met |
-| Z error current sigma, 100 samples | below 180 nA | 290 nA | slow | missed |
-| Reference impedance seen by input a, to 10 MHz | below 5% of R2 | 5.13% | fast | missed |
+| Low-pass stop band, 50 MHz to 1 GHz | below -30 dB | -25.0 dB | fast, 110 C | missed, three attempts recorded |
+| DVCC i(z)/i(x) error at 10 MHz | below 2% | 0.79% | slow | met |
+| Z output conductance | below 3 uS | 2.32 uS | fast | met |
+| Z error current sigma, 100 samples | below 180 nA | 178 nA | slow | met |
+| Reference impedance seen by input a, to 10 MHz | below 5% of R2 | 3.98% | slow | met |
+| Core alone: i(z)/i(x) error at 10 MHz (signoff/core.toml) | below 2% | 0.79% | slow | met |
 
-Every row that is not met or not built is listed, with its reason, in signoff/pending, which CI prints.
+The core configuration also shows no DRC error in the kit's deck and an LVS match, and `make check` runs the project's own LU.b and wide-metal scripts on the same GDS with no violation. Every row that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The crossing runs (doc/crossings.rst) meet every locked row, and they miss the stop band at all six crossings and the Z conductance at ff, 1.08 V, 110 C.
 
 ## Sign-off
 
@@ -62,13 +65,17 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 ## Running
 
-The test command is `make check`, which CI calls through `.ci/run`. It runs the measurement tests (pytest), compiles the mode logic for d_cosim and runs `signoff run` on each configuration in signoff/. `.ci/run` then prints signoff/pending. A whole run takes about one to three minutes on eight cores.
+The test command is `make check`, which CI calls through `.ci/run`. It runs the measurement and rule-script tests (pytest), draws the core, measures LU.b and the wide-metal rules on it, compiles the mode logic for d_cosim and runs `signoff run` on each configuration in signoff/. `.ci/run` then prints signoff/pending. A whole run takes between two and three minutes on eight cores.
 
 | Command | What it does |
 |---|---|
-| `make` | the typical low-pass AC response, printing f0, Q and the 100 kHz gain |
+| `make` | the typical low-pass AC response, printing f0, Q, the 100 kHz gain and the stop band |
 | `make check` | what CI runs |
+| `make layout` | draws the core into build/gds/core.gds |
+| `make plot-layout` | redraws doc/core_layout.png |
+| `make crossings` | the crossing runs of doc/crossings.rst, outside CI |
 | `signoff sim signoff/dvcc_filter.toml BENCH --corner tt` | one testbench at one corner while you work |
+| `signoff extract signoff/core.toml core` | the extracted core, in build/extracted/core.spice |
 | `python3 doc/plot_response.py` | redraws doc/response_tt.png (needs matplotlib) |
 
-You need ngspice with the OSDI models of the kit, Icarus Verilog with ngspice's ivlng library, the kit under PDK_ROOT, Python 3 with pytest, and `signoff`.
+You need ngspice with the OSDI models of the kit, Icarus Verilog with ngspice's ivlng library, the kit under PDK_ROOT, KLayout's Python module (pip package klayout), Python 3 with pytest, and `signoff`.
