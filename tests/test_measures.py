@@ -27,20 +27,25 @@ def run_deck(folder, text):
     return values, done.stdout + done.stderr
 
 
+def known_source(f0, q, gain, params=""):
+    """Parameters of a known biquad and a 1 V source at the vin pin, behind 1 Ohm into 1 Ohm, scaled by gain into node a."""
+    return f""".param f0={f0} q={q} k={gain}
+.param cval=10p
+.param lval='1/(4*3.14159265359*3.14159265359*f0*f0*cval)'
+.param rval='sqrt(lval/cval)/q'
+{params}Vsig vin2 0 dc 0 ac 2
+Rsrc vin2 vin 1
+Rload vin 0 1
+Ein a 0 vin 0 {{k}}
+"""
+
+
 # low-pass AC measure
 
 def lowpass_deck(f0, q, gain, order=2, feedthrough=0.0):
     """A known low-pass from the vin pin to out, plus an optional flat path that sets a stop-band floor."""
     stage = "L1 m lp {lval}\nC1 lp 0 {cval}" if order == 2 else "C1 m 0 {cval}\nRo m lp 1"
-    return control_deck(f""".param f0={f0} q={q} k={gain}
-.param cval=10p
-.param lval='1/(4*3.14159265359*3.14159265359*f0*f0*cval)'
-.param rval='sqrt(lval/cval)/q'
-Vsig vin2 0 dc 0 ac 2
-Rsrc vin2 vin 1
-Rload vin 0 1
-Ein a 0 vin 0 {{k}}
-R1 a m {{rval}}
+    return control_deck(known_source(f0, q, gain) + f"""R1 a m {{rval}}
 {stage}
 Eout out 0 vol='v(lp)+{feedthrough}*v(vin)'
 """, f"""ac dec 200 10k 1g
@@ -421,16 +426,7 @@ def mode_deck(kind, f0, q, gain, depth_db=None, sweep="ac dec 1000 100k 100meg",
     sign = -1 if kind == "bandpass" else 1
     measure = "bandpass_ac" if kind == "bandpass" else "highpass_ac" if kind == "highpass" else "notch_ac"
     origin = f'set peak_hz = "{peak_hz}"\n' if peak_hz is not None else ""
-    return control_deck(f""".param f0={f0} q={q} k={gain}
-.param cval=10p
-.param lval='1/(4*3.14159265359*3.14159265359*f0*f0*cval)'
-.param rval='sqrt(lval/cval)/q'
-.param rzval='rval/{ratio}'
-Vsig vin2 0 dc 0 ac 2
-Rsrc vin2 vin 1
-Rload vin 0 1
-Ein a 0 vin 0 {{k}}
-{networks[kind]}
+    return control_deck(known_source(f0, q, gain, f".param rzval='rval/{ratio}'\n") + f"""{networks[kind]}
 Eout out 0 tap 0 {sign}
 """, f"""{sweep}
 {origin}""", measure)

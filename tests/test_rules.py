@@ -111,30 +111,18 @@ def test_wide_metal_no_metal(tmp_path):
 SCRIPTS = ["lu_b.py", "wide_metal.py"]
 
 
-@pytest.mark.parametrize("script", SCRIPTS)
-def test_missing_file(tmp_path, script):
-    done = run(script, tmp_path / "absent.gds")
-    assert done.returncode == 2
-    assert not SUMMARY[script].search(done.stdout)
+UNREADABLE = {
+    "missing file": lambda folder: [folder / "absent.gds"],
+    "garbled file": lambda folder: [rule_layouts.garbled(folder)],
+    "missing cell": lambda folder: [rule_layouts.two_tops(folder), "--cell", "core"],
+    "several top cells": lambda folder: [rule_layouts.two_tops(folder)],
+}
 
 
 @pytest.mark.parametrize("script", SCRIPTS)
-def test_garbled_file(tmp_path, script):
-    done = run(script, rule_layouts.garbled(tmp_path))
-    assert done.returncode == 2
-    assert not SUMMARY[script].search(done.stdout)
-
-
-@pytest.mark.parametrize("script", SCRIPTS)
-def test_missing_cell(tmp_path, script):
-    done = run(script, rule_layouts.two_tops(tmp_path), "--cell", "core")
-    assert done.returncode == 2
-    assert not SUMMARY[script].search(done.stdout)
-
-
-@pytest.mark.parametrize("script", SCRIPTS)
-def test_several_top_cells(tmp_path, script):
-    done = run(script, rule_layouts.two_tops(tmp_path))
+@pytest.mark.parametrize("case", UNREADABLE)
+def test_unreadable_input_fails(tmp_path, script, case):
+    done = run(script, *UNREADABLE[case](tmp_path))
     assert done.returncode == 2
     assert not SUMMARY[script].search(done.stdout)
 

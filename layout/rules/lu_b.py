@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """LU.b substrate tie distance"""
 
-import argparse
 import math
-import os
 import sys
 
 import klayout.db as db
+
+from layout_file import cannot_run, open_from_command_line, region
 
 # kit layers (layer, datatype) from layers_def.drc
 ACTIV = (1, 0)
@@ -21,40 +21,7 @@ CIRCLE_POINTS = 128
 
 def fail(message):
     """Report why the check cannot run and exit 2."""
-    print(f"LU.b: cannot run: {message}", file=sys.stderr)
-    sys.exit(2)
-
-
-def load(path, cell_name):
-    """Read a layout file and return it with the cell to check."""
-    if not os.path.isfile(path):
-        fail(f"no file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"cannot read {path}: {error}")
-
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            fail(f"no cell {cell_name} in {path}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        fail(f"no cell in {path}")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        fail(f"several top cells in {path} ({names}), name one with --cell")
-    return layout, tops[0]
-
-
-def region(layout, cell, layer):
-    """Flatten one layer of the cell into a region."""
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
+    cannot_run("LU.b", message)
 
 
 def disk(radius):
@@ -67,14 +34,7 @@ def disk(radius):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="LU.b: every N+ Activ outside NWell lies within 20 um of a ptap tie")
-    parser.add_argument("gds", help="layout file")
-    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
-    args = parser.parse_args()
-
-    # read layout
-    print(f"reading {args.gds}", flush=True)
-    layout, cell = load(args.gds, args.cell)
+    layout, cell = open_from_command_line("LU.b", "LU.b: every N+ Activ outside NWell lies within 20 um of a ptap tie")
     activ, nsd_block, psd, nwell, pwell_block = (
         region(layout, cell, layer) for layer in (ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK))
     if activ.is_empty():

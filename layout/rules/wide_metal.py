@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Wide metal spacing"""
 
-import argparse
-import os
 import sys
 
 import klayout.db as db
+
+from layout_file import cannot_run, open_from_command_line, region
 
 # kit layers (layer, datatype) from layers_def.drc
 METALS = {
@@ -31,40 +31,7 @@ RULES.append(("TopMetal2", "TM2.bR", 5.0, 5.0, 50.0))
 
 def fail(message):
     """Report why the check cannot run and exit 2."""
-    print(f"wide metal: cannot run: {message}", file=sys.stderr)
-    sys.exit(2)
-
-
-def load(path, cell_name):
-    """Read a layout file and return it with the cell to check."""
-    if not os.path.isfile(path):
-        fail(f"no file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"cannot read {path}: {error}")
-
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            fail(f"no cell {cell_name} in {path}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        fail(f"no cell in {path}")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        fail(f"several top cells in {path} ({names}), name one with --cell")
-    return layout, tops[0]
-
-
-def region(layout, cell, layer):
-    """Flatten one layer of the cell into a region."""
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
+    cannot_run("wide metal", message)
 
 
 def wide_space(metal, source, space, width, run, dbu):
@@ -84,14 +51,7 @@ def wide_space(metal, source, space, width, run, dbu):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Wide metal spacing on Metal1 to Metal5 and TopMetal2")
-    parser.add_argument("gds", help="layout file")
-    parser.add_argument("--cell", help="cell to check (default: the only top cell)")
-    args = parser.parse_args()
-
-    # read layout
-    print(f"reading {args.gds}", flush=True)
-    layout, cell = load(args.gds, args.cell)
+    layout, cell = open_from_command_line("wide metal", "Wide metal spacing on Metal1 to Metal5 and TopMetal2")
     metals = {name: region(layout, cell, layer) for name, layer in METALS.items()}
     if all(metal.is_empty() for metal in metals.values()):
         fail(f"no Metal1 to Metal5 or TopMetal2 in {cell.name}")
