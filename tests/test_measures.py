@@ -234,6 +234,35 @@ def test_settling_with_a_garbled_origin_fails(tmp_path):
     assert "settle_us" not in values
 
 
+# start-up current read through a replica
+
+def kick_deck(gate_late, drain_late, gate_node="xdut.xcore.xbias_st"):
+    """Start-up gate and drain that step to their late values at 10 us, and a 1 kOhm replica between them."""
+    return control_deck(f"""V1 {gate_node} 0 pwl(0 0.3 10u 0.3 10.1u {gate_late})
+V2 xdut.xcore.pbias 0 pwl(0 0.2 10u 0.2 10.1u {drain_late})
+Vgkick gkick 0 dc 0
+Vdkick dkick 0 dc 0
+Rkick dkick gkick 1k
+""", """tran 50n 20u
+""", "kick", """let ikick_value = ikick[length(ikick)-1]
+print ikick_value st_final pbias_final
+""")
+
+
+@pytest.mark.parametrize("gate, drain", [(0.1, 0.6), (0.7, 0.45)])
+def test_kick_known_answer(tmp_path, gate, drain):
+    # only the last 2 us count, so the early 0.3 and 0.2 V are ignored
+    values, _ = run_deck(tmp_path, kick_deck(gate, drain))
+    assert values["st_final"] == pytest.approx(gate, abs=1e-4)
+    assert values["pbias_final"] == pytest.approx(drain, abs=1e-4)
+    assert values["ikick_value"] == pytest.approx(abs(drain - gate) / 1e3, rel=0.001)
+
+
+def test_kick_without_start_up_gate_fails(tmp_path):
+    values, _ = run_deck(tmp_path, kick_deck(0.1, 0.6, gate_node="xdut.xcore.other"))
+    assert "ikick_value" not in values
+
+
 # distortion and noise
 
 def thd_deck(square):
