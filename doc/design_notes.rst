@@ -93,4 +93,10 @@ The core is drawn by layout/core.py from the kit's PCells (5710 um2, core config
 Crossings
 ---------
 
-**Z conductance at fast and hot on the low supply.** At ff, 1.08 V and 110 C the Z output conductance is 3.88 uS against the 3 uS budget (doc/crossings.rst). The bias current is at its highest there and the supply at its lowest, so the Z cascode has too little drain voltage. Q is 0.69 at that corner, so the effect on the filter is small, and the case stands in signoff/pending.
+**Z conductance at fast and hot on the low supply.** At ff, 1.08 V and 110 C the Z output conductance is 3.88 uS against the 3 uS budget (doc/crossings.rst). The bias current is at its highest there and the supply at its lowest, so the Z cascode has too little drain voltage. At that corner the cascode needs 0.17 V and the sink 0.25 V, and z sits at 0.36 V. Three changes were tried on the dvcc testbench at that crossing (schematic core):
+
+- 24 um cascodes with a 6 um replica gave 3.30 uS.
+- A 135 um cascode-bias resistor, which lowers the cascode gate, gave 3.72 uS.
+- Both together gave 2.83 uS, and THD at fast improved to -54 dB. Drawn and extracted, however, they raised the modes row to 1.006 dB and the Z error to 192 nA at slow, so they were taken back out.
+
+Q is 0.69 at that corner, so the effect on the filter is small, and the case stands in signoff/pending.
