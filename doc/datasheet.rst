@@ -5,7 +5,7 @@ dvcc_filter is a single-DVCC biquad for IHP SG13G2. The DVCC forces v(x) - v(vre
 
 .. image:: response_tt.png
 
-The curves come from `python3 doc/plot_response.py` (schematic core, tt, 1.2 V, 27 C, 100 Ohm source, 2 pF load), read from the vin pin to out. The low-pass curve has a notch near 22 MHz and then a floor near -27 dB up to about 100 MHz, before it falls again. Above the X loop's crossing (64 MHz at tt) the X port no longer holds x, so input a reaches o through R2 and R1. On the drawn core the floor is -25.0 dB at fast and 110 C, which misses the project's own -30 dB stop-band row. You must allow for it when you choose the sampling rate behind the filter.
+The curves come from `python3 doc/plot_response.py` (schematic core, tt, 1.2 V, 27 C, 100 Ohm source, 2 pF load), read from the vin pin to out. The low-pass curve has a notch near 22 MHz and then a floor near -27 dB up to about 100 MHz, before it falls again. Above the X loop's crossing (64 MHz at tt, `signoff sim` of the stab testbench on the schematic core) the X port no longer holds x, so input a reaches o through R2 and R1. On the extracted core the floor is -25.0 dB at fast and 110 C (the CI run named in the README), which misses the project's own -30 dB stop-band row. You must allow for it when you choose the sampling rate behind the filter.
 
 Modes
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first cut, and the first cut was reviewed once more before the corners were closed. The first review broke the earlier topology and its budgets, and the plan was changed as each fix says. The second review worked four cases through the changed plan. The third read the first cut cell by cell and ran it at the locked corners and at crossings. The rows give the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Row names refer to signoff/dvcc_filter.toml and its locked limits.
+The plan was reviewed twice before the first cut, and the first cut was reviewed once more before the corners were closed. The first review broke the earlier topology and its budgets, and the plan was changed as each fix says. The second review worked four cases through the changed plan. The third read the first cut cell by cell and ran it at the locked corners and at crossings. Figures in the rows of the third review come from the CI run named in the README, on the extracted core, except those marked as schematic, which come from `signoff sim` runs of the stability testbench on the schematic core. The rows give the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Row names refer to signoff/dvcc_filter.toml and its locked limits.
 
 First review
 ------------
