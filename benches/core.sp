@@ -13,8 +13,8 @@ Vz vref z dc 0 ac 0
 * x driven through R2's value from vref
 Vx xdrv vref dc 0 ac 1
 XR2 xdrv x 0 rppd w=1u l={r_length}
-XCW_x x 0 cparasitic c=15f
-XCW_z z 0 cparasitic c=20f
+XCW_x x 0 cparasitic c={wire_x}
+XCW_z z 0 cparasitic c={wire_z}
 
 * bias sinks loaded by the diodes of the common-mode reference and the buffer
 XMload_vcm ib_vcm ib_vcm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u

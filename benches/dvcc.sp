@@ -15,8 +15,8 @@ Vz zset z dc 0 ac 0
 Ex xset 0 tap 0 1
 Vx xdrv xset dc 0 ac 1
 XR2 xdrv x 0 rppd w=1u l={r_length}
-XCW_x x 0 cparasitic c=15f
-XCW_z z 0 cparasitic c=20f
+XCW_x x 0 cparasitic c={wire_x}
+XCW_z z 0 cparasitic c={wire_z}
 
 * Z error: the filter's DC connection with z free on C2, the x current read through R2
 Xcore_dc vdd 0 o_dc z_dc x_dc x_dc z_dc tap ib_vcm_dc ib_buf_dc core

@@ -13,8 +13,8 @@ XR2 x na 0 rppd w=1u l={r_length}
 XC1 o 0 cap_cmim w={c1_side} l={c1_side}
 Xsw_a vdd 0 vcm vcm na hi 0 in_switch
 XCz zh 0 cap_cmim w={c2_side} l={c2_side}
-XCW_x x 0 cparasitic c=15f
-XCW_o o 0 cparasitic c=20f
+XCW_x x 0 cparasitic c={wire_x}
+XCW_o o 0 cparasitic c={wire_o}
 
 * follower with R2 through switch a into a node held near vcm
 Xvcm vdd 0 vcm tap fb ib_vcm vcm_ref

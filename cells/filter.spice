@@ -6,6 +6,7 @@
 
 * passive sizes, also used by the testbenches that load a block as the filter does
 .param r_length=37u c1_side=38u c2_side=54u
+.param wire_o=20f wire_x=15f wire_z=20f
 
 .subckt filter vdd vss vin vcm out sig_a sig_b sig_c ref_a ref_b ref_c
 
@@ -30,9 +31,9 @@ Xvcm vdd vss vcm tap vcm ib_vcm vcm_ref
 Xbuf vdd vss o out out ib_buf out_buf
 
 * estimated wire loads
-XCW_o o vss cparasitic c=20f
-XCW_x x vss cparasitic c=15f
-XCW_z z vss cparasitic c=20f
+XCW_o o vss cparasitic c={wire_o}
+XCW_x x vss cparasitic c={wire_x}
+XCW_z z vss cparasitic c={wire_z}
 * bottom plates, about 10% of each capacitor
 XCB_b nb vss cparasitic c=220f
 XCB_c nc vss cparasitic c=440f
