@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""dvcc_filter model parameters from the blocks, and the model's f0 against the transistors."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "model" / "blocks"
+DECKS = ("passives.sp", "active.sp", "reference.sp")
+RUNS = ("o", "z", "a", "b")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Read an ngspice wrdata table with vector names and one scale
+def load_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path.name} holds no data")
+    names = lines[0]
+    rows = []
+    for line in lines[1:]:
+        if len(line) != len(names):
+            raise MeasureError(f"{path.name}: a row has {len(line)} columns, not {len(names)}")
+        try:
+            rows.append([float(value) for value in line])
+        except ValueError as error:
+            raise MeasureError(f"{path.name}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds a value that is not finite")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def complex_column(table, name):
+    try:
+        return table[f"{name}_re"] + 1j * table[f"{name}_im"]
+    except KeyError as error:
+        raise MeasureError(f"column {error} is missing") from error
+
+
+def scale(table):
+    return table[next(iter(table))]
+
+
+# Find where the phase first falls through a given angle, in log frequency
+def phase_crossing(frequency, response, degrees=-90.0):
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    for k in range(1, len(frequency)):
+        if phase[k - 1] > degrees >= phase[k]:
+            fraction = (phase[k - 1] - degrees) / (phase[k - 1] - phase[k])
+            return math.exp(math.log(frequency[k - 1]) + fraction * math.log(frequency[k] / frequency[k - 1]))
+    raise MeasureError(f"the phase never falls through {degrees} degrees")
+
+
+def interpolate(frequency, response, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the data")
+    real = np.interp(math.log(at), np.log(frequency), response.real)
+    imaginary = np.interp(math.log(at), np.log(frequency), response.imag)
+    return complex(real, imaginary)
+
+
+# Solve x = A p on each frequency, for three runs and three unknowns
+def solve_runs(columns, targets):
+    matrix = np.stack([np.stack(run, axis=-1) for run in columns], axis=1)
+    return np.linalg.solve(matrix, np.stack(targets, axis=-1)[..., None])[..., 0]
+
+
+# Port model of the core with its wire loads
+#   v(x) = alpha_o v(o) - alpha_z v(z) + zx i(x)
+#   i(z) = beta i(x) + gamma v(o) + yz v(z)
+# i(x) flows from R1 and R2 into x, i(z) from node z into the core.
+def core_ports(runs):
+    first = [runs[name] for name in ("o", "z", "a")]
+    voltages = [[run["vo"], -run["vz"], run["ix"]] for run in first]
+    alpha_o, alpha_z, zx = solve_runs(voltages, [run["vx"] for run in first]).T
+    currents = [[run["ix"], run["vo"], run["vz"]] for run in first]
+    beta, gamma, yz = solve_runs(currents, [run["iz"] for run in first]).T
+    yo = runs["o"]["io"] / runs["o"]["vo"]
+    buffer_gain = runs["b"]["vout"] / runs["b"]["vb"]
+    buffer_input = runs["b"]["ib"] / runs["b"]["vb"]
+    return {"alpha_o": alpha_o, "alpha_z": alpha_z, "zx": zx, "beta": beta, "gamma": gamma,
+            "yz": yz, "yo": yo, "buffer_gain": buffer_gain, "buffer_input": buffer_input}
+
+
+# Low-pass response at o and out with input a driven, b and c at ground
+def compose(frequency, resistor, capacitor_1, capacitor_2, core):
+    y11, y12, y21, y22 = resistor
+    responses_o = []
+    for k in range(len(frequency)):
+        # unknowns v(x), v(o), v(z), i(x); v(a) = 1
+        matrix = np.array([
+            [1.0, -core["alpha_o"][k], core["alpha_z"][k], -core["zx"][k]],
+            [y11[k] + y22[k], y21[k], 0.0, 1.0],
+            [0.0, -core["gamma"][k], -(capacitor_2[k] + core["yz"][k]), -core["beta"][k]],
+            [y12[k], y11[k] + capacitor_1[k] + core["yo"][k] + core["buffer_input"][k], 0.0, 0.0],
+        ], dtype=complex)
+        source = np.array([0.0, -y12[k], 0.0, 0.0], dtype=complex)
+        responses_o.append(np.linalg.solve(matrix, source)[1])
+    response_o = np.array(responses_o)
+    return response_o, response_o * core["buffer_gain"]
+
+
+# Model parameters from the composed blocks
+def model_parameters(frequency, response_o, response_out, buffer_gain, offset):
+    f0 = phase_crossing(frequency, response_o)
+    low = interpolate(frequency, response_o, 100e3)
+    q = abs(interpolate(frequency, response_o, f0)) / abs(low)
+    buffer_low = interpolate(frequency, buffer_gain, 100e3)
+    buffer_phase = -np.angle(interpolate(frequency, buffer_gain, f0))
+    if buffer_phase <= 0:
+        raise MeasureError("the buffer leads at f0")
+    gain = abs(low) * abs(buffer_low)
+    band = (frequency >= 50e6) & (frequency <= 1e9)
+    if not band.any():
+        raise MeasureError("no stop-band data")
+    return {"F0_HZ": f0, "Q": q, "GAIN": gain, "F_BUF_HZ": f0 / math.tan(buffer_phase),
+            "OFFSET_V": offset, "FLOOR": float(np.max(np.abs(response_out[band]))) / gain}
+
+
+# Read the model's tone lines
+def read_tones(text, expected):
+    frequency, response = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "tone":
+            continue
+        if len(words) != 4:
+            raise MeasureError(f"garbled tone line: {line}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise MeasureError(f"garbled tone line: {line}") from error
+        frequency.append(values[0])
+        response.append(complex(values[1], values[2]))
+    if len(frequency) != expected:
+        raise MeasureError(f"the model answered {len(frequency)} of {expected} tones")
+    return np.array(frequency), np.array(response)
+
+
+def run(command, folder):
+    print("running", " ".join(str(word) for word in command), flush=True)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{Path(str(command[-1])).stem}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower().replace("reltol", ""):
+        raise MeasureError(f"{' '.join(str(word) for word in command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result.stdout
+
+
+# Copy the decks and what they include into the run folder
+def prepare(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(kit.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    for variable, target in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        source = Path(os.environ[variable])
+        if source.resolve() != (folder / target).resolve():
+            shutil.copy(source, folder / target)
+
+    # The blocks come from the sign-off netlist, so the filter and fixture drop their own includes.
+    for source, target in (("cells/filter.spice", "filter_body.spice"), ("benches/lowpass.inc", "lowpass_fixture.inc")):
+        lines = (ROOT / source).read_text().splitlines()
+        (folder / target).write_text("\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n")
+    for deck in BLOCKS.iterdir():
+        shutil.copy(deck, folder / deck.name)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    prepare(folder)
+
+    # Simulate the blocks and the whole filter
+    for deck in DECKS:
+        run(["ngspice", "-b", deck], folder)
+
+    # Passives as admittances
+    drive_p = load_table(folder / "passives_p.txt")
+    drive_n = load_table(folder / "passives_n.txt")
+    frequency = scale(drive_p)
+    resistor = (complex_column(drive_p, "irp"), complex_column(drive_n, "irp"),
+                complex_column(drive_p, "irn"), complex_column(drive_n, "irn"))
+    capacitor_1 = complex_column(drive_p, "ic1")
+    capacitor_2 = complex_column(drive_p, "ic2")
+
+    # Core and buffer ports
+    runs = {}
+    for name in RUNS:
+        table = load_table(folder / f"active_{name}.txt")
+        if not np.allclose(scale(table), frequency):
+            raise MeasureError(f"active_{name}.txt has another frequency grid")
+        runs[name] = {key: complex_column(table, key) for key in ("vo", "vz", "vx", "ix", "iz", "io", "vout", "ib", "vb")}
+    core = core_ports(runs)
+    operating = load_table(folder / "active_op.txt")
+    offset = float(operating["offset_o"][0] + operating["offset_buf"][0])
+
+    # Compose the low-pass and derive the model parameters
+    response_o, response_out = compose(frequency, resistor, capacitor_1, capacitor_2, core)
+    parameters = model_parameters(frequency, response_o, response_out, core["buffer_gain"], offset)
+    print("model parameters: " + ", ".join(f"{name} {value:.6g}" for name, value in parameters.items()), flush=True)
+
+    # Run the model on tones around f0
+    f0 = parameters["F0_HZ"]
+    tones = f0 * np.logspace(math.log10(0.7), math.log10(1.4), 25)
+    (folder / "tones.txt").write_text("".join(f"{tone:.6e}\n" for tone in tones))
+    overrides = [f"-Ptb_tones.{name}={value:.9g}" for name, value in parameters.items()] + [f"-Ptb_tones.VDD={vdd}"]
+    run(["iverilog", "-g2012", "-o", "model.vvp", *overrides,
+         str(ROOT / "model" / "tb_tones.sv"), str(ROOT / "model" / "dvcc_filter.sv"), str(ROOT / "rtl" / "mode_ctrl.sv")], folder)
+    model_frequency, model_response = read_tones(run(["vvp", "-n", "model.vvp"], folder), len(tones))
+
+    # Read f0 the same way on both
+    reference = load_table(folder / "reference.txt")
+    f0_transistors = phase_crossing(scale(reference), complex_column(reference, "h"))
+    f0_model = phase_crossing(model_frequency, model_response)
+    print(f"f0: transistors {f0_transistors / 1e6:.4f} MHz, model {f0_model / 1e6:.4f} MHz", flush=True)
+    print(f"f0_err_pct = {abs(f0_model / f0_transistors - 1) * 100:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

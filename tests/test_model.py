@@ -1,0 +1,170 @@
+"""Tests of the model's parameter extraction and its f0 reading."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import model_f0  # noqa: E402
+
+R = 10e3
+C1 = 2.2e-12
+C2 = 4.4e-12
+F0 = 1 / (2 * math.pi * R * math.sqrt(C1 * C2))
+FREQUENCY = np.logspace(5, 9, 401)
+
+
+def biquad(frequency, f0, q):
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * f0
+    return w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+
+
+def ideal_blocks(frequency, c1=C1, c2=C2):
+    ones = np.ones(len(frequency), dtype=complex)
+    zeros = np.zeros(len(frequency), dtype=complex)
+    s = 2j * math.pi * frequency
+    resistor = (ones / R, -ones / R, -ones / R, ones / R)
+    core = {"alpha_o": ones, "alpha_z": ones, "zx": zeros, "beta": ones, "gamma": zeros,
+            "yz": zeros, "yo": zeros, "buffer_gain": ones, "buffer_input": zeros}
+    return resistor, s * c1, s * c2, core
+
+
+def write_table(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(str(v) for v in row) + "\n" for row in rows))
+
+
+# Phase reading
+
+def test_phase_crossing_finds_f0_of_a_biquad():
+    for f0 in (2e6, 5e6):
+        assert model_f0.phase_crossing(FREQUENCY, biquad(FREQUENCY, f0, 0.707)) == pytest.approx(f0, rel=2e-3)
+
+
+def test_phase_crossing_fails_on_a_leading_response():
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.phase_crossing(FREQUENCY, np.conj(biquad(FREQUENCY, 5e6, 0.707)))
+
+
+# Composition of ideal blocks
+
+def test_compose_gives_the_ideal_biquad():
+    resistor, capacitor_1, capacitor_2, core = ideal_blocks(FREQUENCY)
+    response_o, response_out = model_f0.compose(FREQUENCY, resistor, capacitor_1, capacitor_2, core)
+    parameters = model_f0.model_parameters(FREQUENCY, response_o, response_out,
+                                           core["buffer_gain"] * np.exp(-1j * FREQUENCY / 1e9), 0.0)
+    assert parameters["F0_HZ"] == pytest.approx(F0, rel=3e-3)
+    assert parameters["Q"] == pytest.approx(math.sqrt(C2 / C1) / 2, rel=3e-3)
+    assert parameters["GAIN"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_compose_tells_the_capacitors_apart():
+    resistor, capacitor_1, capacitor_2, core = ideal_blocks(FREQUENCY, c1=C2, c2=C1)
+    response_o, response_out = model_f0.compose(FREQUENCY, resistor, capacitor_1, capacitor_2, core)
+    parameters = model_f0.model_parameters(FREQUENCY, response_o, response_out,
+                                           core["buffer_gain"] * np.exp(-1j * FREQUENCY / 1e9), 0.0)
+    assert parameters["Q"] == pytest.approx(math.sqrt(C1 / C2) / 2, rel=3e-3)
+
+
+def test_model_parameters_take_the_highest_stop_band_gain():
+    resistor, capacitor_1, capacitor_2, core = ideal_blocks(FREQUENCY)
+    response_o, _ = model_f0.compose(FREQUENCY, resistor, capacitor_1, capacitor_2, core)
+    buffer_gain = core["buffer_gain"] * np.exp(-1j * FREQUENCY / 1e9)
+    for peak in (60e6, 800e6):
+        bump = 0.05 * np.exp(-np.log(FREQUENCY / peak) ** 2 / 0.01)
+        parameters = model_f0.model_parameters(FREQUENCY, response_o, bump + 0j, buffer_gain, 0.0)
+        assert parameters["FLOOR"] == pytest.approx(0.05, rel=0.05)
+
+
+def test_buffer_pole_follows_its_phase():
+    resistor, capacitor_1, capacitor_2, core = ideal_blocks(FREQUENCY)
+    response_o, response_out = model_f0.compose(FREQUENCY, resistor, capacitor_1, capacitor_2, core)
+    buffer_gain = 1 / (1 + 1j * FREQUENCY / 100e6)
+    parameters = model_f0.model_parameters(FREQUENCY, response_o, response_out, buffer_gain, 0.0)
+    assert parameters["F_BUF_HZ"] == pytest.approx(100e6, rel=1e-2)
+
+
+# Core port solution
+
+def test_core_ports_recover_known_ports():
+    count = 3
+    truth = {"alpha_o": 0.98, "alpha_z": 0.97, "zx": 40.0, "beta": 1.01, "gamma": 2e-6, "yz": 3e-6 + 1e-5j}
+    runs = {}
+    drives = {"o": (1.0, 0.0, 1e-4), "z": (0.0, 1.0, -2e-4), "a": (0.0, 0.0, 1e-4)}
+    for name, (vo, vz, ix) in drives.items():
+        vx = truth["alpha_o"] * vo - truth["alpha_z"] * vz + truth["zx"] * ix
+        iz = truth["beta"] * ix + truth["gamma"] * vo + truth["yz"] * vz
+        runs[name] = {key: np.full(count, value, dtype=complex) for key, value in
+                      (("vo", vo), ("vz", vz), ("vx", vx), ("ix", ix), ("iz", iz), ("io", 1e-6j * vo))}
+    runs["b"] = {"vout": np.full(count, 0.99, dtype=complex), "vb": np.ones(count, dtype=complex),
+                 "ib": np.full(count, 1e-6j, dtype=complex)}
+    core = model_f0.core_ports(runs)
+    for name, value in truth.items():
+        assert core[name] == pytest.approx(np.full(count, value))
+    assert core["buffer_gain"] == pytest.approx(np.full(count, 0.99))
+
+
+# Readers
+
+def test_load_table_reads_named_columns(tmp_path):
+    path = tmp_path / "data.txt"
+    write_table(path, ["frequency", "h_re", "h_im"], [[1e5, 1.0, -0.1], [1e6, 0.5, -0.5]])
+    table = model_f0.load_table(path)
+    assert model_f0.complex_column(table, "h")[1] == pytest.approx(0.5 - 0.5j)
+    assert model_f0.scale(table)[0] == pytest.approx(1e5)
+
+
+@pytest.mark.parametrize("text", ["", "frequency h_re h_im\n", "frequency h_re h_im\n1e5 1.0\n",
+                                  "frequency h_re h_im\n1e5 1.0 abc\n", "frequency h_re h_im\n1e5 nan 0\n"])
+def test_load_table_fails_on_bad_data(tmp_path, text):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.load_table(path)
+
+
+def test_load_table_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.load_table(tmp_path / "missing.txt")
+
+
+def test_complex_column_fails_on_a_missing_column(tmp_path):
+    path = tmp_path / "data.txt"
+    write_table(path, ["frequency", "h_re"], [[1e5, 1.0]])
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.complex_column(model_f0.load_table(path), "h")
+
+
+def test_read_tones_reads_and_counts():
+    frequency, response = model_f0.read_tones("tone 1e6 0.5 -0.5\nother\ntone 2e6 0.1 -0.9\ntones 2\n", 2)
+    assert frequency[1] == pytest.approx(2e6)
+    assert response[1] == pytest.approx(0.1 - 0.9j)
+
+
+@pytest.mark.parametrize("text, expected", [("tone 1e6 0.5\n", 1), ("tone 1e6 x -0.5\n", 1), ("tone 1e6 0.5 -0.5\n", 2)])
+def test_read_tones_fails_on_garbled_or_short_output(text, expected):
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.read_tones(text, expected)
+
+
+# The model read by its tone testbench
+
+def test_model_tones_give_its_f0(tmp_path):
+    f0 = 3.0e6
+    tones = f0 * np.logspace(math.log10(0.7), math.log10(1.4), 15)
+    (tmp_path / "tones.txt").write_text("".join(f"{tone:.6e}\n" for tone in tones))
+    parameters = {"F0_HZ": f0, "Q": 0.707, "GAIN": 1.0, "F_BUF_HZ": 100e6, "FLOOR": 1e-6, "OFFSET_V": 0.0}
+    overrides = [f"-Ptb_tones.{name}={value:.9g}" for name, value in parameters.items()]
+    sources = [ROOT / "model" / "tb_tones.sv", ROOT / "model" / "dvcc_filter.sv", ROOT / "rtl" / "mode_ctrl.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *overrides, *map(str, sources)], cwd=tmp_path, check=True)
+    output = subprocess.run(["vvp", "-n", "model.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    frequency, response = model_f0.read_tones(output, len(tones))
+    expected = biquad(FREQUENCY, f0, 0.707) / (1 + 1j * FREQUENCY / 100e6)
+    assert model_f0.phase_crossing(frequency, response) == pytest.approx(model_f0.phase_crossing(FREQUENCY, expected), rel=3e-3)
+    assert abs(response[0]) == pytest.approx(abs(model_f0.interpolate(FREQUENCY, expected, tones[0])), rel=1e-2)
