@@ -1,0 +1,349 @@
+// mode_ctrl testbench on the filter model
+`timescale 1ns / 1ps
+
+module mode_ctrl_tb;
+
+    localparam real PERIOD_NS = 20.0;
+    localparam real F0_HZ     = 4.85e6;
+    localparam real GAIN      = 0.988;
+    localparam real VDD       = 1.2;
+    localparam real PI        = 3.14159265358979;
+
+    // A change takes four clk edges in mode_ctrl, and six after a reset release
+    localparam int SETTLE_CYCLES  = 12;
+    localparam int LATENCY_CYCLES = 8;
+    localparam int HISTORY_SIZE   = 32;
+
+    localparam logic [1:0] LOW_PASS  = 2'b00;
+    localparam logic [1:0] BAND_PASS = 2'b01;
+    localparam logic [1:0] HIGH_PASS = 2'b10;
+    localparam logic [1:0] NOTCH     = 2'b11;
+
+    real vdd, vss, vin, vcm, out;
+    logic clk, rst_n;
+    logic [1:0] mode;
+
+    int failures = 0;
+    int checks = 0;
+    int group_failures, group_checks;
+    string group_title;
+
+    logic [5:0] enables = 6'bx;
+    logic       monitor_on = 1'b0;
+    realtime    open_since = 0.0;
+    logic [5:0] history [0:HISTORY_SIZE-1];
+    realtime    history_time [0:HISTORY_SIZE-1];
+    int         history_count = 0;
+
+    real tone_amplitude = 0.0;
+    real tone_hz = 0.0;
+    real vin_offset = 0.0;
+
+    dvcc_filter #(.F0_HZ(F0_HZ), .GAIN(GAIN)) dut (
+        .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
+        .clk(clk), .rst_n(rst_n), .mode(mode)
+    );
+
+    // Mode table as {ref_en, sig}
+    function automatic logic [5:0] gates(input logic [1:0] code);
+        case (code)
+            LOW_PASS:  gates = {3'b110, 3'b001};
+            BAND_PASS: gates = {3'b011, 3'b100};
+            HIGH_PASS: gates = {3'b001, 3'b110};
+            default:   gates = {3'b000, 3'b111};
+        endcase
+    endfunction
+
+    function automatic string mode_name(input logic [1:0] code);
+        case (code)
+            LOW_PASS:  mode_name = "low-pass";
+            BAND_PASS: mode_name = "band-pass";
+            HIGH_PASS: mode_name = "high-pass";
+            default:   mode_name = "notch";
+        endcase
+    endfunction
+
+    function automatic bit is_mode_set(input logic [5:0] value);
+        is_mode_set = value === gates(LOW_PASS) || value === gates(BAND_PASS)
+                   || value === gates(HIGH_PASS) || value === gates(NOTCH);
+    endfunction
+
+    // Count one check
+    task automatic check(input bit condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("  FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    // Print one line for each group
+    task automatic start_group(input string title);
+        group_title = title;
+        group_failures = failures;
+        group_checks = checks;
+    endtask
+
+    task automatic end_group;
+        $display("%s: %0d checks, %0d failed", group_title, checks - group_checks, failures - group_failures);
+    endtask
+
+    // Run the 50 MHz clock
+    initial clk = 1'b0;
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+
+    // Drive vin half a model step after each model step
+    initial begin
+        vin = VDD / 3.0;
+        #0.5;
+        forever begin
+            vin = vcm + vin_offset + tone_amplitude * $sin(2.0 * PI * tone_hz * $realtime * 1.0e-9);
+            #1.0;
+        end
+    end
+
+    // Judge every settled change of the enables
+    // The #0 lets sig and ref_en, written on the same edge, be read together.
+    always @(dut.sig or dut.ref_en) begin : monitor
+        logic [5:0] next;
+        #0;
+        next = {dut.ref_en, dut.sig};
+        if (next !== enables) begin
+            if (monitor_on) begin
+                check(!$isunknown(next), $sformatf("enables unknown (sig %b, ref_en %b)", dut.sig, dut.ref_en));
+                check((next[5:3] & next[2:0]) == 3'b000,
+                      $sformatf("sig and ref_en both high (sig %b, ref_en %b)", dut.sig, dut.ref_en));
+                check(next === 6'b0 || is_mode_set(next),
+                      $sformatf("enables match no mode (sig %b, ref_en %b)", dut.sig, dut.ref_en));
+                if (rst_n !== 1'b1) begin
+                    check(next === gates(LOW_PASS), "reset did not apply low-pass");
+                end else if ((next & ~enables) != 6'b0) begin
+                    check(enables === 6'b0, $sformatf("switch closed while the old set was closed (%b to %b)", enables, next));
+                    check($realtime - open_since >= PERIOD_NS - 0.001,
+                          $sformatf("switches open for %0.1f ns only", $realtime - open_since));
+                end
+                if (history_count < HISTORY_SIZE) begin
+                    history[history_count] = next;
+                    history_time[history_count] = $realtime;
+                end
+                history_count++;
+            end
+            if (next === 6'b0) open_since = $realtime;
+            enables = next;
+        end
+    end
+
+    // Check what the enables did since the history was cleared
+    task automatic check_history(input logic [1:0] target, input bit moves, input realtime start, input string label);
+        if (!moves) begin
+            check(history_count == 0, $sformatf("%s: enables moved %0d times", label, history_count));
+        end else begin
+            check(history_count == 2, $sformatf("%s: %0d changes of the enables, expected 2", label, history_count));
+            if (history_count >= 2) begin
+                check(history[0] === 6'b0, $sformatf("%s: old set not released first (%b)", label, history[0]));
+                check(history[1] === gates(target), $sformatf("%s: closed %b, expected %b", label, history[1], gates(target)));
+                check(history_time[1] - history_time[0] >= PERIOD_NS - 0.001,
+                      $sformatf("%s: released for %0.1f ns only", label, history_time[1] - history_time[0]));
+                check(history_time[1] - start <= LATENCY_CYCLES * PERIOD_NS,
+                      $sformatf("%s: new set after %0.1f ns", label, history_time[1] - start));
+            end
+        end
+        check({dut.ref_en, dut.sig} === gates(target),
+              $sformatf("%s: enables %b, expected %b", label, {dut.ref_en, dut.sig}, gates(target)));
+    endtask
+
+    // Settle in a mode from any other
+    task automatic go_to(input logic [1:0] code);
+        if (mode !== code) begin
+            @(posedge clk);
+            #5;
+            mode = code;
+        end
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #5;
+        check({dut.ref_en, dut.sig} === gates(code), $sformatf("did not settle in %s", mode_name(code)));
+    endtask
+
+    // Change the mode pins together between clk edges
+    task automatic change(input logic [1:0] from, input logic [1:0] to);
+        realtime start;
+        string label;
+        label = $sformatf("%s to %s", mode_name(from), mode_name(to));
+        go_to(from);
+        @(posedge clk);
+        #5;
+        history_count = 0;
+        start = $realtime;
+        mode = to;
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #5;
+        check_history(to, from != to, start, label);
+    endtask
+
+    // Change the two mode bits 1 ns apart, one on each side of a clk edge
+    task automatic skewed_change(input logic [1:0] from, input logic [1:0] to, input int first);
+        realtime start;
+        string label;
+        logic [1:0] middle;
+        middle = from;
+        middle[first] = to[first];
+        label = $sformatf("%s to %s, bit %0d first", mode_name(from), mode_name(to), first);
+        go_to(from);
+        @(posedge clk);
+        #(PERIOD_NS - 0.5);
+        history_count = 0;
+        start = $realtime;
+        mode[first] = to[first];
+        #1.0;
+        mode[1 - first] = to[1 - first];
+        check(dut.control.mode_meta === middle, $sformatf("%s: the synchroniser did not sample %b", label, middle));
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #5;
+        for (int i = 0; i < history_count && i < HISTORY_SIZE; i++)
+            check(history[i] !== gates(middle), $sformatf("%s: %s reached the enables", label, mode_name(middle)));
+        check_history(to, 1'b1, start, label);
+    endtask
+
+    // Assert reset in one phase of a change, then release it in a given mode
+    // Phase 0 is one clk cycle after the pins change, 1 is the release cycle, 2 is just after the new set closes.
+    task automatic reset_in_change(input logic [1:0] from, input logic [1:0] to, input int phase, input logic [1:0] released_in);
+        realtime start;
+        string label;
+        logic [5:0] expected;
+        int cycles;
+        label = $sformatf("%s to %s, reset in phase %0d, released in %s", mode_name(from), mode_name(to), phase,
+                          mode_name(released_in));
+        go_to(from);
+        @(posedge clk);
+        #5;
+        mode = to;
+
+        // Find the phase 2 ns after a clk edge
+        expected = phase == 0 ? gates(from) : phase == 1 ? 6'b0 : gates(to);
+        cycles = 0;
+        do begin
+            @(posedge clk);
+            #2;
+            cycles++;
+        end while ({dut.ref_en, dut.sig} !== expected && cycles < LATENCY_CYCLES);
+        check({dut.ref_en, dut.sig} === expected, $sformatf("%s: phase not reached", label));
+
+        rst_n = 1'b0;
+        #1;
+        check({dut.ref_en, dut.sig} === gates(LOW_PASS), $sformatf("%s: low-pass not applied at once", label));
+        mode = released_in;
+        repeat (3) @(posedge clk);
+        #5;
+        check({dut.ref_en, dut.sig} === gates(LOW_PASS), $sformatf("%s: low-pass not held in reset", label));
+
+        history_count = 0;
+        start = $realtime;
+        rst_n = 1'b1;
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #5;
+        check_history(released_in, released_in != LOW_PASS, start, label);
+    endtask
+
+    // Correlate out with the tone over 20 of its cycles
+    task automatic tone_gain(output real gain);
+        real sum_sin, sum_cos, phase;
+        int steps;
+        sum_sin = 0.0;
+        sum_cos = 0.0;
+        steps = $rtoi(20.0 / tone_hz * 1.0e9);
+        for (int n = 0; n < steps; n++) begin
+            #1.0;
+            phase = 2.0 * PI * tone_hz * $realtime * 1.0e-9;
+            sum_sin += (out - vcm) * $sin(phase);
+            sum_cos += (out - vcm) * $cos(phase);
+        end
+        gain = 2.0 * $sqrt(sum_sin * sum_sin + sum_cos * sum_cos) / steps / tone_amplitude;
+    endtask
+
+    // Stop a bench that hangs
+    initial begin
+        #2ms;
+        $fatal(1, "error: mode_ctrl_tb did not finish");
+    end
+
+    initial begin
+        real rest, early, late, low_pass_gain, notch_gain;
+        logic [1:0] from, to;
+
+        vdd = VDD;
+        vss = 0.0;
+        mode = LOW_PASS;
+        rst_n = 1'b1;
+
+        start_group("reset at power-up");
+        #3 rst_n = 1'b0;
+        #1;
+        check({dut.ref_en, dut.sig} === gates(LOW_PASS), "low-pass not applied at reset");
+        monitor_on = 1'b1;
+        repeat (4) @(posedge clk);
+        #5 rst_n = 1'b1;
+        go_to(LOW_PASS);
+        end_group;
+
+        start_group("mode changes in both orders and staying put");
+        for (int i = 0; i < 4; i++)
+            for (int j = 0; j < 4; j++)
+                change(i[1:0], j[1:0]);
+        end_group;
+
+        start_group("two-bit changes skewed 1 ns across a clk edge");
+        for (int i = 0; i < 4; i++) begin
+            from = i[1:0];
+            to = ~from;
+            skewed_change(from, to, 1);
+            skewed_change(from, to, 0);
+        end
+        end_group;
+
+        start_group("reset during a change");
+        for (int i = 0; i < 4; i++)
+            for (int j = 0; j < 4; j++)
+                if (i != j)
+                    for (int phase = 0; phase < 3; phase++) begin
+                        reset_in_change(i[1:0], j[1:0], phase, LOW_PASS);
+                        reset_in_change(i[1:0], j[1:0], phase, j[1:0]);
+                    end
+        end_group;
+
+        start_group("model output");
+
+        // Step vin by 50 mV in low-pass
+        go_to(LOW_PASS);
+        #3000;
+        rest = out - vcm;
+        vin_offset = 0.05;
+        #11;
+        early = out - vcm - rest;
+        #3000;
+        late = out - vcm - rest;
+        $display("  low-pass step of 50 mV: %0.1f mV after 10 ns, %0.1f mV after 3 us", early * 1.0e3, late * 1.0e3);
+        check(early < 0.3 * 0.05, "low-pass step reached out within 10 ns");
+        check(late > 0.9 * GAIN * 0.05 && late < 1.1 * GAIN * 0.05, "low-pass step did not settle at out");
+
+        // Compare a tone at f0 in low-pass and notch
+        vin_offset = 0.0;
+        tone_hz = F0_HZ;
+        tone_amplitude = 0.02;
+        #3000;
+        tone_gain(low_pass_gain);
+        go_to(NOTCH);
+        #3000;
+        tone_gain(notch_gain);
+        $display("  gain at f0: %0.3f in low-pass, %0.3f in notch", low_pass_gain, notch_gain);
+        check(low_pass_gain > 0.5 && low_pass_gain < 0.9, "low-pass gain at f0 out of range");
+        check(notch_gain < 0.1, "notch does not attenuate f0");
+        tone_amplitude = 0.0;
+        go_to(LOW_PASS);
+        end_group;
+
+        $display("checks run: %0d", checks);
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+endmodule
