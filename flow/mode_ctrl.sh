@@ -1,0 +1,78 @@
+#!/usr/bin/env bash
+# mode_ctrl flow
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+flow=$root/flow
+work=$root/build/flow
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+export TMPDIR=/tmp
+
+results=$work/results
+logs=$work/logs
+reports=$work/reports
+platform=$FLOW_HOME/platforms/ihp-sg13g2
+
+fail() {
+    echo "flow: $*" >&2
+    exit 1
+}
+
+# Start from an empty work area
+rm -rf "$work"
+mkdir -p "$work"
+
+# Run the stock flow one stage at a time
+orfs=(make -C "$work" -f "$FLOW_HOME/Makefile"
+      DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work"
+      RESULTS_DIR="$results" LOG_DIR="$logs" REPORTS_DIR="$reports"
+      OBJECTS_DIR="$work/objects" NUM_CORES=1)
+for stage in synth floorplan place cts route; do
+    echo "flow: $stage"
+    if ! "${orfs[@]}" "$stage" >"$work/make_$stage.log" 2>&1; then
+        tail -n 30 "$work/make_$stage.log" >&2
+        fail "$stage failed, see $work/make_$stage.log"
+    fi
+done
+
+routed=$results/5_route.odb
+drc_report=$reports/5_route_drc.rpt
+[[ -f $routed ]] || fail "no routed design $routed"
+[[ -f $drc_report ]] || fail "no route DRC report $drc_report"
+
+# Extract parasitics and check the routed design
+echo "flow: extraction and checks"
+export ROUTED_ODB=$routed
+export RCX_RULES=$platform/rcx_patterns.rules
+export SPEF_FILE=$results/mode_ctrl.spef
+export ANTENNA_REPORT=$reports/antenna.rpt
+checks_log=$reports/checks.log
+openroad -no_init -no_splash -threads 1 -exit "$flow/extract.tcl" >"$checks_log" 2>&1 \
+    || fail "extraction failed, see $checks_log"
+grep -q '^\*C_UNIT 1 PF' "$SPEF_FILE" || fail "unexpected capacitance unit in $SPEF_FILE"
+area=$(grep -h '^Design area' "$checks_log") || fail "no design area in $checks_log"
+echo "flow: ${area,}"
+
+# Time each corner in its own session
+# The kit's extraction rules have a single corner, so capacitance is scaled
+# 12% up at slow and 12% down at fast, about the spread that `signoff help timing` gives.
+export SDC_PATH=$flow/mode_ctrl.sdc
+timing_arguments=()
+for corner in slow fast; do
+    echo "flow: timing at $corner"
+    case $corner in
+        slow) scale=1.12 lib=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+        fast) scale=0.88 lib=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    esac
+    export CORNER_LIB=$lib
+    export CORNER_SPEF=$results/mode_ctrl_$corner.spef
+    sed "0,/^\*C_UNIT 1 PF/s//*C_UNIT $scale PF/" "$SPEF_FILE" >"$CORNER_SPEF"
+    timing_report=$reports/timing_$corner.rpt
+    openroad -no_init -no_splash -threads 1 -exit "$flow/timing.tcl" >"$timing_report" 2>&1 \
+        || fail "timing at $corner failed, see $timing_report"
+    timing_arguments+=(--timing "$corner" "$timing_report")
+done
+
+# Turn the reports into the figures
+echo "flow: figures"
+python3 "$flow/flow_figures.py" "${timing_arguments[@]}" --drc "$drc_report" --checks "$checks_log"
