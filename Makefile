@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test rules signoff check clean
+.PHONY: all rtl test rules signoff check model-records clean
 
 # typical low-pass AC response: f0, Q, the 100 kHz gain and the stop band at out
 all: rtl
@@ -24,6 +24,10 @@ test:
 rules: layout
 	python3 layout/rules/lu_b.py build/gds/core.gds
 	python3 layout/rules/wide_metal.py build/gds/core.gds
+
+# long records on the model, written to doc/model_records.rst
+model-records: rtl layout
+	python3 model/records.py
 
 signoff: rtl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
