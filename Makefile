@@ -10,6 +10,7 @@ all: rtl
 
 include layout/layout.mk
 include crossings/crossings.mk
+include doc/plots.mk
 
 rtl: build/mode_ctrl.vvp
 
