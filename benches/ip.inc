@@ -1,4 +1,8 @@
 * IP fixture: the whole circuit with its logic, from power-up
+* The mode logic runs as its RTL in Icarus through d_cosim, not as the routed netlist in
+* the kit's standard-cell SPICE. Its 50 MHz clock edges would hold ngspice to sub-nanosecond
+* steps through these microsecond runs. The routed netlist comes from the same RTL and its
+* timing is held by the flow rows; no equivalence check between the two is run.
 .include ../cells/dvcc_filter.spice
 
 * supply: ramp to 1.32 V, settle, then step to the corner supply in 100 ns

@@ -1,11 +1,40 @@
 dvcc_filter datasheet
 =====================
 
-dvcc_filter is a single-DVCC biquad for IHP SG13G2. The DVCC forces v(x) - v(vref) = v(y1) - v(y2) and copies the current of its X stage to Z. With R1 from o to x, R2 from x to input a, C1 from o to input b and C2 from z to input c, and y1 = o, y2 = z, the output o is a second-order response whose type is set by what drives a, b and c. Because C2 = 2 C1 (drawn as 4.37 pF and 2.17 pF) and R1 = R2 (9.58 kOhm at tt in the switch testbench), Q is close to 0.71 and the band-pass gain at f0 is -1. The output buffer copies o to the pin out and drives 2 pF.
+dvcc_filter is a second-order continuous-time filter for IHP SG13G2, made of sg13_lv devices only. Its main mode is a 4.8 MHz Butterworth low-pass that you place ahead of the sampler of a droop or current-sense monitor. The same core gives band-pass, high-pass and notch responses when you change the mode pins. The filter runs from 1.08 to 1.32 V over 0 to 110 C, and its signal sits at one third of the supply.
 
-.. image:: response_tt.png
+One differential voltage current conveyor (DVCC) forces v(x) - v(vref) = v(y1) - v(y2) and copies the current of its X stage to Z. R1 runs from the output node o to x, R2 from x to input a, C1 from o to input b and C2 from z to input c, with y1 = o and y2 = z. What the input switches connect to a, b and c sets the response. C2 = 2 C1 (4.37 and 2.17 pF drawn) and R1 = R2 (about 9.6 kOhm at tt) set Q near 0.71 and a band-pass gain of -1 at f0. An output buffer copies o to the pin out and drives up to 2 pF.
 
-The curves come from `python3 doc/plot_response.py` (schematic core, tt, 1.2 V, 27 C, 100 Ohm source, 2 pF load), read from the vin pin to out. The low-pass curve has a notch near 22 MHz and then a floor near -27 dB up to about 100 MHz, before it falls again. Above the X loop's crossing (64 MHz at tt, `signoff sim` of the stab testbench on the schematic core) the X port no longer holds x, so input a reaches o through R2 and R1. On the extracted core the floor is -25.0 dB at fast and 110 C (the CI run named in the README), which misses the project's own -30 dB stop-band row. You must allow for it when you choose the sampling rate behind the filter.
+Block diagram
+-------------
+
+::
+
+                  clk rst_n mode[1:0]
+                         |
+                    [mode_ctrl]  sig_a..c, ref_a..c
+                         |
+    vin --+--[sw_a]-- R2 -- x --R1--+-- o --[out_buf]-- out (2 pF)
+          |                         |
+          +--[sw_b]-- C1 -----------+      [core: dvcc + bias_ref, drawn]
+          +--[sw_c]-- C2 -- z              y1 = o, y2 = z = Z, X = x
+                                  [vcm_ref] -- vcm (pin, sw_a reference), tap (vref)
+
+Ports
+-----
+
+======== ========= ==============================================================
+Pin      Direction Function
+======== ========= ==============================================================
+vdd      supply    1.08 to 1.32 V
+vss      supply    ground
+vin      input     signal, centred on vcm, from 100 Ohm or less
+vcm      output    common-mode reference at vdd/3, for the stage that drives vin
+out      output    filter output, centred on vcm, up to 2 pF
+clk      input     mode clock, 50 MHz
+rst_n    input     asynchronous reset, active low
+mode1:0  input     mode select, sampled on clk
+======== ========= ==============================================================
 
 Modes
 -----
@@ -19,43 +48,104 @@ High-pass  10        vcm     vin     vin     unity high-frequency gain
 Notch      11        vin     vin     vin     zero at f0
 ========== ========= ======= ======= ======= ==========================
 
-mode[1:0] is sampled by two flip-flops on clk (50 MHz) and acted on only when the synchronised code is the same on two cycles in a row, so a skewed two-bit change never passes through a third mode. On a change every switch opens for one clk cycle before the new set closes. rst_n low applies low-pass at once, and low-pass holds for two clk cycles after rst_n rises. A change on the pins reaches the switches after three to five clk cycles.
+mode_ctrl samples mode[1:0] through two flip-flops and acts only on a code that it sees on two clk cycles in a row, so a two-bit change whose bits arrive on different edges never passes through a third mode. On a change every switch opens for one clk cycle before the new set closes. A change on the pins reaches the switches after three to five clk cycles (80 ns in the mode-change plot below). rst_n low applies low-pass at once, without a clock, and low-pass holds for two clk cycles after rst_n rises.
 
-Ports
------
+A change of b or c between vss and vin steps o and z by about vcm, and out shows a spike of up to 0.3 V that settles within a few microseconds (mode-change plot). Do not change the mode while the sampler behind the filter is in use.
 
-======== ========= ==========================================================
-Pin      Direction Function
-======== ========= ==========================================================
-vdd      supply    1.08 to 1.32 V
-vss      supply    ground, tied to the simulator's node 0 in testbenches
-vin      input     signal, centred on vcm, 200 mVpp, from 100 Ohm or less
-vcm      output    common-mode reference, vdd/3, for the stage that drives vin (see below)
-out      output    filter output, centred on vcm, up to 2 pF
-clk      input     50 MHz mode clock
-rst_n    input     asynchronous reset, low active
-mode1:0  input     mode select
-======== ========= ==========================================================
+Note that reset during band-pass, high-pass or notch turns the signal gates of b and c off and their reference gates on in the same event. For the length of that one gate transition, vin may be connected to vss through the switches of b and c.
 
 Operating conditions
 --------------------
 
-The figures hold for 1.08 to 1.32 V and 0 to 110 C. The signal common mode is vdd/3 (0.36 V at 1.08 V), so every input stage is PMOS. The source that drives vin must reference vcm, and its impedance of 100 Ohm is used in every testbench. The vcm tap settles within 8 us of the supply ramp, so the filter output is valid about 10 us after power-up. In the whole-circuit testbench the rail first settles at 1.32 V and then steps to the corner's supply in 100 ns, 8 us before the measured period of its tone. Block-level ngspice runs of out_buf and vcm_ref during design, which are not part of CI, gave the quasi-floating gate of the output buffer a time constant of 0.6 us or less and the tap filter one of 1.7 to 2.4 us.
+=========================== ========================== ====================================
+Condition                   Value                      Note
+=========================== ========================== ====================================
+Supply                      1.08 to 1.32 V             locked corners at 1.08, 1.2, 1.32 V
+Temperature                 0 to 110 C                 corners at 0, 27, 110 C
+Input common mode           vcm (vdd/3)                drive vin from a stage referenced to vcm
+Input swing                 200 mVpp                   THD row; the model clips above 0.8 Vpp
+Source impedance of vin     100 Ohm                    used in every testbench
+Load on out                 2 pF                       used in every testbench
+Clock                       50 MHz                     the flow times 20 ns with a 5% derate
+=========================== ========================== ====================================
 
-Signal on vcm
--------------
+The vcm tap settles within 10 us of the supply ramp (start-up plot). The whole-circuit testbench first settles the rail at 1.32 V and then steps it to the corner's supply in 100 ns, 8 us before it measures its tone. Block runs of out_buf and vcm_ref during design, which are not part of CI, gave the quasi-floating gate of the output buffer a time constant of 0.6 us or less and the tap filter one of 1.7 to 2.4 us.
 
-vcm is the reference of input a in band-pass and high-pass, so it carries part of the signal. A stage that drives vin and is referenced to vcm sees this share in its own reference. The table gives it as a share of the signal at the vin pin (AC runs of the whole filter at tt with the schematic core, outside CI).
+Electrical characteristics
+--------------------------
 
-========== ======================== ==================
-Mode       Share at 100 kHz         Share at f0
-========== ======================== ==================
-Low-pass   0.31%                    0.30%
-Band-pass  0.08%                    3.7%
-High-pass  0.04%                    1.7%
-========== ======================== ==================
+Each figure is the least, the typical and the greatest value over the locked corners: tt (1.2 V, 27 C, typical passives), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 110 C, bcs passives), at both temperature ends where the row asks for them, and over 100 fixed-seed mismatch samples at slow for the statistical rows. "Extracted core" means that the DVCC and its bias are simulated from their drawn layout with capacitance only, and vcm_ref, out_buf and in_switch from their schematics with junction areas and estimated wire loads. The stretch rows (PSRR and the two rows at 1.0 V) come last. A row whose Min and Max are equal is measured at one corner or as one statistic.
 
-In low-pass the share comes from the gate capacitance of the DVCC's vref input into the tap filter. In band-pass and high-pass the R2 current flows through the follower's output impedance.
+.. include:: characteristics.rst
+
+The low-pass stop band misses the project's own -30 dB row at every corner. Above the X loop's crossing the X port no longer holds x, so input a reaches o through R2 and R1, and the response rises back to between -27 and -25 dB from about 40 to 150 MHz before it falls again. You must allow for this floor when you choose the sampling rate behind the filter. The three attempts to lower it are recorded in doc/attempts.
+
+Typical curves
+--------------
+
+The curves come from `make plots` (doc/plots/make_plots.py). Each runs through signoff at the corner named in its title, with the extracted core.
+
+.. image:: lowpass_corners.png
+
+Low-pass magnitude and phase at out against vin at the three corners. The notch near 20 MHz and the phase jump there come from the path through R2 and R1 described above.
+
+.. image:: modes_tt.png
+
+The four modes at tt. The band-pass peak is -0.10 dB at 5.07 MHz, and the notch is 34 dB deep at 4.92 MHz.
+
+.. image:: stopband_corners.png
+
+The low-pass stop band to 1 GHz at the three corners, with the -30 dB line of the stop-band row.
+
+.. image:: offset_slow.png
+
+Output offset against vcm over the 100 mismatch samples at slow (sigma 2.52 mV).
+
+.. image:: startup_tt.png
+
+Start-up of the whole circuit from a 1 us supply ramp at tt. vcm and out are within 1% of their final values 9.4 us after the ramp starts.
+
+.. image:: mode_change_tt.png
+
+The whole circuit with its mode logic stepped through the four modes under a 2.4 MHz tone at tt.
+
+Real-number model
+-----------------
+
+model/dvcc_filter.sv is a real-number SystemVerilog model for chip simulation, with the ports of the IP (analog pins as ``real``, mode as ``logic [1:0]``). It contains mode_ctrl itself, so the switch sequence is the RTL's. The filter runs in discrete time with a step of STEP_NS (1 ns), using the bilinear form with f0 prewarped.
+
+============ ====================================================================
+Parameter    Meaning
+============ ====================================================================
+F0_HZ        f0 of the biquad at o, read at -90 degrees
+Q            Q of the biquad at o
+GAIN         pass-band gain from vin to out
+F_BUF_HZ     pole of the output buffer
+OFFSET_V     offset of out against vcm
+FLOOR        stop-band floor of input a, as a gain
+K3           cubic compression of o (1/V^2), 0 by default
+NOISE_V      output noise from 10 kHz to 10 MHz (rms), 0 by default
+VDD_MIN/MAX  supply range; outside it the model prints a warning
+============ ====================================================================
+
+The model testbench (model/model_f0.py) derives the first six parameters at each corner from block runs: the passives as two-ports, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0 and compares its f0 at out with that of the whole transistor filter, both read at -90 degrees. The parameters below come from the signoff run of commit cbf27ca, with the core extracted.
+
+====== ======== ====== ====== ======== ========= ====== ================== ==========
+Corner F0_HZ    Q      GAIN   F_BUF_HZ OFFSET_V  FLOOR  f0 model/filter    model_f0
+====== ======== ====== ====== ======== ========= ====== ================== ==========
+tt     5.063e6  0.695  0.989  118.6e6  -0.66 mV  0.047  4.932 / 4.892 MHz  0.82%
+slow   4.209e6  0.695  0.989  83.7e6   0.36 mV   0.043  4.076 / 4.068 MHz  0.19%
+fast   6.137e6  0.677  0.979  154.1e6  -3.91 mV  0.056  5.997 / 5.904 MHz  1.58%
+====== ======== ====== ====== ======== ========= ====== ================== ==========
+
+Q is not compared with the transistors. Only f0 is held to them, by the model_f0 row. `make model-records` runs the model for records too long for CI, low-pass linearity from 10 mVpp to 0.9 Vpp, a spectrum of 2^20 samples with noise, and every ordered mode change under a tone. doc/model_records.rst gives the results and the command.
+
+Mode logic
+----------
+
+mode_ctrl (rtl/mode_ctrl.sv) goes through the kit's OpenROAD flow in flow/mode_ctrl.sh. It places 81 standard cells, 17 of them flip-flops, in 1437 um2 of cell area. Timed at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) with a 5% derate, its worst slack is 0.11 ns (hold at fast), and routing leaves no DRC, antenna or open violation. The testbench tb/mode_ctrl_tb.sv checks every mode pair, skewed two-bit changes, break-before-make and reset during a change, and tb/mode_ctrl_reset_tb.sv checks that no output is unknown after reset.
+
+In the whole-circuit testbenches the logic runs as its RTL in Icarus through ngspice's d_cosim, not as the routed netlist in the kit's standard-cell SPICE. The routed netlist is synthesised from the same RTL, but no equivalence check between the two is run.
 
 Blocks
 ------
@@ -86,13 +176,31 @@ out_buf      inn, inverting input     out
 vcm_ref      fb, inverting input      vcm
 ============ ======================== ===================================
 
-The DVCC takes only pbias from the bias block. Its NMOS devices are biased by the loop and by its own cascode bias.
+Signal on vcm
+-------------
 
-Figures
--------
+vcm is the reference of input a in band-pass and high-pass, so it carries part of the signal. A stage that drives vin and is referenced to vcm sees this share in its own reference. The table gives it as a share of the signal at the vin pin (AC runs of the whole filter at tt with the schematic core, outside CI).
 
-The results table of the README lists every row with the run that made it. The core is simulated from its extracted layout (capacitance only) and the other blocks from their schematics, with junction areas and estimated wire loads. doc/crossings.rst gives the runs at the crossings of the specification's ranges.
+========== ======================== ==================
+Mode       Share at 100 kHz         Share at f0
+========== ======================== ==================
+Low-pass   0.31%                    0.30%
+Band-pass  0.08%                    3.7%
+High-pass  0.04%                    1.7%
+========== ======================== ==================
+
+Layout
+------
 
 .. image:: core_layout.png
 
-The core layout comes from `make plot-layout`.
+The core (dvcc and bias_ref) is drawn by layout/core.py in 5710 um2 (`make plot-layout` draws the image). The two input pairs are common-centroid with dummies, the X and Z stages and the mirror are interdigitated, and the PMOS sources form a common-centroid quad. The rest of the IP is not drawn. The passives, switches, vcm_ref and out_buf are simulated from their schematics, and mode_ctrl is placed and routed on its own by the flow.
+
+What was not run
+----------------
+
+- A layout of the whole IP, and its DRC, LVS and extraction. Only the core is drawn.
+- The routed mode_ctrl in the kit's standard-cell SPICE, an equivalence check of its netlist against the RTL, and KLayout DRC of its layout. The flow stops after routing.
+- Band-pass, high-pass and notch at slow and fast. The modes row runs at tt, as the specification asks.
+- Transistor noise in transients. ngspice's devices are silent there, so the noise row comes from .noise and the model's spectrum record uses the noise row's figure.
+- The block runs of out_buf and vcm_ref that set their time constants, and the AC runs behind the signal on vcm, are not part of CI.

@@ -100,3 +100,21 @@ Crossings
 - Both together gave 2.83 uS, and THD at fast improved to -54 dB. Drawn and extracted, however, they raised the modes row to 1.006 dB and the Z error to 192 nA at slow, so they were taken back out.
 
 Q is 0.69 at that corner, so the effect on the filter is small, and the case stands in signoff/pending.
+
+Model and logic
+---------------
+
+The model's parameters are composed from block runs at each corner: the passives as two-ports, the core with its wire loads as a three-port (o, x and z), and the output buffer's gain and input admittance. The figures below come from `signoff sim` runs of the model testbench, with the core extracted.
+
+**A fault that the model tracked.** The first circuit fault for the model drew the input switch's pass NMOS at 4 um. It moved the transistors' f0 by 2%, and model_f0 read 2.9% at tt and 3.4% at slow and fast, which is too close to the row to count as a catch. A 2 um length moved f0 even less. The fault now draws the device as one 2 um finger, which gives 5.2 to 6.7%. The model takes the switches as ideal, because switch_ron holds them under 2% of R2, so model_f0 is the row that sees a switch gone wrong.
+
+**Buffer pole above the step rate.** A test that gave the model a buffer pole at 1 THz with a 1 ns step read no -90 degree crossing. The prewarped bilinear form maps a pole above half the step rate to a wrong one. The model now stops with an error when f0 or the buffer pole lies above a quarter of the step rate.
+
+**Noise read high in the long record.** The first output spectrum read 146 uV of noise where the samples held 130 uV. The 500 kHz tone is not coherent in 2^20 samples at 1 ns, and the sidelobes of a Blackman window leaked it into the noise bins. A four-term Blackman-Harris window, with 8 bins kept clear around each harmonic, reads 129.6 uV.
+
+**Noise in the distortion bins.** At 10 mVpp the linearity record read -45.7 dB, because the model's 136 uV of noise filled the harmonic bins of a 40 us window. The linearity record runs with the model's noise off, and the spectrum record gives the noise.
+
+**Unconstrained mode inputs in the flow.** With only a maximum delay on the asynchronous mode and reset inputs, OpenSTA warned of missing input delays and left the D pins of the first synchroniser stage unconstrained. An input delay of 0 against clk on those ports cleared the warnings, and the maximum delay of 20 ns stays.
+
+**Unknown check in Icarus.** In the reset testbench, $isunknown on an element of a packed array picked by a variable index returned a wrong result in Icarus 13. The testbench copies the element into a plain variable before the check.
+

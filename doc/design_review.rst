@@ -22,7 +22,7 @@ First review
 7   vcm follower impedance broke R1 = R2 in band-pass    Medium   1:4 follower, 3.9% of R2 at tt. Adding it to R1 lowered the    modes, vcm_impedance
     and high-pass                                                 band-pass peak, so R1 = R2 is kept
 8   Capacitance on o divided C1                          Medium   Counted in C1, which is sized for the built circuit           modes
-9   Skewed mode bits passed through a third mode         Medium   mode_ctrl acts on a code seen on two cycles in a row          modes, logic_bench (pending)
+9   Skewed mode bits passed through a third mode         Medium   mode_ctrl acts on a code seen on two cycles in a row          logic_bench, fault mode_ctrl_single_cycle
 10  Supply ripple reached o through the vdd/3 tap        Medium   tap filtered below 100 kHz                                    psrr (stretch, 24.0 dB), startup
 11  Offset budget used typical R2 at slow                Medium   Budget uses R2 at wcs with margin                             mc_offset
 12  Input pairs at slow left too little for the tail     Low      Pair wells tied to their sources, weak-inversion pairs        thd, func, crossing runs
@@ -65,3 +65,34 @@ Review of the first cut
 17  Band-pass read -0.82 dB at f0 against the source     Low      Read at the vin pin, -0.10 dB. The rest is the reference     modes
     riding on vcm                                                 impedance of input a in R2
 === ==================================================== ======== ============================================================ ==============================================
+
+Model and logic
+---------------
+
+These cases were met while the model, the logic testbench and the flow were built. No architecture change followed from them.
+
+=== ==================================================== ======== ============================================================ ==============================================
+#   Failing case                                         Severity Fix                                                          Covered by
+=== ==================================================== ======== ============================================================ ==============================================
+18  Reset during band-pass, high-pass or notch turns     Low      None. Reset is not used under signal, and the overlap lasts  logic_bench (reset during a change, RTL only).
+    the signal gates of b and c off and their reference           one gate transition of the switch drivers. The datasheet     Not shown at gate level
+    gates on in one event                                         states it
+19  The model takes the input switches as ideal, so a    Medium   model_f0 compares the model with the whole transistor        model_f0, fault narrow_input_switch
+    switch that no longer meets switch_ron leaves the             filter at every corner
+    model's f0 behind the transistors'
+=== ==================================================== ======== ============================================================ ==============================================
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project. All four are caught in CI.
+
+=========================== ============================================================ ==========================
+Fault                       Slip                                                         Caught by
+=========================== ============================================================ ==========================
+swapped_capacitors          C1 and C2 swapped in the filter                              lp_q
+narrow_input_switch         the pass NMOS of every input switch is one 2 um finger       model_f0
+layout_swapped_x_pair       gates of MB1 and MB2 swapped in layout/core.py               lvs (core configuration)
+mode_ctrl_single_cycle      mode_last loaded from the first synchroniser stage           logic_bench
+=========================== ============================================================ ==========================
+
