@@ -14,7 +14,7 @@ dvcc_filter is a second-order continuous-time filter IP for IHP SG13G2, built fr
                                [vcm_ref] -- vcm (pin, sw_a reference), tap (vref)
 ```
 
-The datasheet (doc/datasheet.rst) gives the ports, modes and operating conditions. The design notes (doc/design_notes.rst) keep each design failure met on the way, and the design review table (doc/design_review.rst) names the test that covers each finding.
+The datasheet (doc/datasheet.rst) gives the ports, modes, operating conditions, electrical characteristics, typical curves and the real-number model (model/dvcc_filter.sv). The design notes (doc/design_notes.rst) keep each design failure met on the way, and the design review table (doc/design_review.rst) names the test that covers each finding.
 
 ## Results
 
@@ -65,7 +65,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 ## Running
 
-The test command is `make check`, which CI calls through `.ci/run`. It runs the measurement and rule-script tests (pytest), draws the core, measures LU.b and the wide-metal rules on it, compiles the mode logic for d_cosim and runs `signoff run` on each configuration in signoff/. `.ci/run` then prints signoff/pending. A whole run takes between two and three minutes on eight cores.
+The test command is `make check`, which CI calls through `.ci/run`. It runs the measurement and rule-script tests (pytest), draws the core, measures LU.b and the wide-metal rules on it, compiles the mode logic for d_cosim and runs `signoff run` on each configuration in signoff/. Within the main configuration, the model testbench composes the model's parameters from block runs at each corner and compares its f0 with the transistors, the logic testbench runs the mode logic's self-checking testbench and reset test in Icarus, and the flow testbench takes mode_ctrl through the OpenROAD flow and times it at slow and fast. `.ci/run` then prints signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -74,8 +74,11 @@ The test command is `make check`, which CI calls through `.ci/run`. It runs the 
 | `make layout` | draws the core into build/gds/core.gds |
 | `make plot-layout` | redraws doc/core_layout.png |
 | `make crossings` | the crossing runs of doc/crossings.rst, outside CI |
+| `make plots` | redraws the datasheet's curves through signoff (needs matplotlib) |
+| `make model-records` | the model's linearity, spectrum and mode-change records in doc/model_records.rst |
+| `bash flow/mode_ctrl.sh` | the mode logic's flow alone, into build/flow |
+| `bash tb/logic.sh` | the mode logic's testbench and reset test alone |
 | `signoff sim signoff/dvcc_filter.toml BENCH --corner tt` | one testbench at one corner while you work |
 | `signoff extract signoff/core.toml core` | the extracted core, in build/extracted/core.spice |
-| `python3 doc/plot_response.py` | redraws doc/response_tt.png (needs matplotlib) |
 
-You need ngspice with the OSDI models of the kit, Icarus Verilog with ngspice's ivlng library, the kit under PDK_ROOT, KLayout's Python module (pip package klayout), Python 3 with pytest, and `signoff`.
+You need ngspice with the OSDI models of the kit, Icarus Verilog with ngspice's ivlng library, the kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys, KLayout's Python module (pip package klayout), Python 3 with pytest and NumPy, and `signoff`.
