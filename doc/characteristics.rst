@@ -1,4 +1,4 @@
-.. Written by doc/characteristics.py from the signoff run of commit cbf27ca. Edit the generator, not this file.
+.. Written by doc/characteristics.py from the CI run of commit 9cacf25. Edit the generator, not this file.
 
 ================================================================================================ ========= ================ ======== ==== ========================== ============================
 Figure                                                                                           Min       Typ              Max      Unit Limit                      Simulated
@@ -29,7 +29,7 @@ Error of the DVCC current transfer i(z)/i(x) at 10 MHz                          
 Output conductance of the Z port                                                                 0.9441    1.073            2.317    uS   at most 3                  extracted core
 Z error current in the filter's DC connection, sigma over mismatch at 1.08 V, slow, 0 C          178.4                      178.4    nA   at most 180                extracted core
 Impedance that input a sees through its switch to vcm, up to 10 MHz, against R2                  3.16      3.354            3.983    %    at most 5                  extracted core
-Error of the core's current transfer i(z)/i(x) at 10 MHz, on the extracted core                  0.7159    0.7159           1.001    %    at most 2                  extracted core
+Error of the core's current transfer i(z)/i(x) at 10 MHz, on the extracted core                  0.5677    0.5922           0.79     %    at most 2                  extracted core
 PSRR at 1 MHz                                                                                    24.04     25.12            25.34    dB   at least 30                extracted core
 Low-pass pole frequency at 1.0 V                                                                 4.055     4.862            5.879    MHz  at least 3.5, at most 6.5  extracted core
 Whole circuit at 1.0 V: low-pass gain of a 500 kHz tone                                          -0.3856   -0.1378          -0.1081  dB   at least -0.5, at most 0.3 extracted core

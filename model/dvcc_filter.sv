@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module dvcc_filter #(
-    parameter real F0_HZ     = 4.85e6,  // low-pass f0, read at -90 degrees
+    parameter real F0_HZ     = 4.85e6,  // biquad f0 at o, read at -90 degrees
     parameter real Q         = 0.715,
     parameter real GAIN      = 0.988,   // pass-band gain, linear
     parameter real F_BUF_HZ  = 150.0e6, // output buffer pole

@@ -18,7 +18,7 @@ The datasheet (doc/datasheet.rst) gives the ports, modes, operating conditions, 
 
 ## Results
 
-The figures below come from the CI run of commit fd0e02d (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml and signoff/dvcc_filter.toml and took 138 s on eight cores). The core (dvcc and bias_ref) is simulated from its drawn layout, extracted with capacitance only. vcm_ref, out_buf and in_switch are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks, and the core's schematic carries none. Each figure is the one nearest its limit over the three corners (tt 1.2 V 27 C, slow 1.08 V 0 C with wcs passives, fast 1.32 V 110 C with bcs passives), and over both temperature ends where the row asks for them.
+The figures below come from the CI run of commit 9cacf25 (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml and signoff/dvcc_filter.toml and took 162 s on eight cores). The core (dvcc and bias_ref) is simulated from its drawn layout, extracted with capacitance only. vcm_ref, out_buf and in_switch are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks, and the core's schematic carries none. Each figure is the one nearest its limit over the three corners (tt 1.2 V 27 C, slow 1.08 V 0 C with wcs passives, fast 1.32 V 110 C with bcs passives), and over both temperature ends where the row asks for them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -43,8 +43,10 @@ The figures below come from the CI run of commit fd0e02d (`bash .ci/run` on a cl
 | f0 at 1.0 V (stretch) | 3.5 to 6.5 MHz | 4.06 MHz | slow | met |
 | Whole circuit at 1.0 V (stretch) | -0.5 to +0.3 dB | -0.39 dB | fast | met |
 | Core area (reported only) | | 5710 um2 | drawn core | |
-| Model f0 against transistors | within 3% | | | not built |
-| Mode logic bench, flow slack and DRC | 0 failures, slack 0 or more, 0 violations | | | not built |
+| Model f0 against the transistors (model against extracted core) | within 3% | 1.58% | fast | met |
+| Mode logic testbench and reset test (RTL and model) | 0 failures | 0 | Icarus | met |
+| Mode logic slack, slow and fast with a 5% derate (routed netlist) | 0 ns or more | 0.11 ns | hold at fast | met |
+| Mode logic routing, DRC and antenna violations | 0 | 0 | routed layout | met |
 
 The project's own rows, from the budgets of the architecture and the review of the first cut:
 
@@ -57,7 +59,7 @@ The project's own rows, from the budgets of the architecture and the review of t
 | Reference impedance seen by input a, to 10 MHz | below 5% of R2 | 3.98% | slow | met |
 | Core alone: i(z)/i(x) error at 10 MHz (signoff/core.toml) | below 2% | 0.79% | slow | met |
 
-The core configuration also shows no DRC error in the kit's deck and an LVS match, and `make check` runs the project's own LU.b and wide-metal scripts on the same GDS with no violation. Every row that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The crossing runs (doc/crossings.rst) meet every locked row, and they miss the stop band at all six crossings and the Z conductance at ff, 1.08 V, 110 C.
+The core configuration also shows no DRC error in the kit's deck and an LVS match, and `make check` runs the project's own LU.b and wide-metal scripts on the same GDS with no violation. Every row that is not met is listed, with its reason, in signoff/pending, which CI prints. The planted faults (two in circuits, one in the core layout and one in the mode logic) are all caught in the same run. The crossing runs (doc/crossings.rst) meet every locked row, and they miss the stop band at all six crossings and the Z conductance at ff, 1.08 V, 110 C.
 
 ## Sign-off
 
