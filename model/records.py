@@ -176,11 +176,11 @@ def write_record(parameters, thd_db, noise_uv, linearity, spectrum, changes, spr
              "deviation of out from vcm in the 6 us after the change, and the tone is read over the next 4 us. "
              f"Every visit to a mode settled to the same tone within {spread_db:.3f} dB.",
              "",
-             "========== ========== ========== ==========",
-             "From       To         Peak (mV)  Tone (mV)",
-             "========== ========== ========== =========="]
+             "========== ========== ========== ===========",
+             "From       To         Peak (mV)  Tone (mVpk)",
+             "========== ========== ========== ==========="]
     text += [f"{MODES[int(start)]:<10} {MODES[int(end)]:<10} {peak:<10.1f} {amplitude:.1f}" for start, end, peak, amplitude in changes]
-    text += ["========== ========== ========== ==========", ""]
+    text += ["========== ========== ========== ===========", ""]
     (ROOT / "doc" / "model_records.rst").write_text("\n".join(text))
     print("wrote doc/model_records.rst", flush=True)
 

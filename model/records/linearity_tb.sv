@@ -45,7 +45,7 @@ module linearity_tb;
             for (n = -4000; n < STEPS; n = n + 1) begin
                 phase = 2.0 * PI * FREQUENCY * n * 1.0e-9;
                 deviation = out - vcm;
-                if (n > 0)
+                if (n >= 0)
                     for (h = 1; h <= 5; h = h + 1) begin
                         sums_sin[h] = sums_sin[h] + deviation * $sin(h * (phase - 2.0 * PI * FREQUENCY * 1.0e-9));
                         sums_cos[h] = sums_cos[h] + deviation * $cos(h * (phase - 2.0 * PI * FREQUENCY * 1.0e-9));
@@ -57,7 +57,7 @@ module linearity_tb;
             harmonics = 0.0;
             for (h = 2; h <= 5; h = h + 1) harmonics = harmonics + sums_sin[h] * sums_sin[h] + sums_cos[h] * sums_cos[h];
             $display("linearity %0.3f %0.3f %0.2f", amplitudes[k],
-                     20.0 * $log10(2.0 * fundamental / (STEPS - 1) / amplitude),
+                     20.0 * $log10(2.0 * fundamental / STEPS / amplitude),
                      10.0 * $log10(harmonics / (fundamental * fundamental) + 1.0e-30));
         end
         $finish;
