@@ -83,7 +83,7 @@ The low-pass stop band misses the project's own -30 dB row at every corner. Abov
 Typical curves
 --------------
 
-The curves come from `make plots` (doc/plots/make_plots.py). Each runs through signoff at the corner named in its title, with the extracted core.
+The curves come from `make plots` (doc/plots/make_plots.py) on commit da844a0. Each runs through signoff at the corner named in its title, with the extracted core.
 
 .. image:: lowpass_corners.png
 
