@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -150,12 +151,14 @@ def read_tones(text, expected):
     return np.array(frequency), np.array(response)
 
 
-def run(command, folder):
+# Run a tool, keep its log, and fail on its exit status or an error line
+def run(command, folder, log):
     print("running", " ".join(str(word) for word in command), flush=True)
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / f"{Path(str(command[-1])).stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower().replace("reltol", ""):
-        raise MeasureError(f"{' '.join(str(word) for word in command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    output = result.stdout + result.stderr
+    (folder / log).write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error\b|\berror:", output, re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"{' '.join(str(word) for word in command)} failed, see {log}:\n{output[-2000:]}")
     return result.stdout
 
 
@@ -184,7 +187,7 @@ def main():
 
     # Simulate the blocks and the whole filter
     for deck in DECKS:
-        run(["ngspice", "-b", deck], folder)
+        run(["ngspice", "-b", deck], folder, deck.replace(".sp", ".log"))
 
     # Passives as admittances
     drive_p = load_table(folder / "passives_p.txt")
@@ -217,8 +220,9 @@ def main():
     (folder / "tones.txt").write_text("".join(f"{tone:.6e}\n" for tone in tones))
     overrides = [f"-Ptb_tones.{name}={value:.9g}" for name, value in parameters.items()] + [f"-Ptb_tones.VDD={vdd}"]
     run(["iverilog", "-g2012", "-o", "model.vvp", *overrides,
-         str(ROOT / "model" / "tb_tones.sv"), str(ROOT / "model" / "dvcc_filter.sv"), str(ROOT / "rtl" / "mode_ctrl.sv")], folder)
-    model_frequency, model_response = read_tones(run(["vvp", "-n", "model.vvp"], folder), len(tones))
+         str(ROOT / "model" / "tb_tones.sv"), str(ROOT / "model" / "dvcc_filter.sv"), str(ROOT / "rtl" / "mode_ctrl.sv")],
+        folder, "compile.log")
+    model_frequency, model_response = read_tones(run(["vvp", "-n", "model.vvp"], folder, "model.log"), len(tones))
 
     # Read f0 the same way on both
     reference = load_table(folder / "reference.txt")

@@ -168,3 +168,16 @@ def test_model_tones_give_its_f0(tmp_path):
     expected = biquad(FREQUENCY, f0, 0.707) / (1 + 1j * FREQUENCY / 100e6)
     assert model_f0.phase_crossing(frequency, response) == pytest.approx(model_f0.phase_crossing(FREQUENCY, expected), rel=3e-3)
     assert abs(response[0]) == pytest.approx(abs(model_f0.interpolate(FREQUENCY, expected, tones[0])), rel=1e-2)
+
+
+# Tool runs
+
+@pytest.mark.parametrize("command", [["sh", "-c", "echo 'Error: no such vector vx'"], ["sh", "-c", "exit 3"]])
+def test_run_fails_on_an_error_line_or_status(tmp_path, command):
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.run(command, tmp_path, "tool.log")
+    assert (tmp_path / "tool.log").is_file()
+
+
+def test_run_returns_the_output_of_a_clean_run(tmp_path):
+    assert model_f0.run(["sh", "-c", "echo 'reltol=1e-4 done'"], tmp_path, "tool.log").strip() == "reltol=1e-4 done"
