@@ -1,4 +1,4 @@
-.. Written by doc/characteristics.py from the CI run of commit 9cacf25. Edit the generator, not this file.
+.. Written by doc/characteristics.py from the CI run of commit 4cd80b0. Edit the generator, not this file.
 
 ================================================================================================ ========= ================ ======== ==== ========================== ============================
 Figure                                                                                           Min       Typ              Max      Unit Limit                      Simulated

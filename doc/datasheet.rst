@@ -128,7 +128,7 @@ NOISE_V      output noise from 10 kHz to 10 MHz (rms), 0 by default
 VDD_MIN/MAX  supply range; outside it the model prints a warning
 ============ ====================================================================
 
-The model testbench (model/model_f0.py) derives the first six parameters at each corner from block runs: the passives as two-ports, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0 and compares its f0 at out with that of the whole transistor filter, both read at -90 degrees. The parameters below come from the CI run of commit 9cacf25, with the core extracted.
+The model testbench (model/model_f0.py) derives the first six parameters at each corner from block runs: the passives as two-ports, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0 and compares its f0 at out with that of the whole transistor filter, both read at -90 degrees. The parameters below come from the CI run of commit 4cd80b0, with the core extracted.
 
 ====== ======== ====== ====== ======== ========= ====== ================== ==========
 Corner F0_HZ    Q      GAIN   F_BUF_HZ OFFSET_V  FLOOR  f0 model/filter    model_f0

@@ -18,7 +18,7 @@ The datasheet (doc/datasheet.rst) gives the ports, modes, operating conditions, 
 
 ## Results
 
-The figures below come from the CI run of commit 9cacf25 (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml and signoff/dvcc_filter.toml and took 162 s on eight cores). The core (dvcc and bias_ref) is simulated from its drawn layout, extracted with capacitance only. vcm_ref, out_buf and in_switch are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks, and the core's schematic carries none. Each figure is the one nearest its limit over the three corners (tt 1.2 V 27 C, slow 1.08 V 0 C with wcs passives, fast 1.32 V 110 C with bcs passives), and over both temperature ends where the row asks for them.
+The figures below come from the CI run of commit 4cd80b0 (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml and signoff/dvcc_filter.toml and took 176 s on eight cores). The core (dvcc and bias_ref) is simulated from its drawn layout, extracted with capacitance only. vcm_ref, out_buf and in_switch are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks, and the core's schematic carries none. Each figure is the one nearest its limit over the three corners (tt 1.2 V 27 C, slow 1.08 V 0 C with wcs passives, fast 1.32 V 110 C with bcs passives), and over both temperature ends where the row asks for them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
