@@ -240,14 +240,20 @@ def plot_stop_band(runs):
                 label=f"stop-band row, {limit:g} dB from {STOP_BAND_FROM / 1e6:g} MHz")
     axes.set_xlim(1, STOP_BAND_TO / 1e6)
     axes.set_ylim(gain_floor(lowest), 5)
+    finish_gain_plot(figure, axes, "lower left", f"Low-pass stop band at tt, slow and fast, {same_view(views)}",
+                     "stopband_corners.png")
+
+
+# Label a gain plot against frequency and save it
+def finish_gain_plot(figure, axes, legend_place, title, name):
     plain_ticks(axes)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Gain from vin to out (dB)")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, loc="lower left")
-    axes.set_title(f"Low-pass stop band at tt, slow and fast, {same_view(views)}", fontsize=9)
+    axes.legend(fontsize=7, loc=legend_place)
+    axes.set_title(title, fontsize=9)
     figure.tight_layout(pad=0.4)
-    save(figure, "stopband_corners.png")
+    save(figure, name)
 
 
 def plot_modes(runs):
@@ -267,14 +273,8 @@ def plot_modes(runs):
         lowest = min(lowest, data["gain_db"].min())
     axes.set_xlim(0.1, 100)
     axes.set_ylim(gain_floor(lowest) - 5, 5)
-    plain_ticks(axes)
-    axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("Gain from vin to out (dB)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
-    axes.set_title(f"The four modes at {corner_label('tt')}, {core_view(folder)}", fontsize=9)
-    figure.tight_layout(pad=0.4)
-    save(figure, "modes_tt.png")
+    finish_gain_plot(figure, axes, "lower right", f"The four modes at {corner_label('tt')}, {core_view(folder)}",
+                     "modes_tt.png")
 
 
 def plot_offset(runs):
