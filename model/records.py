@@ -52,8 +52,9 @@ def simulate(testbench, parameters, vdd):
     header = [f"localparam real VDD = {vdd};",
               "`define RECORD_PARAMETERS " + ", ".join(f".{name}({value:.9g})" for name, value in parameters.items())]
     (FOLDER / "record_parameters.svh").write_text("\n".join(header) + "\n")
-    run(["iverilog", "-g2012", "-I", str(FOLDER), "-o", f"{testbench}.vvp",
-         str(ROOT / "model" / "records" / f"{testbench}.sv"), *map(str, SOURCES)], FOLDER)
+    records = ROOT / "model" / "records"
+    run(["iverilog", "-g2012", "-I", str(FOLDER), "-I", str(records), "-o", f"{testbench}.vvp",
+         str(records / f"{testbench}.sv"), *map(str, SOURCES)], FOLDER)
     return run(["vvp", "-n", f"{testbench}.vvp"], FOLDER)
 
 

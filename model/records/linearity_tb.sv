@@ -2,29 +2,16 @@
 `timescale 1ns / 1ps
 
 module linearity_tb;
-    `include "record_parameters.svh"
+    `include "record_harness.svh"
 
-    localparam real PI = 3.14159265358979;
     localparam real FREQUENCY = 500.0e3;
     localparam integer STEPS = 40000;
-
-    real vdd, vss, vin, vcm, out;
-    logic clk, rst_n;
-    logic [1:0] mode;
 
     real amplitudes [0:9];
     real sums_sin [1:5];
     real sums_cos [1:5];
     real amplitude, phase, fundamental, harmonics, deviation;
     integer k, n, h;
-
-    dvcc_filter #(`RECORD_PARAMETERS) dut (
-        .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
-        .clk(clk), .rst_n(rst_n), .mode(mode)
-    );
-
-    initial clk = 1'b0;
-    always #10 clk = ~clk;
 
     initial begin
         amplitudes[0] = 0.01;  amplitudes[1] = 0.02;  amplitudes[2] = 0.05;

@@ -2,30 +2,17 @@
 `timescale 1ns / 1ps
 
 module mode_change_tb;
-    `include "record_parameters.svh"
+    `include "record_harness.svh"
 
-    localparam real PI = 3.14159265358979;
     localparam real FREQUENCY = 2.0e6;
     localparam real AMPLITUDE = 0.05;
     localparam integer SETTLE = 6000;
     localparam integer WINDOW = 4000;
 
-    real vdd, vss, vin, vcm, out;
-    logic clk, rst_n;
-    logic [1:0] mode;
-
     // Every ordered pair of modes once
     logic [1:0] sequence_codes [0:12];
     real peak, sum_sin, sum_cos, deviation, phase;
     integer k, n, t;
-
-    dvcc_filter #(`RECORD_PARAMETERS) dut (
-        .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
-        .clk(clk), .rst_n(rst_n), .mode(mode)
-    );
-
-    initial clk = 1'b0;
-    always #10 clk = ~clk;
 
     // Drive the tone on every step
     initial begin

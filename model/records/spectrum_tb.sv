@@ -2,25 +2,13 @@
 `timescale 1ns / 1ps
 
 module spectrum_tb;
-    `include "record_parameters.svh"
+    `include "record_harness.svh"
 
-    localparam real PI = 3.14159265358979;
     localparam real FREQUENCY = 500.0e3;
     localparam real AMPLITUDE = 0.1;
     localparam integer SAMPLES = 1048576;
 
-    real vdd, vss, vin, vcm, out;
-    logic clk, rst_n;
-    logic [1:0] mode;
     integer file, n;
-
-    dvcc_filter #(`RECORD_PARAMETERS) dut (
-        .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
-        .clk(clk), .rst_n(rst_n), .mode(mode)
-    );
-
-    initial clk = 1'b0;
-    always #10 clk = ~clk;
 
     initial begin
         vdd = VDD; vss = 0.0; vin = VDD / 3.0; mode = 2'b00;

@@ -1,0 +1,17 @@
+// Model and clock shared by the records
+`include "record_parameters.svh"
+
+localparam real PI = 3.14159265358979;
+
+real vdd, vss, vin, vcm, out;
+logic clk, rst_n;
+logic [1:0] mode;
+
+dvcc_filter #(`RECORD_PARAMETERS) dut (
+    .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
+    .clk(clk), .rst_n(rst_n), .mode(mode)
+);
+
+// Run the 50 MHz mode clock
+initial clk = 1'b0;
+always #10 clk = ~clk;
