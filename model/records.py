@@ -130,11 +130,20 @@ def main():
     return 0
 
 
+# Name the commit of a clean tree, which the record was made on
+def commit():
+    head = run(["git", "rev-parse", "--short", "HEAD"]).strip()
+    if run(["git", "status", "--porcelain", "--untracked-files=no"]).strip():
+        raise RecordError("the tree has uncommitted changes, so the record could not name its commit")
+    return head
+
+
 def write_record(parameters, thd_db, noise_uv, linearity, spectrum, changes, spread_db):
     text = ["Model records",
             "=============",
             "",
-            "This file is written by ``make model-records`` (model/records.py). Edit the generator, not this file.",
+            f"This file is written by ``make model-records`` (model/records.py), here on commit {commit()}. "
+            "Edit the generator, not this file.",
             "",
             "The records run the real-number model at 1.2 V with the parameters that the model testbench derived "
             f"from the typical block runs, a cubic term set from the distortion testbench ({thd_db:.1f} dB at 200 mVpp) "
