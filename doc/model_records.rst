@@ -1,7 +1,7 @@
 Model records
 =============
 
-This file is written by ``make model-records`` (model/records.py). Edit the generator, not this file.
+This file is written by ``make model-records`` (model/records.py), here on commit f70e5ab. Edit the generator, not this file.
 
 The records run the real-number model at 1.2 V with the parameters that the model testbench derived from the typical block runs, a cubic term set from the distortion testbench (-56.6 dB at 200 mVpp) and output noise set from the noise testbench (136 uVrms). All three testbenches ran at tt, with the core from its extracted layout and the other blocks as schematics. The figures below are model figures, not transistor figures.
 
