@@ -528,3 +528,84 @@ def test_notch_known_answer(tmp_path, f0, q, depth_db):
 def test_notch_sweep_without_pass_band_fails(tmp_path):
     values, _ = run_deck(tmp_path, mode_deck("notch", 4.8e6, 0.72, 1.0, depth_db=30.0, sweep="ac dec 1000 1meg 100meg"))
     assert "notch_depth_db" not in values
+
+
+# overlap of the input switch's two gates
+
+def pulse(start, rise, top, fall, level):
+    """PWL points of a trapezoid that starts at start (ns) and reaches level (uA)."""
+    return [(start, 0), (start + rise, level), (start + rise + top, level), (start + rise + top + fall, 0)]
+
+
+def pwl_text(*pulses):
+    points = [(0.0, 0)] + [point for shape in pulses for point in shape]
+    return " ".join(f"{time:.4f}n {level}u" for time, level in points)
+
+
+def overlap_deck(sig_pulses, ref_pulses, window="2n", swaps=("1n", "5n"), stop="7n", currents=("isig", "iref")):
+    """Ideal currents out of sig and into ref, in uA as volts across 1 Ohm, swapped at 1 ns and 5 ns."""
+    lets = "".join(f"let {name} = v({node})\n" for name, node in zip(currents, ("s", "r")))
+    return control_deck(f"""Vsig s 0 pwl({pwl_text(*sig_pulses)})
+Vref r 0 pwl({pwl_text(*ref_pulses)})
+""", f"""tran 1p {stop} 0 1p
+{lets}let first_swap = {swaps[0]}
+let second_swap = {swaps[1]}
+let swap_window = {window}
+""", "overlap", """print q_first q_second
+""")
+
+
+# Out of sig: 100 uA from 1.2 ns for 0.4 ns (30 fC alone). Into ref: a 40 uA plateau from 1.1 to 2.0 ns
+# (40 fC alone). The smaller is sig below 40 uA up to 1.24 ns and after 1.56 ns and ref between, so
+# 0.8 + 12.8 + 0.8 = 14.4 fC.
+SIG_FORWARD = pulse(1.2, 0.1, 0.2, 0.1, 100)
+REF_FORWARD = pulse(1.0, 0.1, 0.9, 0.1, 40)
+# Both flow the other way: sig takes a 30 uA triangle over 0.4 ns (6 fC) inside ref's -50 uA plateau.
+SIG_BACKWARD = pulse(5.1, 0.1, 0.0, 0.3, -30)
+REF_BACKWARD = pulse(5.0, 0.05, 0.5, 0.05, -50)
+
+
+def shifted(shape, by):
+    return [(time + by, level) for time, level in shape]
+
+
+def test_overlap_known_answer(tmp_path):
+    print("overlap: 14.4 fC forward at the first swap, 6 fC backward at the second")
+    values, _ = run_deck(tmp_path, overlap_deck([SIG_FORWARD, SIG_BACKWARD], [REF_FORWARD, REF_BACKWARD]))
+    assert values["q_first"] == pytest.approx(14.4e-15, rel=0.01)
+    assert values["q_second"] == pytest.approx(6.0e-15, rel=0.01)
+    assert values["overlap_fc"] == pytest.approx(14.4, rel=0.01)
+
+
+def test_overlap_picks_the_worse_swap_in_either_order(tmp_path):
+    print("overlap: the same two swaps in the other order")
+    sig = [shifted(SIG_BACKWARD, -4), shifted(SIG_FORWARD, 4)]
+    ref = [shifted(REF_BACKWARD, -4), shifted(REF_FORWARD, 4)]
+    values, _ = run_deck(tmp_path, overlap_deck(sig, ref))
+    assert values["q_first"] == pytest.approx(6.0e-15, rel=0.01)
+    assert values["q_second"] == pytest.approx(14.4e-15, rel=0.01)
+    assert values["overlap_fc"] == pytest.approx(14.4, rel=0.01)
+
+
+@pytest.mark.parametrize("case, sig, ref", [
+    ("ref alone", [], [REF_FORWARD, REF_BACKWARD]),
+    ("sig alone", [SIG_FORWARD, SIG_BACKWARD], []),
+    ("opposite ways", [SIG_FORWARD], [[(time, -level) for time, level in REF_FORWARD]]),
+    ("one after the other", [pulse(1.1, 0.1, 0.2, 0.1, 100)], [pulse(1.6, 0.1, 0.9, 0.1, 40)]),
+])
+def test_overlap_of_one_gate_alone_reads_zero(tmp_path, case, sig, ref):
+    print(f"overlap: {case}")
+    values, _ = run_deck(tmp_path, overlap_deck(sig, ref))
+    assert values["overlap_fc"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, changes", [
+    ("no ref current", {"currents": ("isig", "iref_missing")}),
+    ("window past the run", {"stop": "6n"}),
+    ("windows that overlap", {"window": "5n", "stop": "12n"}),
+    ("garbled window", {"window": "two_ns"}),
+])
+def test_overlap_with_missing_or_garbled_input_fails(tmp_path, case, changes):
+    print(f"overlap: {case}")
+    values, _ = run_deck(tmp_path, overlap_deck([SIG_FORWARD], [REF_FORWARD], **changes))
+    assert "overlap_fc" not in values
