@@ -54,6 +54,10 @@ Input switch
 
 **On-resistance at slow.** A first cut with l = 0.13 um and 5 um fingers gave 246 Ohm at slow for a 40 um NMOS. Short and narrow devices have a higher threshold here. With l = 0.2 um and 20 um fingers the same width gives 98 Ohm (0.93% of R2).
 
+**Both gates closed on a reset swap.** Reset during band-pass, high-pass or notch turns en_sig off and en_ref on in one event. Each gate of the first release had its own two-inverter driver, so both gates conducted for one gate transition and vin met vss through switches b and c. The overlap testbench read 25 to 33 fC on that switch. The first stage of each driver is now a NAND that also takes the other gate's last stage, which drives that gate's PMOS and follows its NMOS drive. A gate therefore closes only after both devices of the other gate are off. The overlap reads 0.8 to 1.7 fC, and the pass devices and the on-resistance are unchanged.
+
+**Leakage of the open gate read as overlap.** A first overlap testbench integrated 10 ns after each swap and read 7.7 fC at fast with the interlock in place. Nearly all of it was the 0.75 uA that the open 40 um NMOS leaks from vin to vss at 110 C, which flows at the same time as the closed gate's current. The testbench now integrates 2 ns from each swap. A lost interlock, as in the planted fault, overlaps within the first nanosecond.
+
 Testbenches
 -----------
 
