@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""dvcc_filter model parameters from the blocks, and the model's f0 against the transistors."""
+"""dvcc_filter model parameters from the blocks, and the model's f0 and gain there against the transistors."""
 
 import math
 import os
@@ -71,6 +71,21 @@ def interpolate(frequency, response, at):
     real = np.interp(math.log(at), np.log(frequency), response.real)
     imaginary = np.interp(math.log(at), np.log(frequency), response.imag)
     return complex(real, imaginary)
+
+
+# Read f0 at -90 degrees and the gain there
+# Each side is read at its own f0, so the f0 error that model_f0 holds (about 0.09 dB
+# per 1% near f0) stays out of the gain figure, which then holds Q and the pass-band gain.
+def read_f0(frequency, response):
+    f0 = phase_crossing(frequency, response)
+    return f0, abs(interpolate(frequency, response, f0))
+
+
+# Compare two gains in dB, as a magnitude
+def gain_error_db(gain, reference):
+    if not (math.isfinite(gain) and math.isfinite(reference) and gain > 0 and reference > 0):
+        raise MeasureError(f"cannot compare a gain of {gain:g} with {reference:g}")
+    return abs(20 * math.log10(gain / reference))
 
 
 # Solve x = A p on each frequency, for three runs and three unknowns
@@ -224,12 +239,14 @@ def main():
         folder, "compile.log")
     model_frequency, model_response = read_tones(run(["vvp", "-n", "model.vvp"], folder, "model.log"), len(tones))
 
-    # Read f0 the same way on both
+    # Read f0 and the gain there the same way on both
     reference = load_table(folder / "reference.txt")
-    f0_transistors = phase_crossing(scale(reference), complex_column(reference, "h"))
-    f0_model = phase_crossing(model_frequency, model_response)
+    f0_transistors, gain_transistors = read_f0(scale(reference), complex_column(reference, "h"))
+    f0_model, gain_model = read_f0(model_frequency, model_response)
     print(f"f0: transistors {f0_transistors / 1e6:.4f} MHz, model {f0_model / 1e6:.4f} MHz", flush=True)
+    print(f"gain at f0: transistors {gain_transistors:.5f}, model {gain_model:.5f}", flush=True)
     print(f"f0_err_pct = {abs(f0_model / f0_transistors - 1) * 100:.4f}")
+    print(f"gain_err_db = {gain_error_db(gain_model, gain_transistors):.4f}")
     return 0
 
 
