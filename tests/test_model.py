@@ -1,6 +1,7 @@
-"""Tests of the model's parameter extraction and its f0 reading."""
+"""Tests of the model's parameter extraction and its f0 and gain readings."""
 
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -40,6 +41,20 @@ def write_table(path, names, rows):
     path.write_text(" ".join(names) + "\n" + "".join(" ".join(str(v) for v in row) + "\n" for row in rows))
 
 
+def tone_text(frequency, response):
+    return "".join(f"tone {tone:.9e} {value.real:.9e} {value.imag:.9e}\n" for tone, value in zip(frequency, response))
+
+
+def run_model(folder, tones, parameters, model_source):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tones.txt").write_text("".join(f"{tone:.6e}\n" for tone in tones))
+    overrides = [f"-Ptb_tones.{name}={value:.9g}" for name, value in parameters.items()]
+    sources = [ROOT / "model" / "tb_tones.sv", model_source, ROOT / "rtl" / "mode_ctrl.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *overrides, *map(str, sources)], cwd=folder, check=True)
+    output = subprocess.run(["vvp", "-n", "model.vvp"], cwd=folder, check=True, capture_output=True, text=True).stdout
+    return model_f0.read_tones(output, len(tones))
+
+
 # Phase reading
 
 def test_phase_crossing_finds_f0_of_a_biquad():
@@ -50,6 +65,49 @@ def test_phase_crossing_finds_f0_of_a_biquad():
 def test_phase_crossing_fails_on_a_leading_response():
     with pytest.raises(model_f0.MeasureError):
         model_f0.phase_crossing(FREQUENCY, np.conj(biquad(FREQUENCY, 5e6, 0.707)))
+
+
+# Gain at f0
+
+def test_read_f0_gives_the_gain_of_a_biquad():
+    for q in (0.6, 0.9):
+        f0, gain = model_f0.read_f0(FREQUENCY, 0.98 * biquad(FREQUENCY, 5e6, q))
+        assert f0 == pytest.approx(5e6, rel=2e-3)
+        assert gain == pytest.approx(0.98 * q, rel=1e-3)
+
+
+def test_read_f0_fails_without_a_crossing():
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.read_f0(FREQUENCY, 1 / (1 + 1j * FREQUENCY / 5e6))
+
+
+@pytest.mark.parametrize("step_db", [0.4, -0.4])
+def test_gain_error_reads_a_known_step_in_both_orders(tmp_path, step_db):
+    print(f"model {step_db:+} dB against the transistors", flush=True)
+    rows = [[f, h.real, h.imag] for f, h in zip(FREQUENCY, biquad(FREQUENCY, 5e6, 0.7))]
+    write_table(tmp_path / "reference.txt", ["frequency", "h_re", "h_im"], rows)
+    reference = model_f0.load_table(tmp_path / "reference.txt")
+    _, gain_transistors = model_f0.read_f0(model_f0.scale(reference), model_f0.complex_column(reference, "h"))
+
+    # Shift the model's f0 too, which the gain figure must not see
+    tones = 5.1e6 * np.logspace(math.log10(0.7), math.log10(1.4), 25)
+    text = tone_text(tones, biquad(tones, 5.1e6, 0.7 * 10 ** (step_db / 20)))
+    _, gain_model = model_f0.read_f0(*model_f0.read_tones(text, len(tones)))
+
+    assert model_f0.gain_error_db(gain_model, gain_transistors) == pytest.approx(0.4, abs=5e-3)
+    assert model_f0.gain_error_db(gain_transistors, gain_model) == pytest.approx(0.4, abs=5e-3)
+
+
+def test_gain_error_of_a_factor_of_two():
+    assert model_f0.gain_error_db(1.4, 0.7) == pytest.approx(6.0206, abs=1e-4)
+    assert model_f0.gain_error_db(0.7, 1.4) == pytest.approx(6.0206, abs=1e-4)
+    assert model_f0.gain_error_db(0.7, 0.7) == 0
+
+
+@pytest.mark.parametrize("gain, reference", [(0.0, 0.7), (0.7, 0.0), (-0.7, 0.7), (math.nan, 0.7), (0.7, math.inf)])
+def test_gain_error_fails_on_a_bad_gain(gain, reference):
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.gain_error_db(gain, reference)
 
 
 # Composition of ideal blocks
@@ -158,16 +216,36 @@ def test_read_tones_fails_on_garbled_or_short_output(text, expected):
 def test_model_tones_give_its_f0(tmp_path):
     f0 = 3.0e6
     tones = f0 * np.logspace(math.log10(0.7), math.log10(1.4), 15)
-    (tmp_path / "tones.txt").write_text("".join(f"{tone:.6e}\n" for tone in tones))
     parameters = {"F0_HZ": f0, "Q": 0.707, "GAIN": 1.0, "F_BUF_HZ": 100e6, "FLOOR": 1e-6, "OFFSET_V": 0.0}
-    overrides = [f"-Ptb_tones.{name}={value:.9g}" for name, value in parameters.items()]
-    sources = [ROOT / "model" / "tb_tones.sv", ROOT / "model" / "dvcc_filter.sv", ROOT / "rtl" / "mode_ctrl.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *overrides, *map(str, sources)], cwd=tmp_path, check=True)
-    output = subprocess.run(["vvp", "-n", "model.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
-    frequency, response = model_f0.read_tones(output, len(tones))
+    frequency, response = run_model(tmp_path, tones, parameters, ROOT / "model" / "dvcc_filter.sv")
     expected = biquad(FREQUENCY, f0, 0.707) / (1 + 1j * FREQUENCY / 100e6)
     assert model_f0.phase_crossing(frequency, response) == pytest.approx(model_f0.phase_crossing(FREQUENCY, expected), rel=3e-3)
     assert abs(response[0]) == pytest.approx(abs(model_f0.interpolate(FREQUENCY, expected, tones[0])), rel=1e-2)
+
+
+def test_model_with_inverted_q_misses_the_gain_at_f0(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "model").mkdir(parents=True)
+    shutil.copy(ROOT / "model" / "dvcc_filter.sv", copy / "model")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "model_inverted_q.patch")], cwd=copy, check=True)
+
+    # Stand the ideal response in for the transistors
+    f0 = 4.85e6
+    parameters = {"F0_HZ": f0, "Q": 0.7, "GAIN": 0.99, "F_BUF_HZ": 120e6, "FLOOR": 1e-6, "OFFSET_V": 0.0}
+    expected = 0.99 * biquad(FREQUENCY, f0, 0.7) / (1 + 1j * FREQUENCY / 120e6)
+    f0_reference, gain_reference = model_f0.read_f0(FREQUENCY, expected)
+    tones = f0 * np.logspace(math.log10(0.7), math.log10(1.4), 25)
+
+    # Read the model as built and the patched copy
+    readings = {}
+    for name, source in (("built", ROOT / "model" / "dvcc_filter.sv"), ("patched", copy / "model" / "dvcc_filter.sv")):
+        f0_model, gain_model = model_f0.read_f0(*run_model(tmp_path / name, tones, parameters, source))
+        readings[name] = (abs(f0_model / f0_reference - 1) * 100, model_f0.gain_error_db(gain_model, gain_reference))
+        print(f"{name} model: f0 error {readings[name][0]:.3f} %, gain error {readings[name][1]:.3f} dB", flush=True)
+
+    assert readings["built"][1] < 0.05
+    assert readings["patched"][0] < 3
+    assert readings["patched"][1] > 0.5
 
 
 # Tool runs
