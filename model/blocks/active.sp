@@ -12,14 +12,16 @@ Xbuf vdd 0 bin out out ib_buf out_buf
 Cload out 0 2p
 XCW_out out 0 cparasitic c=30f
 
-* o, z, a and the buffer input held at copies of the tap
-Eo oset 0 tap 0 1
+* o, z, a and the buffer input held at the filter's DC levels
+* The small-signal ports move with the bias of the X and Z stages. Held at the tap, x sat
+* at the core's offset from o and a, and the DC current through R1 and R2 shifted that bias.
+Eo oset 0 o_dc 0 1
 Vo oset o dc 0 ac 1
-Ez zset 0 tap 0 1
+Ez zset 0 z_dc 0 1
 Vz zset z dc 0 ac 0
-Ea aset 0 tap 0 1
+Ea aset 0 a_dc 0 1
 Va aset a dc 0 ac 0
-Eb bset 0 tap 0 1
+Eb bset 0 o_dc 0 1
 Vb bset bin dc 0 ac 0
 
 * R1 from a copy of o and R2 from a, their currents read where they meet x
@@ -34,13 +36,14 @@ XCW_o o 0 cparasitic c={wire_o}
 XCW_x x 0 cparasitic c={wire_x}
 XCW_z z 0 cparasitic c={wire_z}
 
-* the filter's DC connection, for the offset of o against a
+* the filter's DC connection, for its levels and the offset of o against a
+* Input a sits at vcm through its switch.
 Xcore_dc vdd 0 o_dc z_dc x_dc x_dc z_dc tap ib_vcm_dc ib_buf_dc core
 XR1_dc o_dc x_dc 0 rppd w=1u l={r_length}
 XC1_dc o_dc 0 cap_cmim w={c1_side} l={c1_side}
 XC2_dc z_dc 0 cap_cmim w={c2_side} l={c2_side}
 XR2_dc x_dc a_dc 0 rppd w=1u l={r_length}
-Ea_dc a_dc 0 tap 0 1
+Ea_dc a_dc 0 vcm 0 1
 XMload_vcm ib_vcm_dc ib_vcm_dc vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XMload_buf ib_buf_dc ib_buf_dc vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
