@@ -97,18 +97,23 @@ def solve_runs(columns, targets):
 # Port model of the core with its wire loads
 #   v(x) = alpha_o v(o) - alpha_z v(z) + zx i(x)
 #   i(z) = beta i(x) + gamma v(o) + yz v(z)
-# i(x) flows from R1 and R2 into x, i(z) from node z into the core.
+#   i(o) = yo v(o) + yoz v(z) + yox i(x)
+# i(x) flows from R1 and R2 into x, i(z) and i(o) from their nodes into the core.
+# The core couples o to x and z, which moved f0 by about 0.4% at tt when left out, so i(o)
+# keeps its terms in v(z) and i(x).
 def core_ports(runs):
     first = [runs[name] for name in ("o", "z", "a")]
     voltages = [[run["vo"], -run["vz"], run["ix"]] for run in first]
     alpha_o, alpha_z, zx = solve_runs(voltages, [run["vx"] for run in first]).T
     currents = [[run["ix"], run["vo"], run["vz"]] for run in first]
     beta, gamma, yz = solve_runs(currents, [run["iz"] for run in first]).T
-    yo = runs["o"]["io"] / runs["o"]["vo"]
+    inputs = [[run["vo"], run["vz"], run["ix"]] for run in first]
+    yo, yoz, yox = solve_runs(inputs, [run["io"] for run in first]).T
     buffer_gain = runs["b"]["vout"] / runs["b"]["vb"]
     buffer_input = runs["b"]["ib"] / runs["b"]["vb"]
     return {"alpha_o": alpha_o, "alpha_z": alpha_z, "zx": zx, "beta": beta, "gamma": gamma,
-            "yz": yz, "yo": yo, "buffer_gain": buffer_gain, "buffer_input": buffer_input}
+            "yz": yz, "yo": yo, "yoz": yoz, "yox": yox,
+            "buffer_gain": buffer_gain, "buffer_input": buffer_input}
 
 
 # Low-pass response at o and out with input a driven, b and c at ground
@@ -121,7 +126,7 @@ def compose(frequency, resistor, capacitor_1, capacitor_2, core):
             [1.0, -core["alpha_o"][k], core["alpha_z"][k], -core["zx"][k]],
             [y11[k] + y22[k], y21[k], 0.0, 1.0],
             [0.0, -core["gamma"][k], -(capacitor_2[k] + core["yz"][k]), -core["beta"][k]],
-            [y12[k], y11[k] + capacitor_1[k] + core["yo"][k] + core["buffer_input"][k], 0.0, 0.0],
+            [y12[k], y11[k] + capacitor_1[k] + core["yo"][k] + core["buffer_input"][k], core["yoz"][k], core["yox"][k]],
         ], dtype=complex)
         source = np.array([0.0, -y12[k], 0.0, 0.0], dtype=complex)
         responses_o.append(np.linalg.solve(matrix, source)[1])

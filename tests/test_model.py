@@ -33,7 +33,7 @@ def ideal_blocks(frequency, c1=C1, c2=C2):
     s = 2j * math.pi * frequency
     resistor = (ones / R, -ones / R, -ones / R, ones / R)
     core = {"alpha_o": ones, "alpha_z": ones, "zx": zeros, "beta": ones, "gamma": zeros,
-            "yz": zeros, "yo": zeros, "buffer_gain": ones, "buffer_input": zeros}
+            "yz": zeros, "yo": zeros, "yoz": zeros, "yox": zeros, "buffer_gain": ones, "buffer_input": zeros}
     return resistor, s * c1, s * c2, core
 
 
@@ -152,14 +152,16 @@ def test_buffer_pole_follows_its_phase():
 
 def test_core_ports_recover_known_ports():
     count = 3
-    truth = {"alpha_o": 0.98, "alpha_z": 0.97, "zx": 40.0, "beta": 1.01, "gamma": 2e-6, "yz": 3e-6 + 1e-5j}
+    truth = {"alpha_o": 0.98, "alpha_z": 0.97, "zx": 40.0, "beta": 1.01, "gamma": 2e-6, "yz": 3e-6 + 1e-5j,
+             "yo": 1e-6j, "yoz": -2e-7j, "yox": -3e-4j}
     runs = {}
-    drives = {"o": (1.0, 0.0, 1e-4), "z": (0.0, 1.0, -2e-4), "a": (0.0, 0.0, 1e-4)}
+    drives = {"o": (1.0, 0.004, 1e-4), "z": (0.003, 1.0, -2e-4), "a": (0.0, 0.0, 1e-4)}
     for name, (vo, vz, ix) in drives.items():
         vx = truth["alpha_o"] * vo - truth["alpha_z"] * vz + truth["zx"] * ix
         iz = truth["beta"] * ix + truth["gamma"] * vo + truth["yz"] * vz
+        io = truth["yo"] * vo + truth["yoz"] * vz + truth["yox"] * ix
         runs[name] = {key: np.full(count, value, dtype=complex) for key, value in
-                      (("vo", vo), ("vz", vz), ("vx", vx), ("ix", ix), ("iz", iz), ("io", 1e-6j * vo))}
+                      (("vo", vo), ("vz", vz), ("vx", vx), ("ix", ix), ("iz", iz), ("io", io))}
     runs["b"] = {"vout": np.full(count, 0.99, dtype=complex), "vb": np.ones(count, dtype=complex),
                  "ib": np.full(count, 1e-6j, dtype=complex)}
     core = model_f0.core_ports(runs)
