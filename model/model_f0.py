@@ -134,21 +134,48 @@ def compose(frequency, resistor, capacitor_1, capacitor_2, core):
     return response_o, response_o * core["buffer_gain"]
 
 
+# Floor path of the model at o, against its pass-band gain
+# The model adds FLOOR s / (s + wf) to its biquad, with the corner wf at f0 / sqrt(FLOOR).
+def floor_path(frequency, f0, floor):
+    if not (f0 > 0 and floor > 0):
+        raise MeasureError(f"no floor path for f0 {f0:g} Hz and a floor of {floor:g}")
+    s = 1j * np.asarray(frequency)
+    return floor * s / (s + f0 / math.sqrt(floor))
+
+
 # Model parameters from the composed blocks
+# The composed response at o already holds the feedthrough of input a, and the model adds
+# its floor path to the biquad, so the biquad is fitted with that path taken out first.
+# The path depends on the fit through f0 and the gain, so the fit is repeated until it settles.
 def model_parameters(frequency, response_o, response_out, buffer_gain, offset):
-    f0 = phase_crossing(frequency, response_o)
-    low = interpolate(frequency, response_o, 100e3)
-    q = abs(interpolate(frequency, response_o, f0)) / abs(low)
-    buffer_low = interpolate(frequency, buffer_gain, 100e3)
-    buffer_phase = -np.angle(interpolate(frequency, buffer_gain, f0))
-    if buffer_phase <= 0:
-        raise MeasureError("the buffer leads at f0")
-    gain = abs(low) * abs(buffer_low)
     band = (frequency >= 50e6) & (frequency <= 1e9)
     if not band.any():
         raise MeasureError("no stop-band data")
-    return {"F0_HZ": f0, "Q": q, "GAIN": gain, "F_BUF_HZ": f0 / math.tan(buffer_phase),
-            "OFFSET_V": offset, "FLOOR": float(np.max(np.abs(response_out[band]))) / gain}
+    stop = float(np.max(np.abs(response_out[band])))
+    buffer_low = abs(interpolate(frequency, buffer_gain, 100e3))
+
+    # Fit the biquad on o less the floor path
+    f0 = phase_crossing(frequency, response_o)
+    low = abs(interpolate(frequency, response_o, 100e3))
+    for _ in range(50):
+        floor = stop / (low * buffer_low)
+        biquad = response_o - low * floor_path(frequency, f0, floor)
+        f0_next = phase_crossing(frequency, biquad)
+        low_next = abs(interpolate(frequency, biquad, 100e3))
+        settled = abs(f0_next / f0 - 1) < 1e-9 and abs(low_next / low - 1) < 1e-9
+        f0, low = f0_next, low_next
+        if settled:
+            break
+    else:
+        raise MeasureError("the biquad fit does not settle")
+    floor = stop / (low * buffer_low)
+    q = abs(interpolate(frequency, response_o - low * floor_path(frequency, f0, floor), f0)) / low
+
+    buffer_phase = -np.angle(interpolate(frequency, buffer_gain, f0))
+    if buffer_phase <= 0:
+        raise MeasureError("the buffer leads at f0")
+    return {"F0_HZ": f0, "Q": q, "GAIN": low * buffer_low, "F_BUF_HZ": f0 / math.tan(buffer_phase),
+            "OFFSET_V": offset, "FLOOR": floor}
 
 
 # Read the model's tone lines

@@ -122,12 +122,13 @@ def test_compose_gives_the_ideal_biquad():
     assert parameters["GAIN"] == pytest.approx(1.0, rel=1e-3)
 
 
+# The ideal tail at 50 MHz reads as a floor of about 0.01, which the fit takes out of Q.
 def test_compose_tells_the_capacitors_apart():
     resistor, capacitor_1, capacitor_2, core = ideal_blocks(FREQUENCY, c1=C2, c2=C1)
     response_o, response_out = model_f0.compose(FREQUENCY, resistor, capacitor_1, capacitor_2, core)
     parameters = model_f0.model_parameters(FREQUENCY, response_o, response_out,
                                            core["buffer_gain"] * np.exp(-1j * FREQUENCY / 1e9), 0.0)
-    assert parameters["Q"] == pytest.approx(math.sqrt(C1 / C2) / 2, rel=3e-3)
+    assert parameters["Q"] == pytest.approx(math.sqrt(C1 / C2) / 2, rel=1e-2)
 
 
 def test_model_parameters_take_the_highest_stop_band_gain():
@@ -138,6 +139,53 @@ def test_model_parameters_take_the_highest_stop_band_gain():
         bump = 0.05 * np.exp(-np.log(FREQUENCY / peak) ** 2 / 0.01)
         parameters = model_f0.model_parameters(FREQUENCY, response_o, bump + 0j, buffer_gain, 0.0)
         assert parameters["FLOOR"] == pytest.approx(0.05, rel=0.05)
+
+
+# Floor path
+
+def test_floor_path_has_its_corner_at_f0_over_the_root_of_the_floor():
+    for floor in (0.01, 0.09):
+        corner = 5e6 / math.sqrt(floor)
+        path = model_f0.floor_path(np.array([corner, 1e3 * corner, 1e-3 * corner]), 5e6, floor)
+        assert abs(path[0]) == pytest.approx(floor / math.sqrt(2), rel=1e-9)
+        assert math.degrees(np.angle(path[0])) == pytest.approx(45, abs=1e-6)
+        assert abs(path[1]) == pytest.approx(floor, rel=1e-5)
+        assert abs(path[2]) == pytest.approx(1e-3 * floor, rel=1e-5)
+
+
+@pytest.mark.parametrize("f0, floor", [(5e6, 0.0), (5e6, -0.05), (5e6, math.nan), (0.0, 0.05)])
+def test_floor_path_fails_on_a_bad_floor(f0, floor):
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.floor_path(FREQUENCY, f0, floor)
+
+
+# A response that holds the model's own floor path gives back the biquad under it
+@pytest.mark.parametrize("q", [0.6, 0.9])
+def test_model_parameters_take_the_floor_path_out_of_the_biquad(q):
+    f0, floor, gain = 5e6, 0.06, 0.98
+    response_o = gain * (biquad(FREQUENCY, f0, q) + model_f0.floor_path(FREQUENCY, f0, floor))
+    buffer_gain = np.exp(-1j * FREQUENCY / 1e9)
+    parameters = model_f0.model_parameters(FREQUENCY, response_o, response_o * buffer_gain, buffer_gain, 0.0)
+    print(f"Q {q}: fitted {parameters['Q']:.4f}, read off the whole response "
+          f"{abs(model_f0.interpolate(FREQUENCY, response_o, f0)) / gain:.4f}", flush=True)
+    assert parameters["F0_HZ"] == pytest.approx(f0, rel=2e-3)
+    assert parameters["Q"] == pytest.approx(q, rel=2e-3)
+    assert parameters["GAIN"] == pytest.approx(gain, rel=1e-3)
+    assert parameters["FLOOR"] == pytest.approx(floor, rel=2e-3)
+
+
+def test_model_parameters_fail_without_a_stop_band():
+    frequency = np.logspace(5, 7.5, 101)
+    response = biquad(frequency, 5e6, 0.7)
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.model_parameters(frequency, response, response, np.exp(-1j * frequency / 1e9), 0.0)
+
+
+def test_model_parameters_fail_on_a_zero_stop_band():
+    response = biquad(FREQUENCY, 5e6, 0.7)
+    response_out = np.where(FREQUENCY >= 50e6, 0, response)
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.model_parameters(FREQUENCY, response, response_out, np.exp(-1j * FREQUENCY / 1e9), 0.0)
 
 
 def test_buffer_pole_follows_its_phase():
@@ -223,6 +271,22 @@ def test_model_tones_give_its_f0(tmp_path):
     expected = biquad(FREQUENCY, f0, 0.707) / (1 + 1j * FREQUENCY / 100e6)
     assert model_f0.phase_crossing(frequency, response) == pytest.approx(model_f0.phase_crossing(FREQUENCY, expected), rel=3e-3)
     assert abs(response[0]) == pytest.approx(abs(model_f0.interpolate(FREQUENCY, expected, tones[0])), rel=1e-2)
+
+
+# The model fitted on a response with a floor must read that response's gain at f0
+def test_model_fitted_with_a_floor_keeps_the_gain_at_f0(tmp_path):
+    f0, q, floor, gain = 5.5e6, 0.7, 0.07, 0.97
+    buffer_gain = 1 / (1 + 1j * FREQUENCY / 120e6)
+    response_o = gain * (biquad(FREQUENCY, f0, q) + model_f0.floor_path(FREQUENCY, f0, floor))
+    parameters = model_f0.model_parameters(FREQUENCY, response_o, response_o * buffer_gain, buffer_gain, 0.0)
+    f0_reference, gain_reference = model_f0.read_f0(FREQUENCY, response_o * buffer_gain)
+
+    tones = parameters["F0_HZ"] * np.logspace(math.log10(0.7), math.log10(1.4), 25)
+    f0_model, gain_model = model_f0.read_f0(*run_model(tmp_path, tones, parameters, ROOT / "model" / "dvcc_filter.sv"))
+    print(f"model against its response: f0 {f0_model / 1e6:.4f} and {f0_reference / 1e6:.4f} MHz, "
+          f"gain {gain_model:.5f} and {gain_reference:.5f}", flush=True)
+    assert f0_model == pytest.approx(f0_reference, rel=3e-3)
+    assert model_f0.gain_error_db(gain_model, gain_reference) < 0.05
 
 
 def test_model_with_inverted_q_misses_the_gain_at_f0(tmp_path):
