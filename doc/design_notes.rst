@@ -114,6 +114,8 @@ The model's parameters are composed from block runs at each corner: the passives
 
 **Noise in the distortion bins.** At 10 mVpp the linearity record read -45.7 dB, because the model's 136 uV of noise filled the harmonic bins of a 40 us window. The linearity record runs with the model's noise off, and the spectrum record gives the noise.
 
+**Model gain at f0 low at every corner.** The model read 0.20 to 0.48 dB under the transistors' gain at f0, worst at hot, for three reasons. The model adds its floor path to its biquad, but Q was read off the composed response at o, which already holds the feedthrough of input a, so the feedthrough was counted twice near f0 (about 0.27 dB at hot). The biquad is now fitted on the composed response with the model's own floor path taken out, so the model's sum gives back that response at f0. The block runs also held o, z and a at copies of the tap. x then sat at the core's offset (10 to 13 mV) from o and a and drew a DC current through R1 and R2, which moved the bias of the X and Z stages. The pass-band gain depends on their output conductances against R2, and read 0.956 at hot against 0.970 for the transistors. The block runs now hold each port at the level that the filter's DC connection settles to, with input a at vcm, and the two gains agree within 0.01%. Last, the port solution took the current into o from v(o) alone. The core couples o to x and z, so the composed f0 read 0.4% high at tt, and the current into o now has terms in v(z) and i(x). model_f0 reads 0.12 to 0.20% and model_gain 0.007 to 0.049 dB at the four corners, and model_gain applies at every corner. With the lower f0 error, the narrow_input_switch fault reads 3.9 to 6.6% on model_f0.
+
 **Unconstrained mode inputs in the flow.** With only a maximum delay on the asynchronous mode and reset inputs, OpenSTA warned of missing input delays and left the D pins of the first synchroniser stage unconstrained. An input delay of 0 against clk on those ports cleared the warnings, and the maximum delay of 20 ns stays.
 
 **Unknown check in Icarus.** In the reset testbench, $isunknown on an element of a packed array picked by a variable index returned a wrong result in Icarus 13. The testbench copies the element into a plain variable before the check.
