@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""dvcc_filter model parameters from the blocks, and the model's f0 against the transistors."""
+"""dvcc_filter model parameters from the blocks, and the model's f0 and gain there against the transistors."""
 
 import math
 import os
@@ -73,6 +73,21 @@ def interpolate(frequency, response, at):
     return complex(real, imaginary)
 
 
+# Read f0 at -90 degrees and the gain there
+# Each side is read at its own f0, so the f0 error that model_f0 holds (about 0.09 dB
+# per 1% near f0) stays out of the gain figure, which then holds Q and the pass-band gain.
+def read_f0(frequency, response):
+    f0 = phase_crossing(frequency, response)
+    return f0, abs(interpolate(frequency, response, f0))
+
+
+# Compare two gains in dB, as a magnitude
+def gain_error_db(gain, reference):
+    if not (math.isfinite(gain) and math.isfinite(reference) and gain > 0 and reference > 0):
+        raise MeasureError(f"cannot compare a gain of {gain:g} with {reference:g}")
+    return abs(20 * math.log10(gain / reference))
+
+
 # Solve x = A p on each frequency, for three runs and three unknowns
 def solve_runs(columns, targets):
     matrix = np.stack([np.stack(run, axis=-1) for run in columns], axis=1)
@@ -82,18 +97,23 @@ def solve_runs(columns, targets):
 # Port model of the core with its wire loads
 #   v(x) = alpha_o v(o) - alpha_z v(z) + zx i(x)
 #   i(z) = beta i(x) + gamma v(o) + yz v(z)
-# i(x) flows from R1 and R2 into x, i(z) from node z into the core.
+#   i(o) = yo v(o) + yoz v(z) + yox i(x)
+# i(x) flows from R1 and R2 into x, i(z) and i(o) from their nodes into the core.
+# The core couples o to x and z, which moved f0 by about 0.4% at tt when left out, so i(o)
+# keeps its terms in v(z) and i(x).
 def core_ports(runs):
     first = [runs[name] for name in ("o", "z", "a")]
     voltages = [[run["vo"], -run["vz"], run["ix"]] for run in first]
     alpha_o, alpha_z, zx = solve_runs(voltages, [run["vx"] for run in first]).T
     currents = [[run["ix"], run["vo"], run["vz"]] for run in first]
     beta, gamma, yz = solve_runs(currents, [run["iz"] for run in first]).T
-    yo = runs["o"]["io"] / runs["o"]["vo"]
+    inputs = [[run["vo"], run["vz"], run["ix"]] for run in first]
+    yo, yoz, yox = solve_runs(inputs, [run["io"] for run in first]).T
     buffer_gain = runs["b"]["vout"] / runs["b"]["vb"]
     buffer_input = runs["b"]["ib"] / runs["b"]["vb"]
     return {"alpha_o": alpha_o, "alpha_z": alpha_z, "zx": zx, "beta": beta, "gamma": gamma,
-            "yz": yz, "yo": yo, "buffer_gain": buffer_gain, "buffer_input": buffer_input}
+            "yz": yz, "yo": yo, "yoz": yoz, "yox": yox,
+            "buffer_gain": buffer_gain, "buffer_input": buffer_input}
 
 
 # Low-pass response at o and out with input a driven, b and c at ground
@@ -106,7 +126,7 @@ def compose(frequency, resistor, capacitor_1, capacitor_2, core):
             [1.0, -core["alpha_o"][k], core["alpha_z"][k], -core["zx"][k]],
             [y11[k] + y22[k], y21[k], 0.0, 1.0],
             [0.0, -core["gamma"][k], -(capacitor_2[k] + core["yz"][k]), -core["beta"][k]],
-            [y12[k], y11[k] + capacitor_1[k] + core["yo"][k] + core["buffer_input"][k], 0.0, 0.0],
+            [y12[k], y11[k] + capacitor_1[k] + core["yo"][k] + core["buffer_input"][k], core["yoz"][k], core["yox"][k]],
         ], dtype=complex)
         source = np.array([0.0, -y12[k], 0.0, 0.0], dtype=complex)
         responses_o.append(np.linalg.solve(matrix, source)[1])
@@ -114,21 +134,48 @@ def compose(frequency, resistor, capacitor_1, capacitor_2, core):
     return response_o, response_o * core["buffer_gain"]
 
 
+# Floor path of the model at o, against its pass-band gain
+# The model adds FLOOR s / (s + wf) to its biquad, with the corner wf at f0 / sqrt(FLOOR).
+def floor_path(frequency, f0, floor):
+    if not (f0 > 0 and floor > 0):
+        raise MeasureError(f"no floor path for f0 {f0:g} Hz and a floor of {floor:g}")
+    s = 1j * np.asarray(frequency)
+    return floor * s / (s + f0 / math.sqrt(floor))
+
+
 # Model parameters from the composed blocks
+# The composed response at o already holds the feedthrough of input a, and the model adds
+# its floor path to the biquad, so the biquad is fitted with that path taken out first.
+# The path depends on the fit through f0 and the gain, so the fit is repeated until it settles.
 def model_parameters(frequency, response_o, response_out, buffer_gain, offset):
-    f0 = phase_crossing(frequency, response_o)
-    low = interpolate(frequency, response_o, 100e3)
-    q = abs(interpolate(frequency, response_o, f0)) / abs(low)
-    buffer_low = interpolate(frequency, buffer_gain, 100e3)
-    buffer_phase = -np.angle(interpolate(frequency, buffer_gain, f0))
-    if buffer_phase <= 0:
-        raise MeasureError("the buffer leads at f0")
-    gain = abs(low) * abs(buffer_low)
     band = (frequency >= 50e6) & (frequency <= 1e9)
     if not band.any():
         raise MeasureError("no stop-band data")
-    return {"F0_HZ": f0, "Q": q, "GAIN": gain, "F_BUF_HZ": f0 / math.tan(buffer_phase),
-            "OFFSET_V": offset, "FLOOR": float(np.max(np.abs(response_out[band]))) / gain}
+    stop = float(np.max(np.abs(response_out[band])))
+    buffer_low = abs(interpolate(frequency, buffer_gain, 100e3))
+
+    # Fit the biquad on o less the floor path
+    f0 = phase_crossing(frequency, response_o)
+    low = abs(interpolate(frequency, response_o, 100e3))
+    for _ in range(50):
+        floor = stop / (low * buffer_low)
+        biquad = response_o - low * floor_path(frequency, f0, floor)
+        f0_next = phase_crossing(frequency, biquad)
+        low_next = abs(interpolate(frequency, biquad, 100e3))
+        settled = abs(f0_next / f0 - 1) < 1e-9 and abs(low_next / low - 1) < 1e-9
+        f0, low = f0_next, low_next
+        if settled:
+            break
+    else:
+        raise MeasureError("the biquad fit does not settle")
+    floor = stop / (low * buffer_low)
+    q = abs(interpolate(frequency, response_o - low * floor_path(frequency, f0, floor), f0)) / low
+
+    buffer_phase = -np.angle(interpolate(frequency, buffer_gain, f0))
+    if buffer_phase <= 0:
+        raise MeasureError("the buffer leads at f0")
+    return {"F0_HZ": f0, "Q": q, "GAIN": low * buffer_low, "F_BUF_HZ": f0 / math.tan(buffer_phase),
+            "OFFSET_V": offset, "FLOOR": floor}
 
 
 # Read the model's tone lines
@@ -224,12 +271,14 @@ def main():
         folder, "compile.log")
     model_frequency, model_response = read_tones(run(["vvp", "-n", "model.vvp"], folder, "model.log"), len(tones))
 
-    # Read f0 the same way on both
+    # Read f0 and the gain there the same way on both
     reference = load_table(folder / "reference.txt")
-    f0_transistors = phase_crossing(scale(reference), complex_column(reference, "h"))
-    f0_model = phase_crossing(model_frequency, model_response)
+    f0_transistors, gain_transistors = read_f0(scale(reference), complex_column(reference, "h"))
+    f0_model, gain_model = read_f0(model_frequency, model_response)
     print(f"f0: transistors {f0_transistors / 1e6:.4f} MHz, model {f0_model / 1e6:.4f} MHz", flush=True)
+    print(f"gain at f0: transistors {gain_transistors:.5f}, model {gain_model:.5f}", flush=True)
     print(f"f0_err_pct = {abs(f0_model / f0_transistors - 1) * 100:.4f}")
+    print(f"gain_err_db = {gain_error_db(gain_model, gain_transistors):.4f}")
     return 0
 
 

@@ -1,6 +1,7 @@
-"""Tests of the model's parameter extraction and its f0 reading."""
+"""Tests of the model's parameter extraction and its f0 and gain readings."""
 
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -32,12 +33,26 @@ def ideal_blocks(frequency, c1=C1, c2=C2):
     s = 2j * math.pi * frequency
     resistor = (ones / R, -ones / R, -ones / R, ones / R)
     core = {"alpha_o": ones, "alpha_z": ones, "zx": zeros, "beta": ones, "gamma": zeros,
-            "yz": zeros, "yo": zeros, "buffer_gain": ones, "buffer_input": zeros}
+            "yz": zeros, "yo": zeros, "yoz": zeros, "yox": zeros, "buffer_gain": ones, "buffer_input": zeros}
     return resistor, s * c1, s * c2, core
 
 
 def write_table(path, names, rows):
     path.write_text(" ".join(names) + "\n" + "".join(" ".join(str(v) for v in row) + "\n" for row in rows))
+
+
+def tone_text(frequency, response):
+    return "".join(f"tone {tone:.9e} {value.real:.9e} {value.imag:.9e}\n" for tone, value in zip(frequency, response))
+
+
+def run_model(folder, tones, parameters, model_source):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tones.txt").write_text("".join(f"{tone:.6e}\n" for tone in tones))
+    overrides = [f"-Ptb_tones.{name}={value:.9g}" for name, value in parameters.items()]
+    sources = [ROOT / "model" / "tb_tones.sv", model_source, ROOT / "rtl" / "mode_ctrl.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *overrides, *map(str, sources)], cwd=folder, check=True)
+    output = subprocess.run(["vvp", "-n", "model.vvp"], cwd=folder, check=True, capture_output=True, text=True).stdout
+    return model_f0.read_tones(output, len(tones))
 
 
 # Phase reading
@@ -52,6 +67,49 @@ def test_phase_crossing_fails_on_a_leading_response():
         model_f0.phase_crossing(FREQUENCY, np.conj(biquad(FREQUENCY, 5e6, 0.707)))
 
 
+# Gain at f0
+
+def test_read_f0_gives_the_gain_of_a_biquad():
+    for q in (0.6, 0.9):
+        f0, gain = model_f0.read_f0(FREQUENCY, 0.98 * biquad(FREQUENCY, 5e6, q))
+        assert f0 == pytest.approx(5e6, rel=2e-3)
+        assert gain == pytest.approx(0.98 * q, rel=1e-3)
+
+
+def test_read_f0_fails_without_a_crossing():
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.read_f0(FREQUENCY, 1 / (1 + 1j * FREQUENCY / 5e6))
+
+
+@pytest.mark.parametrize("step_db", [0.4, -0.4])
+def test_gain_error_reads_a_known_step_in_both_orders(tmp_path, step_db):
+    print(f"model {step_db:+} dB against the transistors", flush=True)
+    rows = [[f, h.real, h.imag] for f, h in zip(FREQUENCY, biquad(FREQUENCY, 5e6, 0.7))]
+    write_table(tmp_path / "reference.txt", ["frequency", "h_re", "h_im"], rows)
+    reference = model_f0.load_table(tmp_path / "reference.txt")
+    _, gain_transistors = model_f0.read_f0(model_f0.scale(reference), model_f0.complex_column(reference, "h"))
+
+    # Shift the model's f0 too, which the gain figure must not see
+    tones = 5.1e6 * np.logspace(math.log10(0.7), math.log10(1.4), 25)
+    text = tone_text(tones, biquad(tones, 5.1e6, 0.7 * 10 ** (step_db / 20)))
+    _, gain_model = model_f0.read_f0(*model_f0.read_tones(text, len(tones)))
+
+    assert model_f0.gain_error_db(gain_model, gain_transistors) == pytest.approx(0.4, abs=5e-3)
+    assert model_f0.gain_error_db(gain_transistors, gain_model) == pytest.approx(0.4, abs=5e-3)
+
+
+def test_gain_error_of_a_factor_of_two():
+    assert model_f0.gain_error_db(1.4, 0.7) == pytest.approx(6.0206, abs=1e-4)
+    assert model_f0.gain_error_db(0.7, 1.4) == pytest.approx(6.0206, abs=1e-4)
+    assert model_f0.gain_error_db(0.7, 0.7) == 0
+
+
+@pytest.mark.parametrize("gain, reference", [(0.0, 0.7), (0.7, 0.0), (-0.7, 0.7), (math.nan, 0.7), (0.7, math.inf)])
+def test_gain_error_fails_on_a_bad_gain(gain, reference):
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.gain_error_db(gain, reference)
+
+
 # Composition of ideal blocks
 
 def test_compose_gives_the_ideal_biquad():
@@ -64,12 +122,13 @@ def test_compose_gives_the_ideal_biquad():
     assert parameters["GAIN"] == pytest.approx(1.0, rel=1e-3)
 
 
+# The ideal tail at 50 MHz reads as a floor of about 0.01, which the fit takes out of Q.
 def test_compose_tells_the_capacitors_apart():
     resistor, capacitor_1, capacitor_2, core = ideal_blocks(FREQUENCY, c1=C2, c2=C1)
     response_o, response_out = model_f0.compose(FREQUENCY, resistor, capacitor_1, capacitor_2, core)
     parameters = model_f0.model_parameters(FREQUENCY, response_o, response_out,
                                            core["buffer_gain"] * np.exp(-1j * FREQUENCY / 1e9), 0.0)
-    assert parameters["Q"] == pytest.approx(math.sqrt(C1 / C2) / 2, rel=3e-3)
+    assert parameters["Q"] == pytest.approx(math.sqrt(C1 / C2) / 2, rel=1e-2)
 
 
 def test_model_parameters_take_the_highest_stop_band_gain():
@@ -80,6 +139,53 @@ def test_model_parameters_take_the_highest_stop_band_gain():
         bump = 0.05 * np.exp(-np.log(FREQUENCY / peak) ** 2 / 0.01)
         parameters = model_f0.model_parameters(FREQUENCY, response_o, bump + 0j, buffer_gain, 0.0)
         assert parameters["FLOOR"] == pytest.approx(0.05, rel=0.05)
+
+
+# Floor path
+
+def test_floor_path_has_its_corner_at_f0_over_the_root_of_the_floor():
+    for floor in (0.01, 0.09):
+        corner = 5e6 / math.sqrt(floor)
+        path = model_f0.floor_path(np.array([corner, 1e3 * corner, 1e-3 * corner]), 5e6, floor)
+        assert abs(path[0]) == pytest.approx(floor / math.sqrt(2), rel=1e-9)
+        assert math.degrees(np.angle(path[0])) == pytest.approx(45, abs=1e-6)
+        assert abs(path[1]) == pytest.approx(floor, rel=1e-5)
+        assert abs(path[2]) == pytest.approx(1e-3 * floor, rel=1e-5)
+
+
+@pytest.mark.parametrize("f0, floor", [(5e6, 0.0), (5e6, -0.05), (5e6, math.nan), (0.0, 0.05)])
+def test_floor_path_fails_on_a_bad_floor(f0, floor):
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.floor_path(FREQUENCY, f0, floor)
+
+
+# A response that holds the model's own floor path gives back the biquad under it
+@pytest.mark.parametrize("q", [0.6, 0.9])
+def test_model_parameters_take_the_floor_path_out_of_the_biquad(q):
+    f0, floor, gain = 5e6, 0.06, 0.98
+    response_o = gain * (biquad(FREQUENCY, f0, q) + model_f0.floor_path(FREQUENCY, f0, floor))
+    buffer_gain = np.exp(-1j * FREQUENCY / 1e9)
+    parameters = model_f0.model_parameters(FREQUENCY, response_o, response_o * buffer_gain, buffer_gain, 0.0)
+    print(f"Q {q}: fitted {parameters['Q']:.4f}, read off the whole response "
+          f"{abs(model_f0.interpolate(FREQUENCY, response_o, f0)) / gain:.4f}", flush=True)
+    assert parameters["F0_HZ"] == pytest.approx(f0, rel=2e-3)
+    assert parameters["Q"] == pytest.approx(q, rel=2e-3)
+    assert parameters["GAIN"] == pytest.approx(gain, rel=1e-3)
+    assert parameters["FLOOR"] == pytest.approx(floor, rel=2e-3)
+
+
+def test_model_parameters_fail_without_a_stop_band():
+    frequency = np.logspace(5, 7.5, 101)
+    response = biquad(frequency, 5e6, 0.7)
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.model_parameters(frequency, response, response, np.exp(-1j * frequency / 1e9), 0.0)
+
+
+def test_model_parameters_fail_on_a_zero_stop_band():
+    response = biquad(FREQUENCY, 5e6, 0.7)
+    response_out = np.where(FREQUENCY >= 50e6, 0, response)
+    with pytest.raises(model_f0.MeasureError):
+        model_f0.model_parameters(FREQUENCY, response, response_out, np.exp(-1j * FREQUENCY / 1e9), 0.0)
 
 
 def test_buffer_pole_follows_its_phase():
@@ -94,14 +200,16 @@ def test_buffer_pole_follows_its_phase():
 
 def test_core_ports_recover_known_ports():
     count = 3
-    truth = {"alpha_o": 0.98, "alpha_z": 0.97, "zx": 40.0, "beta": 1.01, "gamma": 2e-6, "yz": 3e-6 + 1e-5j}
+    truth = {"alpha_o": 0.98, "alpha_z": 0.97, "zx": 40.0, "beta": 1.01, "gamma": 2e-6, "yz": 3e-6 + 1e-5j,
+             "yo": 1e-6j, "yoz": -2e-7j, "yox": -3e-4j}
     runs = {}
-    drives = {"o": (1.0, 0.0, 1e-4), "z": (0.0, 1.0, -2e-4), "a": (0.0, 0.0, 1e-4)}
+    drives = {"o": (1.0, 0.004, 1e-4), "z": (0.003, 1.0, -2e-4), "a": (0.0, 0.0, 1e-4)}
     for name, (vo, vz, ix) in drives.items():
         vx = truth["alpha_o"] * vo - truth["alpha_z"] * vz + truth["zx"] * ix
         iz = truth["beta"] * ix + truth["gamma"] * vo + truth["yz"] * vz
+        io = truth["yo"] * vo + truth["yoz"] * vz + truth["yox"] * ix
         runs[name] = {key: np.full(count, value, dtype=complex) for key, value in
-                      (("vo", vo), ("vz", vz), ("vx", vx), ("ix", ix), ("iz", iz), ("io", 1e-6j * vo))}
+                      (("vo", vo), ("vz", vz), ("vx", vx), ("ix", ix), ("iz", iz), ("io", io))}
     runs["b"] = {"vout": np.full(count, 0.99, dtype=complex), "vb": np.ones(count, dtype=complex),
                  "ib": np.full(count, 1e-6j, dtype=complex)}
     core = model_f0.core_ports(runs)
@@ -158,16 +266,52 @@ def test_read_tones_fails_on_garbled_or_short_output(text, expected):
 def test_model_tones_give_its_f0(tmp_path):
     f0 = 3.0e6
     tones = f0 * np.logspace(math.log10(0.7), math.log10(1.4), 15)
-    (tmp_path / "tones.txt").write_text("".join(f"{tone:.6e}\n" for tone in tones))
     parameters = {"F0_HZ": f0, "Q": 0.707, "GAIN": 1.0, "F_BUF_HZ": 100e6, "FLOOR": 1e-6, "OFFSET_V": 0.0}
-    overrides = [f"-Ptb_tones.{name}={value:.9g}" for name, value in parameters.items()]
-    sources = [ROOT / "model" / "tb_tones.sv", ROOT / "model" / "dvcc_filter.sv", ROOT / "rtl" / "mode_ctrl.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *overrides, *map(str, sources)], cwd=tmp_path, check=True)
-    output = subprocess.run(["vvp", "-n", "model.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
-    frequency, response = model_f0.read_tones(output, len(tones))
+    frequency, response = run_model(tmp_path, tones, parameters, ROOT / "model" / "dvcc_filter.sv")
     expected = biquad(FREQUENCY, f0, 0.707) / (1 + 1j * FREQUENCY / 100e6)
     assert model_f0.phase_crossing(frequency, response) == pytest.approx(model_f0.phase_crossing(FREQUENCY, expected), rel=3e-3)
     assert abs(response[0]) == pytest.approx(abs(model_f0.interpolate(FREQUENCY, expected, tones[0])), rel=1e-2)
+
+
+# The model fitted on a response with a floor must read that response's gain at f0
+def test_model_fitted_with_a_floor_keeps_the_gain_at_f0(tmp_path):
+    f0, q, floor, gain = 5.5e6, 0.7, 0.07, 0.97
+    buffer_gain = 1 / (1 + 1j * FREQUENCY / 120e6)
+    response_o = gain * (biquad(FREQUENCY, f0, q) + model_f0.floor_path(FREQUENCY, f0, floor))
+    parameters = model_f0.model_parameters(FREQUENCY, response_o, response_o * buffer_gain, buffer_gain, 0.0)
+    f0_reference, gain_reference = model_f0.read_f0(FREQUENCY, response_o * buffer_gain)
+
+    tones = parameters["F0_HZ"] * np.logspace(math.log10(0.7), math.log10(1.4), 25)
+    f0_model, gain_model = model_f0.read_f0(*run_model(tmp_path, tones, parameters, ROOT / "model" / "dvcc_filter.sv"))
+    print(f"model against its response: f0 {f0_model / 1e6:.4f} and {f0_reference / 1e6:.4f} MHz, "
+          f"gain {gain_model:.5f} and {gain_reference:.5f}", flush=True)
+    assert f0_model == pytest.approx(f0_reference, rel=3e-3)
+    assert model_f0.gain_error_db(gain_model, gain_reference) < 0.05
+
+
+def test_model_with_inverted_q_misses_the_gain_at_f0(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "model").mkdir(parents=True)
+    shutil.copy(ROOT / "model" / "dvcc_filter.sv", copy / "model")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "model_inverted_q.patch")], cwd=copy, check=True)
+
+    # Stand the ideal response in for the transistors
+    f0 = 4.85e6
+    parameters = {"F0_HZ": f0, "Q": 0.7, "GAIN": 0.99, "F_BUF_HZ": 120e6, "FLOOR": 1e-6, "OFFSET_V": 0.0}
+    expected = 0.99 * biquad(FREQUENCY, f0, 0.7) / (1 + 1j * FREQUENCY / 120e6)
+    f0_reference, gain_reference = model_f0.read_f0(FREQUENCY, expected)
+    tones = f0 * np.logspace(math.log10(0.7), math.log10(1.4), 25)
+
+    # Read the model as built and the patched copy
+    readings = {}
+    for name, source in (("built", ROOT / "model" / "dvcc_filter.sv"), ("patched", copy / "model" / "dvcc_filter.sv")):
+        f0_model, gain_model = model_f0.read_f0(*run_model(tmp_path / name, tones, parameters, source))
+        readings[name] = (abs(f0_model / f0_reference - 1) * 100, model_f0.gain_error_db(gain_model, gain_reference))
+        print(f"{name} model: f0 error {readings[name][0]:.3f} %, gain error {readings[name][1]:.3f} dB", flush=True)
+
+    assert readings["built"][1] < 0.05
+    assert readings["patched"][0] < 3
+    assert readings["patched"][1] > 0.5
 
 
 # Tool runs
