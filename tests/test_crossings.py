@@ -1,5 +1,6 @@
-"""Tests of the crossing runs' log reader and case list."""
+"""Tests of the crossing runs' log reader, case list and results tables."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "crossings"))
 
+import crossings_table  # noqa: E402
 import run_crossings  # noqa: E402
 
 LOG = ROOT / "tests" / "cases" / "crossing_ac.log"
@@ -89,3 +91,62 @@ def test_every_bench_with_corners_runs_at_every_crossing_corner():
     assert {name: about["origin"] for name, about in rows.items()} == {
         "ramp_startup": "crossing", "lp_stop": "project", "thd": "locked", "mc_f0": "locked", "lowvdd_f0": "stretch"}
     assert rows["mc_f0"]["sampled"] and rows["lowvdd_f0"]["sets_supply"] and rows["thd"]["corners"] == ["tt"]
+
+
+# Results tables
+
+def row(value, lower=None, upper=None, name="thd"):
+    return {"name": name, "state": "met", "value": value, "unit": "dB", "limit": "", "lower": lower, "upper": upper}
+
+
+@pytest.mark.parametrize("first, second, picked", [
+    (row(-42.0, upper=-40), row(-38.0, upper=-40), -38.0),
+    (row(50.0, lower=45), row(62.0, lower=45), 50.0),
+    (row(-0.45, -0.5, 0.3), row(0.28, -0.5, 0.3), 0.28),
+])
+def test_the_worst_is_nearest_the_limit_in_either_order(first, second, picked):
+    assert crossings_table.worst([("a", first), ("b", second)])[1]["value"] == picked
+    assert crossings_table.worst([("b", second), ("a", first)])[1]["value"] == picked
+
+
+def test_a_row_without_a_bound_fails():
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.worst([("a", row(1.0))])
+
+
+def summary(clean=True):
+    missed = dict(row(-38.2, upper=-40), state="missed", limit="at most -40", where="tt_low_hot")
+    return {"commit": "1234abc", "clean": clean, "workers": 2, "wall_s": 600, "cpu_s": 1200,
+            "rows": {"thd": {"bench": "thd", "origin": "locked", "corners": None, "sampled": False,
+                             "sets_supply": False, "about": "THD"}},
+            "cases": [{"name": "thd-tt_low_hot", "bench": "thd", "corner": "tt_low_hot", "settings": [], "ran": True,
+                       "note": "Schematic of in_switch", "runs": [{"where": "tt_low_hot", "figures": [["thd_db", "-38.2"]]}],
+                       "rows": [missed]},
+                      {"name": "thd-ff_low_hot", "bench": "thd", "corner": "ff_low_hot", "settings": [], "ran": False,
+                       "reason": "no figures printed for thd at ff_low_hot", "runs": [], "rows": []}]}
+
+
+def test_the_tables_name_the_commit_list_a_case_that_could_not_run_and_mark_a_miss(tmp_path):
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps(summary()))
+    text = crossings_table.render(crossings_table.load_summary(path), "1234abc")
+    assert "commit 1234abc" in text
+    assert "1 of 2 cases could not run: thd-ff_low_hot" in text
+    assert "could not run: no figures printed for thd at ff_low_hot" in text
+    assert "-38.2 missed" in text
+    assert "1 of 1: thd-tt_low_hot" in text
+
+
+@pytest.mark.parametrize("text", ["", "{", json.dumps({"commit": "1234abc"}), json.dumps(dict(summary(), cases=[])),
+                                  json.dumps(summary()).replace('"missed"', '"not measured"')])
+def test_a_missing_or_garbled_summary_fails(tmp_path, text):
+    path = tmp_path / "summary.json"
+    if text:
+        path.write_text(text)
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.load_summary(path)
+
+
+def test_a_run_on_a_tree_with_uncommitted_changes_is_refused():
+    with pytest.raises(crossings_table.TableError, match="uncommitted"):
+        crossings_table.run_commit(summary(clean=False))
