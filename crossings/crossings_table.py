@@ -96,13 +96,38 @@ def case_label(case):
 
 def kind(about):
     if about.get("corners"):
-        return f"locked, {' and '.join(about['corners'])} only"
+        return f"{about['origin']}, {' and '.join(about['corners'])} only"
     return about["origin"]
+
+
+def words(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+# Name the blocks that signoff took from their schematics
+def netlist_sentence(notes):
+    blocks = set()
+    others = []
+    for note in notes:
+        if note.startswith("Schematic of "):
+            blocks.update(note.removeprefix("Schematic of ").split(", "))
+        else:
+            others.append(note)
+    text = []
+    if blocks:
+        text.append(f"signoff simulated {words(sorted(blocks))} from their schematics wherever a testbench holds them, "
+                    "and every other block from its extracted layout.")
+    if others:
+        text.append("Its other netlist notes were: " + "; ".join(others) + ".")
+    return " ".join(text)
 
 
 # One line for each row: its worst case and the cases that miss it
 def rows_table(summary):
-    shown = {name: about for name, about in summary["rows"].items() if not about.get("sets_supply")}
+    order = ["locked", "stretch", "project", "crossing"]
+    shown = {name: about for name, about in sorted(summary["rows"].items(), key=lambda item: order.index(item[1]["origin"])
+                                                   if item[1]["origin"] in order else len(order))
+             if not about.get("sets_supply")}
     found = {}
     for case in summary["cases"]:
         for row in case["rows"]:
@@ -114,11 +139,11 @@ def rows_table(summary):
         if not entries:
             continue
         case, row = worst(entries)
-        missed = [entry_case["name"] for entry_case, entry_row in entries if entry_row["state"] == "missed"]
+        missed = [case_label(entry_case) for entry_case, entry_row in entries if entry_row["state"] == "missed"]
         lines.append([name, kind(about), row["limit"] + (f" {row['unit']}" if row["unit"] else ""),
-                      f"{number(row['value'])} {row['unit']}".strip(), case["name"],
+                      f"{number(row['value'])} {row['unit']}".strip(), f"{case['bench']} at {case_label(case)}",
                       f"{len(missed)} of {len(entries)}: {', '.join(missed)}" if missed else f"none of {len(entries)}"])
-    return list_table(["Row", "Kind", "Limit", "Worst", "Worst case", "Missed in"], lines, [10, 10, 14, 9, 17, 40])
+    return list_table(["Row", "Kind", "Limit", "Worst", "Worst case", "Missed at"], lines, [12, 10, 14, 9, 18, 37])
 
 
 # One table for each testbench, a line for each case
@@ -179,15 +204,14 @@ def render(summary, commit):
             f"in {summary['wall_s'] / 60:.0f} min ({summary['cpu_s'] / 60:.0f} min of CPU time). {ran}",
             ""]
     if notes:
-        text += ["signoff's netlist notes were: " + "; ".join(notes) + ". "
-                 "The core was simulated from its extracted layout wherever it is not named there.", ""]
+        text += [netlist_sentence(notes), ""]
     text += ["The worst case of a row is the one nearest its limit, or furthest past it. A row marked tt only "
              "is bound by the specification at tt alone, so its miss at a crossing is for information. "
              "A missed value is marked missed.",
              ""]
     if supply_rows:
-        text += [f"The rows {', '.join(supply_rows)} are left out, because each sets its own supply, which the "
-                 "crossing's supply replaces.", ""]
+        text += [f"{words(supply_rows)} {'is' if len(supply_rows) == 1 else 'are'} left out, because "
+                 "the crossing's supply replaces the supply that each sets.", ""]
     text += ["Rows", "~~~~", ""] + rows_table(summary) + bench_tables(summary)
     return "\n".join(text).rstrip() + "\n"
 

@@ -134,7 +134,7 @@ def test_the_tables_name_the_commit_list_a_case_that_could_not_run_and_mark_a_mi
     assert "1 of 2 cases could not run: thd-ff_low_hot" in text
     assert "could not run: no figures printed for thd at ff_low_hot" in text
     assert "-38.2 missed" in text
-    assert "1 of 1: thd-tt_low_hot" in text
+    assert "1 of 1: tt_low_hot" in text
 
 
 @pytest.mark.parametrize("text", ["", "{", json.dumps({"commit": "1234abc"}), json.dumps(dict(summary(), cases=[])),
