@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all rtl test rules signoff check model-records clean
 
 # typical low-pass AC response: f0, Q, the 100 kHz gain and the stop band at out
-all: rtl
+all: rtl layout
 	signoff sim signoff/dvcc_filter.toml ac --corner tt --samples 0
 
 include layout/layout.mk

@@ -1,8 +1,9 @@
 * dvcc_filter bias reference
 .subckt bias_ref vdd vss pbias nbias ib_vcm ib_buf
 
-* beta multiplier, 5 uA a branch
-* weak inversion, so I = n*Ut*ln(4)/R
+* beta multiplier, 6.5 uA a branch at tt
+* Sized from the weak-inversion n*Ut*ln(4)/R for 5 uA. The devices sit nearer moderate
+* inversion, so it runs 6.5 uA at tt and about 8.6 uA hot at 1.08 V.
 XM1 nbias nbias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 * four times M1
 XM2 pbias nbias sr vss sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
@@ -19,7 +20,7 @@ XMS1 st vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 XMS2 st nbias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMS3 pbias st vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* 10 uA sinks for vcm_ref and out_buf
+* 13 uA sinks for vcm_ref and out_buf
 XMO1 ib_vcm nbias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 XMO2 ib_buf nbias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 .ends bias_ref

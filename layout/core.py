@@ -13,20 +13,20 @@ from cni.dlo import PCellWrapper  # noqa: E402
 
 # transistors: total width and length in um, fingers
 SIZES = {
-    "MTA": (32, 2, 4), "MTB": (32, 2, 4),
-    "MA1": (10, 0.5, 2), "MA2": (10, 0.5, 2), "MB1": (10, 0.5, 2), "MB2": (10, 0.5, 2),
-    "MM1": (6, 1.5, 1), "MM2": (6, 1.5, 1),
-    "MCB": (4, 2, 1), "MCD": (3, 0.3, 1),
+    "MTA": (44, 2, 4), "MTB": (44, 2, 4),
+    "MA1": (12, 0.5, 2), "MA2": (12, 0.5, 2), "MB1": (12, 0.5, 2), "MB2": (12, 0.5, 2),
+    "MM1": (9, 1.5, 1), "MM2": (9, 1.5, 1),
+    "MCB": (4, 2, 1), "MCD": (6, 0.3, 1),
     "MNX": (16, 3, 2), "MNZ": (16, 3, 2),
-    "MNCX": (12, 0.3, 2), "MNCZ": (12, 0.3, 2),
-    "MPX": (48, 6, 4), "MPZ": (48, 6, 4),
+    "MNCX": (24, 0.3, 4), "MNCZ": (24, 0.3, 4),
+    "MPX": (40, 6, 4), "MPZ": (40, 6, 4),
     "M1": (10, 1, 2), "M2": (40, 1, 8), "M3": (4, 2, 1), "M4": (4, 2, 1),
     "MS1": (0.5, 20, 1), "MS2": (10, 1, 2), "MS3": (1, 1, 1),
     "MO1": (20, 1, 4), "MO2": (20, 1, 4),
 }
 
 # resistors: width, length in um and bends
-RESISTORS = {"XRS": (1, 36, 0), "XRCB": (1, 155, 3)}
+RESISTORS = {"XRS": (1, 36, 0), "XRCB": (1, 135, 3)}
 
 # terminals: drain, gate, source, body
 NETS = {
