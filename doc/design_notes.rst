@@ -28,10 +28,28 @@ The final 16 by 3 um sinks with 48 by 6 um sources give 178 nA and an offset sig
 
 **Signal on the tap.** The first cut carried 1.3% of the input on the tap and on the vcm pin at 100 kHz, through the gate capacitance of the x pair's vref device into the 470 kOhm tap filter. The smaller x pair cut it to 0.31% at 100 kHz and 0.35% at 2.45 MHz in low-pass. In band-pass and high-pass the vcm pin also carries the R2 current through the follower's output impedance, 3.7% and 1.7% of the input at f0. These figures come from AC runs of the whole filter at tt with the schematic core, outside CI.
 
+**Cascode squeezed hot at the low supply.** At fs, 1.08 V and 110 C with bcs passives the first release read -37.7 dB of THD and a Z output conductance of 4.2 uS. An operating point of the low-pass at that corner (schematic core) showed why. The reference runs at 8.6 uA there, so the X stage carried 34 uA and its 16 by 3 um sink needed 0.25 V of drain voltage. The cascode bias drop had grown with temperature to 0.32 V, which put nx at 0.27 V. With x at 0.26 V at the bottom of a 200 mVpp swing the X cascode had nothing left, and even at mid-swing it sat in triode (0.09 V against a saturation voltage of 0.17 V). The current that the X stage then draws with x is not copied to Z and flows in R2, mostly as a second harmonic. A shorter bias resistor alone trades one failure for the other. At 100 um THD reached -41.7 dB, but the sinks fell into triode and the Z conductance rose to 6.5 uS. The fix lowers the sink's overdrive instead. The X and Z sources now carry 3.3 times the reference (21 uA at tt, 28 uA hot) in place of 4, the cascodes are 24 um wide with a 6 um replica, and the bias resistor is 135 um. Hot, the sink keeps 0.24 V and the X cascode 0.12 V at mid-swing. On the extracted core THD at hot is -45.3 dB and the Z conductance 2.4 uS. The lighter X stage also lowers the Z error sigma at slow to 157 nA and the offset sigma to 2.2 mV.
+
+**Q fell at fast with the lighter X stage.** With the X stage at 3.3 times the reference, Q at fast and 110 C fell from 0.69 to 0.66, and to 0.63 with larger tails (schematic core). The mirror under the pairs carries half of both tails, four times the sinks' current density, so nl sat 0.19 V below nr and MM1 worked in deep triode. Its low output resistance at nl cut the X loop's gain, the more so as the tails grew or the X stage shrank. A 9 um mirror in place of 6 um keeps MM1 nearer saturation, and Q at fast is back to 0.68.
+
+**X loop slowed by the lighter X stage.** The sink's gm falls with its current, so the X loop crossed at 62 MHz on the extracted core in place of about 64 MHz, and the modes row read 0.97 dB at tt. Almost all of it was on the 2 f0 tone of the low-pass, whose notch moves down with the loop. Larger pairs and tails bring the crossing back. The table gives `signoff sim` runs of the stab and modes testbenches at tt on the extracted core, with the X stage and mirror as above.
+
+============================ ======== ========== ==========
+Pairs, tails                 Crossing X margin   modes row
+============================ ======== ========== ==========
+10 by 0.5 um, 10x reference  62 MHz   59.0 deg   0.97 dB
+12 by 0.5 um, 10x            66 MHz   56.3 deg   0.87 dB
+10 by 0.5 um, 12x            68 MHz   57.0 deg   0.83 dB
+12 by 0.5 um, 11x (kept)     69 MHz   55.2 deg   0.81 dB
+16 by 0.5 um, 10x            74 MHz   51.0 deg   0.73 dB
+============================ ======== ========== ==========
+
+The wider xs gate loads x and costs margin, and each step of the tails costs 13 uA at tt. Against the first release the kept sizes give up 5 degrees of X loop margin (55.2 against 60.5 deg) and 26 uA of supply current (680 against 653 uA at tt), and they lower the modes row from 0.86 to 0.81 dB.
+
 Bias
 ----
 
-**Reference current above its design value.** The beta multiplier was sized for 5 uA a branch from the weak-inversion estimate n*Ut*ln(4)/R, but it carries 6.5 uA at tt. The devices sit closer to moderate inversion than assumed. The current stays at 6.5 uA. Every block was sized and every row closed at this current, the supply row keeps 13% margin (653 uA), and a lower current would slow the X loop, whose speed sets the modes row and the stop band, and raise the follower's output impedance. The current rises to about 10 uA at fast and 110 C, which is why the X stage needs its headroom there.
+**Reference current above its design value.** The beta multiplier was sized for 5 uA a branch from the weak-inversion estimate n*Ut*ln(4)/R, but it carries 6.5 uA at tt. The devices sit closer to moderate inversion than assumed. The current stays at 6.5 uA. Every block was sized and every row closed at this current, the supply row keeps 9% margin (680 uA), and a lower current would slow the X loop, whose speed sets the modes row and the stop band, and raise the follower's output impedance. The current rises to about 10 uA at fast and 110 C, which is why the X stage needs its headroom there.
 
 Output buffer
 -------------
@@ -86,7 +104,7 @@ Layout
 
 The core is drawn by layout/core.py from the kit's PCells (5710 um2, core configuration run in CI). Each trap below was met by the kit's DRC deck or by LVS in `signoff run signoff/core.toml`.
 
-- The rppd PCell's l is one stripe's length. The bent cascode-bias resistor sets l = (155 - 3 x 2.18)/4 um, so its centre line is 155 um. The model counts each bend as 2/1.85 squares, so the drawn resistor simulates about 1.75% low, which moves the cascode bias by about 2 mV.
+- The rppd PCell's l is one stripe's length. The bent cascode-bias resistor sets l = (135 - 3 x 2.18)/4 um, so its centre line is 135 um. The model counts each bend as 2/1.85 squares, so the drawn resistor simulates about 2% low, which lowers the cascode bias by about 5 mV.
 - An rppd with an odd number of bends and ps of 0.4 um raises an exception in the kit's code, and KLayout goes on with a broken cell. The script stops on any PCell failure.
 - rppd stripes at a 1.8 um pitch broke Sal.b (0.42 um between salicide blocks). The pitch is 2 um.
 - Metal2 tracks with one via broke M2.d (0.144 um2 minimum area). Every track runs 0.3 um past its last via.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first cut, and the first cut was reviewed once more before the corners were closed. The first review broke the earlier topology and its budgets, and the plan was changed as each fix says. The second review worked four cases through the changed plan. The third read the first cut cell by cell and ran it at the locked corners and at crossings. Figures in the rows of the third review come from the CI run named in the README, on the extracted core, except those marked as schematic, which come from `signoff sim` runs of the stability testbench on the schematic core. The rows give the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Row names refer to signoff/dvcc_filter.toml and its locked limits.
+The plan was reviewed twice before the first cut, the first cut was reviewed once more before the corners were closed, and the first release was reviewed before the hot corner was locked. The first review broke the earlier topology and its budgets, and the plan was changed as each fix says. The second review worked four cases through the changed plan. The third read the first cut cell by cell and ran it at the locked corners and at crossings. The fourth ran the first release at hot low-supply corners and exercised its model, logic testbench and flow with mutants. Figures in the rows of the third review come from the first release's CI run (commit 4cd80b0) on the extracted core, except those marked as schematic, which come from `signoff sim` runs of the stability testbench on the schematic core. Figures in the rows of the fourth review come from the CI run named in the README. The rows give the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Row names refer to signoff/dvcc_filter.toml and its locked limits.
 
 First review
 ------------
@@ -66,6 +66,30 @@ Review of the first cut
     riding on vcm                                                 impedance of input a in R2
 === ==================================================== ======== ============================================================ ==============================================
 
+Review of the first release
+---------------------------
+
+=== ==================================================== ======== ============================================================ ==============================================
+#   Failing case                                         Severity Fix                                                          Covered by
+=== ==================================================== ======== ============================================================ ==============================================
+20  `make` on a clean clone stopped, because the ac      Medium   The default target builds the core's GDS and the logic       a clean-clone run of `make`
+    testbench needs build/gds/core.gds and the default            before it runs the testbench
+    target built only the logic
+21  A model with Q inverted in its biquad still passed   Medium   Own row model_gain holds the model's gain at f0 within 0.5   model_gain at every corner, fault
+    model_f0 at 1.79%, because f0 read at -90 deg does            dB of the transistors'. Fitting it showed the model's floor  model_inverted_q
+    not depend on Q                                               counted twice and its block runs held at the wrong DC
+                                                                  levels, and both were mended
+23  bias_ref's comments gave 5 uA a branch and 10 uA     Low      The comments state the currents that the netlist runs        reading of cells/bias_ref.spice
+    sinks, where the netlist runs 6.5 and 13 uA
+29  THD -37.7 dB and a Z conductance of 4.1 uS at fs,    High     Locked corner hot. The X and Z stages carry 3.3 times the    thd, z_conductance and every row at hot,
+    1.08 V, 110 C with bcs passives, where the X and Z            reference, with 24 um cascodes, a 135 um cascode-bias        fault narrow_z_cascode
+    cascodes had no headroom at the bottom of the swing           resistor and a 9 um mirror. 12 um pairs and 11x tails keep
+                                                                  the X loop's speed. -45.3 dB and 2.4 uS at hot
+30  The crossing runs covered six testbenches, so thd,   Medium   Every testbench with corners runs at eight crossing          doc/crossings.rst
+    func, offset and psrr never ran at a crossing                 corners, which include 1.08 V and 110 C at tt and at ff
+                                                                  with typical and with bcs passives
+=== ==================================================== ======== ============================================================ ==============================================
+
 Model and logic
 ---------------
 
@@ -74,9 +98,10 @@ These cases were met while the model, the logic testbench and the flow were buil
 === ==================================================== ======== ============================================================ ==============================================
 #   Failing case                                         Severity Fix                                                          Covered by
 === ==================================================== ======== ============================================================ ==============================================
-18  Reset during band-pass, high-pass or notch turns     Low      None. Reset is not used under signal, and the overlap lasts  logic_bench (reset during a change, RTL only).
-    the signal gates of b and c off and their reference           one gate transition of the switch drivers. The datasheet     Not shown at gate level
-    gates on in one event                                         states it
+18  Reset during band-pass, high-pass or notch turns     Low      Each in_switch interlocks its two gates, so a gate closes    overlap (own row, 10 fC), fault
+    the signal gates of b and c off and their reference           only after both devices of the other are off. 0.8 to 1.7 fC  switch_no_interlock, logic_bench (reset
+    gates on in one event                                         flow from vin to vss at the swap, against 25 to 33 fC        during a change, RTL only)
+                                                                  without the interlock
 19  The model takes the input switches as ideal, so a    Medium   model_f0 compares the model with the whole transistor        model_f0, fault narrow_input_switch
     switch that no longer meets switch_ron leaves the             filter at every corner
     model's f0 behind the transistors'
@@ -85,14 +110,19 @@ These cases were met while the model, the logic testbench and the flow were buil
 Planted faults
 --------------
 
-Each fault is a patch that signoff applies to a copy of the project. All four are caught in CI.
+Each fault is a patch that signoff applies to a copy of the project. All seven are caught in CI.
 
 =========================== ============================================================ ==========================
 Fault                       Slip                                                         Caught by
 =========================== ============================================================ ==========================
 swapped_capacitors          C1 and C2 swapped in the filter                              lp_q
 narrow_input_switch         the pass NMOS of every input switch is one 2 um finger       model_f0
+narrow_z_cascode            the Z cascode left at 12 um, drawn and in the schematic,     z_conductance at hot
+                            when the X cascode was widened to 24 um
+switch_no_interlock         the reference gate's interlock taken from the input          overlap
+                            driver's first stage in place of its last
 layout_swapped_x_pair       gates of MB1 and MB2 swapped in layout/core.py               lvs (core configuration)
 mode_ctrl_single_cycle      mode_last loaded from the first synchroniser stage           logic_bench
+model_inverted_q            the model's biquad takes Q where it needs 1/Q                model_gain
 =========================== ============================================================ ==========================
 

@@ -22,8 +22,8 @@ CONFIG = "doc/plots/plots.toml"
 OUT = ROOT / "build" / "plots"
 DOC = ROOT / "doc"
 
-CORNERS = ["tt", "slow", "fast"]
-COLORS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+CORNERS = ["tt", "slow", "fast", "hot"]
+COLORS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green", "hot": "tab:orange"}
 MODES = ["lowpass", "bandpass", "highpass", "notch"]
 MODE_NAMES = {"lowpass": "low-pass", "bandpass": "band-pass", "highpass": "high-pass", "notch": "notch"}
 SAMPLES = 100
@@ -216,7 +216,7 @@ def plot_lowpass(runs):
     plain_ticks(phase_axes)
     for axes in (gain_axes, phase_axes):
         axes.grid(True, which="both", alpha=0.3)
-    gain_axes.set_title(f"Low-pass response, out against vin, at tt, slow and fast, {same_view(views)}", fontsize=9)
+    gain_axes.set_title(f"Low-pass response, out against vin, at the four locked corners, {same_view(views)}", fontsize=9)
     figure.tight_layout(pad=0.4)
     save(figure, "lowpass_corners.png")
 
@@ -240,7 +240,7 @@ def plot_stop_band(runs):
                 label=f"stop-band row, {limit:g} dB from {STOP_BAND_FROM / 1e6:g} MHz")
     axes.set_xlim(1, STOP_BAND_TO / 1e6)
     axes.set_ylim(gain_floor(lowest), 5)
-    finish_gain_plot(figure, axes, "lower left", f"Low-pass stop band at tt, slow and fast, {same_view(views)}",
+    finish_gain_plot(figure, axes, "lower left", f"Low-pass stop band at the four locked corners, {same_view(views)}",
                      "stopband_corners.png")
 
 
