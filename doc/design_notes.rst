@@ -121,7 +121,7 @@ Crossings
 - A 135 um cascode-bias resistor, which lowers the cascode gate, gave 3.72 uS.
 - Both together gave 2.83 uS, and THD at fast improved to -54 dB. Drawn and extracted, however, they raised the modes row to 1.006 dB and the Z error to 192 nA at slow, so they were taken back out.
 
-Q is 0.69 at that corner, so the effect on the filter is small, and the case stands in signoff/pending.
+Q was 0.69 at that corner, so the effect on the filter was small, and the case stood in signoff/pending. The lighter X and Z stages and wider cascodes that mend THD at the hot corner (see "Cascode squeezed hot at the low supply") bring the Z conductance to 2.05 uS at ff_low_hot and 2.54 uS at ff_bcs_low_hot, its worst crossing (crossing run of commit e20b690), so the case has left signoff/pending.
 
 Model and logic
 ---------------
