@@ -1,11 +1,11 @@
 Model records
 =============
 
-This file is written by ``make model-records`` (model/records.py), here on commit f70e5ab. Edit the generator, not this file.
+This file is written by ``make model-records`` (model/records.py), here on commit 1e59d92. Edit the generator, not this file.
 
-The records run the real-number model at 1.2 V with the parameters that the model testbench derived from the typical block runs, a cubic term set from the distortion testbench (-56.6 dB at 200 mVpp) and output noise set from the noise testbench (136 uVrms). All three testbenches ran at tt, with the core from its extracted layout and the other blocks as schematics. The figures below are model figures, not transistor figures.
+The records run the real-number model at 1.2 V with the parameters that the model testbench derived from the typical block runs, a cubic term set from the distortion testbench (-57.7 dB at 200 mVpp) and output noise set from the noise testbench (128 uVrms). All three testbenches ran at tt, with the core from its extracted layout and the other blocks as schematics. The figures below are model figures, not transistor figures.
 
-Parameters: F0_HZ 5.063e+06, Q 0.6947, GAIN 0.9891, F_BUF_HZ 1.186e+08, OFFSET_V -0.0006608, FLOOR 0.04677, K3 0.5913, NOISE_V 0.0001361.
+Parameters: F0_HZ 5.027e+06, Q 0.7052, GAIN 0.9908, F_BUF_HZ 1.186e+08, OFFSET_V -0.0006659, FLOOR 0.04785, K3 0.5203, NOISE_V 0.0001281.
 
 Low-pass linearity at 500 kHz
 -----------------------------
@@ -15,16 +15,16 @@ The input sits at vdd/3, so the output clips at vss above 0.8 Vpp. The model's n
 ========== ========= =========
 Input Vpp  Gain (dB) THD (dB)
 ========== ========= =========
-0.010      -0.100    -108.7
-0.020      -0.100    -96.6
-0.050      -0.102    -80.7
-0.100      -0.109    -68.7
-0.200      -0.138    -56.6
-0.400      -0.255    -44.4
-0.600      -0.453    -37.2
-0.700      -0.584    -34.4
-0.800      -0.738    -31.9
-0.900      -0.916    -29.7
+0.010      -0.082    -109.8
+0.020      -0.083    -97.7
+0.050      -0.084    -81.8
+0.100      -0.091    -69.8
+0.200      -0.116    -57.7
+0.400      -0.219    -45.5
+0.600      -0.393    -38.3
+0.700      -0.507    -35.5
+0.800      -0.642    -33.1
+0.900      -0.797    -30.9
 ========== ========= =========
 
 Output spectrum
@@ -35,11 +35,11 @@ One 200 mVpp tone at 500 kHz, 1,048,576 samples at 1 ns, Blackman-Harris window,
 ========== =========
 Figure     Value
 ========== =========
-Tone       98.4 mVpk
-THD        -56.2 dB
-SFDR       56.3 dB
-Noise      130 uVrms
-SNR        54.6 dB
+Tone       98.7 mVpk
+THD        -57.3 dB
+SFDR       57.3 dB
+Noise      122 uVrms
+SNR        55.1 dB
 ========== =========
 
 Mode changes under signal
@@ -50,16 +50,16 @@ A 100 mVpp tone at 2 MHz runs while the mode steps through every ordered pair. T
 ========== ========== ========== ===========
 From       To         Peak (mV)  Tone (mVpk)
 ========== ========== ========== ===========
-low-pass   band-pass  224.9      26.7
-band-pass  high-pass  377.3      7.6
-high-pass  notch      41.9       40.9
-notch      low-pass   299.9      48.4
-low-pass   high-pass  361.4      7.6
-high-pass  band-pass  381.7      26.7
-band-pass  notch      378.1      40.9
-notch      high-pass  44.5       7.6
-high-pass  low-pass   335.8      48.5
-low-pass   notch      362.2      40.9
-notch      band-pass  349.7      26.7
-band-pass  low-pass   272.4      48.4
+low-pass   band-pass  231.9      27.4
+band-pass  high-pass  383.8      7.7
+high-pass  notch      42.0       41.0
+notch      low-pass   302.8      48.7
+low-pass   high-pass  366.8      7.7
+high-pass  band-pass  388.1      27.4
+band-pass  notch      384.7      41.0
+notch      high-pass  44.7       7.7
+high-pass  low-pass   339.9      48.8
+low-pass   notch      367.6      41.0
+notch      band-pass  354.4      27.4
+band-pass  low-pass   280.5      48.7
 ========== ========== ========== ===========
