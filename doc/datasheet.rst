@@ -52,7 +52,7 @@ mode_ctrl samples mode[1:0] through two flip-flops and acts only on a code that 
 
 A change of b or c between vss and vin steps o and z by about vcm, and out shows a spike of up to 0.3 V that settles within a few microseconds (mode-change plot). Do not change the mode while the sampler behind the filter is in use.
 
-Note that reset during band-pass, high-pass or notch turns the signal gates of b and c off and their reference gates on in the same event. For the length of that one gate transition, vin may be connected to vss through the switches of b and c.
+Reset during band-pass, high-pass or notch turns the signal gates of b and c off and their reference gates on in the same event. Each input switch interlocks its two gates, so the gate that closes waits until both devices of the other gate are off, and vin never meets vss or vcm through a switch. The overlap testbench swaps the enables of switch b on one edge and reads 0.8 to 1.7 fC flowing from vin to vss through both gates at once over the locked corners, against 25 to 33 fC without the interlock.
 
 Operating conditions
 --------------------
@@ -74,32 +74,32 @@ The vcm tap settles within 10 us of the supply ramp (start-up plot). The whole-c
 Electrical characteristics
 --------------------------
 
-Each figure is the least, the typical and the greatest value over the locked corners: tt (1.2 V, 27 C, typical passives), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 110 C, bcs passives), at both temperature ends where the row asks for them, and over 100 fixed-seed mismatch samples at slow for the statistical rows. "Extracted core" means that the DVCC and its bias are simulated from their drawn layout with capacitance only, and vcm_ref, out_buf and in_switch from their schematics with junction areas and estimated wire loads. The stretch rows (PSRR and the two rows at 1.0 V) come last. A row whose Min and Max are equal is measured at one corner or as one statistic.
+Each figure is the least, the typical and the greatest value over the four locked corners: tt (1.2 V, 27 C, typical passives), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 110 C, bcs passives) and hot (fs, 1.08 V, 110 C, bcs passives), at both temperature ends where the row asks for them, and over 100 fixed-seed mismatch samples at slow for the statistical rows. "Extracted core" means that the DVCC and its bias are simulated from their drawn layout with capacitance only, and vcm_ref, out_buf and in_switch from their schematics with junction areas and estimated wire loads. The stretch rows (PSRR and the two rows at 1.0 V) come last. A row whose Min and Max are equal is measured at one corner or as one statistic.
 
 .. include:: characteristics.rst
 
-The low-pass stop band misses the project's own -30 dB row at every corner. Above the X loop's crossing the X port no longer holds x, so input a reaches o through R2 and R1, and the response rises back to between -27 and -25 dB from about 40 to 150 MHz before it falls again. You must allow for this floor when you choose the sampling rate behind the filter. The three attempts to lower it are recorded in doc/attempts.
+The low-pass stop band misses the project's own -30 dB row at every corner. Above the X loop's crossing the X port no longer holds x, so input a reaches o through R2 and R1, and the response rises back to between -27 and -23 dB from about 40 to 150 MHz before it falls again. The hot corner gives the highest floor. You must allow for this floor when you choose the sampling rate behind the filter. The three attempts to lower it are recorded in doc/attempts, and the row stands in signoff/pending.
 
 Typical curves
 --------------
 
-The curves come from `make plots` (doc/plots/make_plots.py) on commit da844a0. Each runs through signoff at the corner named in its title, with the extracted core.
+The curves come from `make plots` (doc/plots/make_plots.py) on commit 0586264. Each runs through signoff at the corner named in its title, with the extracted core.
 
 .. image:: lowpass_corners.png
 
-Low-pass magnitude and phase at out against vin at the three corners. The notch near 20 MHz and the phase jump there come from the path through R2 and R1 described above.
+Low-pass magnitude and phase at out against vin at the four locked corners. The notch near 20 MHz and the phase jump there come from the path through R2 and R1 described above.
 
 .. image:: modes_tt.png
 
-The four modes at tt. The band-pass peak is -0.10 dB at 5.07 MHz, and the notch is 34 dB deep at 4.92 MHz.
+The four modes at tt. The band-pass peak is -0.23 dB at 5.00 MHz, and the notch is 42.5 dB deep at 4.90 MHz.
 
 .. image:: stopband_corners.png
 
-The low-pass stop band to 1 GHz at the three corners, with the -30 dB line of the stop-band row.
+The low-pass stop band to 1 GHz at the four locked corners, with the -30 dB line of the stop-band row.
 
 .. image:: offset_slow.png
 
-Output offset against vcm over the 100 mismatch samples at slow (sigma 2.52 mV).
+Output offset against vcm over the 100 mismatch samples at slow (sigma 2.16 mV).
 
 .. image:: startup_tt.png
 
@@ -128,7 +128,7 @@ NOISE_V      output noise from 10 kHz to 10 MHz (rms), 0 by default
 VDD_MIN/MAX  supply range; outside it the model prints a warning
 ============ ====================================================================
 
-The model testbench (model/model_f0.py) derives the first six parameters at each corner from block runs: the passives as two-ports, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0 and compares its f0 at out with that of the whole transistor filter, both read at -90 degrees. The parameters below come from the CI run of commit 4cd80b0, with the core extracted.
+The model testbench (model/model_f0.py) derives the first six parameters at each corner from block runs: the passives as two-ports, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0 and compares its f0 at out, and its gain at that f0, with those of the whole transistor filter, each read at its own -90 degree crossing. The parameters below come from the CI run of commit 4cd80b0, with the core extracted.
 
 ====== ======== ====== ====== ======== ========= ====== ================== ==========
 Corner F0_HZ    Q      GAIN   F_BUF_HZ OFFSET_V  FLOOR  f0 model/filter    model_f0
@@ -138,7 +138,7 @@ slow   4.209e6  0.695  0.989  83.7e6   0.36 mV   0.043  4.076 / 4.068 MHz  0.19%
 fast   6.137e6  0.677  0.979  154.1e6  -3.91 mV  0.056  5.997 / 5.904 MHz  1.58%
 ====== ======== ====== ====== ======== ========= ====== ================== ==========
 
-Q is not compared with the transistors. Only f0 is held to them, by the model_f0 row. `make model-records` runs the model for records too long for CI, low-pass linearity from 10 mVpp to 0.9 Vpp, a spectrum of 2^20 samples with noise, and every ordered mode change under a tone. doc/model_records.rst gives the results and the command.
+Two rows hold the model to the transistors at every corner: model_f0 on f0 (within 3%) and model_gain on the gain at f0, each side read at its own f0 (within 0.5 dB), which holds Q. `make model-records` runs the model for records too long for CI, low-pass linearity from 10 mVpp to 0.9 Vpp, a spectrum of 2^20 samples with noise, and every ordered mode change under a tone. doc/model_records.rst gives the results and the command.
 
 Mode logic
 ----------
@@ -157,10 +157,10 @@ dvcc         cells/dvcc.spice           PMOS y and x pairs into an NMOS mirror, 
                                         under a PMOS source, Z copied from the same gates
 bias_ref     cells/bias_ref.spice       beta multiplier on rppd (6.5 uA a branch at tt), start-up that
                                         turns off, sinks of twice that for vcm_ref and out_buf
-core         cells/core.spice           dvcc and bias_ref, drawn by layout/core.py (50.2 by 113.7 um)
+core         cells/core.spice           dvcc and bias_ref, drawn by layout/core.py (53.0 by 114.7 um)
 vcm_ref      cells/vcm_ref.spice        rppd ladder at vdd/3, tap filter below 100 kHz, 1:4 PMOS-input follower
 out_buf      cells/out_buf.spice        two-stage Miller, PMOS input, quasi-floating-gate class-AB output
-in_switch    cells/in_switch.spice      transmission gates to sig and ref with local drivers
+in_switch    cells/in_switch.spice      transmission gates to sig and ref, local drivers that interlock them
 filter       cells/filter.spice         analog top with passives and estimated wire loads
 dvcc_filter  cells/dvcc_filter.spice    IP top: filter and mode_ctrl through ngspice's d_cosim
 mode_ctrl    rtl/mode_ctrl.sv           synchroniser, break-before-make, reset to low-pass
@@ -179,13 +179,13 @@ vcm_ref      fb, inverting input      vcm
 Signal on vcm
 -------------
 
-vcm is the reference of input a in band-pass and high-pass, so it carries part of the signal. A stage that drives vin and is referenced to vcm sees this share in its own reference. The table gives it as a share of the signal at the vin pin (AC runs of the whole filter at tt with the schematic core, outside CI).
+vcm is the reference of input a in band-pass and high-pass, so it carries part of the signal. A stage that drives vin and is referenced to vcm sees this share in its own reference. The table gives it as a share of the signal at the vin pin, from AC runs of the whole filter at tt and 4.8 MHz with the extracted core of commit e20b690, outside CI.
 
 ========== ======================== ==================
 Mode       Share at 100 kHz         Share at f0
 ========== ======================== ==================
-Low-pass   0.31%                    0.30%
-Band-pass  0.08%                    3.7%
+Low-pass   0.44%                    0.43%
+Band-pass  0.08%                    3.8%
 High-pass  0.04%                    1.7%
 ========== ======================== ==================
 
@@ -194,13 +194,13 @@ Layout
 
 .. image:: core_layout.png
 
-The core (dvcc and bias_ref) is drawn by layout/core.py in 5710 um2 (`make plot-layout` draws the image). The two input pairs are common-centroid with dummies, the X and Z stages and the mirror are interdigitated, and the PMOS sources form a common-centroid quad. The rest of the IP is not drawn. The passives, switches, vcm_ref and out_buf are simulated from their schematics, and mode_ctrl is placed and routed on its own by the flow.
+The core (dvcc and bias_ref) is drawn by layout/core.py in 6072 um2 (`make plot-layout` draws the image). The two input pairs are common-centroid with dummies, the X and Z stages and the mirror are interdigitated, and the PMOS sources form a common-centroid quad. The rest of the IP is not drawn. The passives, switches, vcm_ref and out_buf are simulated from their schematics, and mode_ctrl is placed and routed on its own by the flow.
 
 What was not run
 ----------------
 
 - A layout of the whole IP, and its DRC, LVS and extraction. Only the core is drawn.
 - The routed mode_ctrl in the kit's standard-cell SPICE, an equivalence check of its netlist against the RTL, and KLayout DRC of its layout. The flow stops after routing.
-- Band-pass, high-pass and notch at slow and fast. The modes row runs at tt, as the specification asks.
+- A limit on band-pass, high-pass and notch away from tt. The modes row is judged at tt, as the specification asks. The crossing runs (doc/crossings.rst) record the modes testbench at eight crossing corners and the AC responses of the three modes at slow and fast.
 - Transistor noise in transients. ngspice's devices are silent there, so the noise row comes from .noise and the model's spectrum record uses the noise row's figure.
 - The block runs of out_buf and vcm_ref that set their time constants, and the AC runs behind the signal on vcm, are not part of CI.

@@ -26,7 +26,7 @@ The final 16 by 3 um sinks with 48 by 6 um sources give 178 nA and an offset sig
 
 **Low-pass notch and stop-band floor.** The low-pass has a pair of zeros near 22 MHz at tt and then settles near -26 dB up to about 100 MHz. Above the X loop's crossing the X port no longer holds x, and its output impedance rises like an inductance whose value is the crossing's inverse times R1 parallel to R2. Input a then reaches x through R2, and x reaches o through R1 into C1. This path cancels the filtered path at the zeros and sets a floor near (f0/fz) squared above them, so the floor falls only as fast as the crossing rises. The own row lp_stop (-30 dB from 50 MHz to 1 GHz) is missed by 5 dB at fast, 110 C. Three attempts are recorded, each in its own page under doc/attempts: a faster loop (1.4 dB for 46 uA), and a pole in the input path made by splitting R2 around a cap_cmim, which met the row with 3.2 pF but pulled lp_f0 under 3.5 MHz at slow and pushed the modes row to 2.9 dB. The row stays pending with its best figure.
 
-**Signal on the tap.** The first cut carried 1.3% of the input on the tap and on the vcm pin at 100 kHz, through the gate capacitance of the x pair's vref device into the 470 kOhm tap filter. The smaller x pair cut it to 0.31% at 100 kHz and 0.35% at 2.45 MHz in low-pass. In band-pass and high-pass the vcm pin also carries the R2 current through the follower's output impedance, 3.7% and 1.7% of the input at f0. These figures come from AC runs of the whole filter at tt with the schematic core, outside CI.
+**Signal on the tap.** The first cut carried 1.3% of the input on the tap and on the vcm pin at 100 kHz, through the gate capacitance of the x pair's vref device into the 470 kOhm tap filter. The smaller x pair cut it to 0.31% at 100 kHz and 0.35% at 2.45 MHz in low-pass. In band-pass and high-pass the vcm pin also carries the R2 current through the follower's output impedance, 3.7% and 1.7% of the input at f0. These figures come from AC runs of the whole filter at tt with the schematic core, outside CI. The 12 um pairs that keep the X loop's speed with the hot-corner fix raise the low-pass share to 0.44% at 100 kHz, read the same way on the extracted core of commit e20b690.
 
 **Cascode squeezed hot at the low supply.** At fs, 1.08 V and 110 C with bcs passives the first release read -37.7 dB of THD and a Z output conductance of 4.2 uS. An operating point of the low-pass at that corner (schematic core) showed why. The reference runs at 8.6 uA there, so the X stage carried 34 uA and its 16 by 3 um sink needed 0.25 V of drain voltage. The cascode bias drop had grown with temperature to 0.32 V, which put nx at 0.27 V. With x at 0.26 V at the bottom of a 200 mVpp swing the X cascode had nothing left, and even at mid-swing it sat in triode (0.09 V against a saturation voltage of 0.17 V). The current that the X stage then draws with x is not copied to Z and flows in R2, mostly as a second harmonic. A shorter bias resistor alone trades one failure for the other. At 100 um THD reached -41.7 dB, but the sinks fell into triode and the Z conductance rose to 6.5 uS. The fix lowers the sink's overdrive instead. The X and Z sources now carry 3.3 times the reference (21 uA at tt, 28 uA hot) in place of 4, the cascodes are 24 um wide with a 6 um replica, and the bias resistor is 135 um. Hot, the sink keeps 0.24 V and the X cascode 0.12 V at mid-swing. On the extracted core THD at hot is -45.3 dB and the Z conductance 2.4 uS. The lighter X stage also lowers the Z error sigma at slow to 157 nA and the offset sigma to 2.2 mV.
 
