@@ -13,6 +13,9 @@ CONFIGS = ("signoff/dvcc_filter.limits.toml", "signoff/dvcc_filter.toml", "signo
 # What each row's testbench simulates
 SOURCES = {
     "model_f0": "model against extracted core",
+    "model_gain": "model against extracted core",
+    "switch_ron": "in_switch schematic",
+    "overlap": "in_switch schematic",
     "logic_bench": "RTL and model in Icarus",
     "flow_slack": "routed netlist",
     "flow_drc": "routed layout",

@@ -128,15 +128,16 @@ NOISE_V      output noise from 10 kHz to 10 MHz (rms), 0 by default
 VDD_MIN/MAX  supply range; outside it the model prints a warning
 ============ ====================================================================
 
-The model testbench (model/model_f0.py) derives the first six parameters at each corner from block runs: the passives as two-ports, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0 and compares its f0 at out, and its gain at that f0, with those of the whole transistor filter, each read at its own -90 degree crossing. The parameters below come from the CI run of commit 4cd80b0, with the core extracted.
+The model testbench (model/model_f0.py) derives the first six parameters at each corner from block runs: the passives as two-ports, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0 and compares its f0 at out, and its gain at that f0, with those of the whole transistor filter, each read at its own -90 degree crossing. The parameters below come from the CI run of commit bfd3250, with the core extracted.
 
-====== ======== ====== ====== ======== ========= ====== ================== ==========
-Corner F0_HZ    Q      GAIN   F_BUF_HZ OFFSET_V  FLOOR  f0 model/filter    model_f0
-====== ======== ====== ====== ======== ========= ====== ================== ==========
-tt     5.063e6  0.695  0.989  118.6e6  -0.66 mV  0.047  4.932 / 4.892 MHz  0.82%
-slow   4.209e6  0.695  0.989  83.7e6   0.36 mV   0.043  4.076 / 4.068 MHz  0.19%
-fast   6.137e6  0.677  0.979  154.1e6  -3.91 mV  0.056  5.997 / 5.904 MHz  1.58%
-====== ======== ====== ====== ======== ========= ====== ================== ==========
+====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
+Corner F0_HZ    Q      GAIN   F_BUF_HZ OFFSET_V  FLOOR  f0 model/filter    model_f0 model_gain
+====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
+tt     5.027e6  0.705  0.991  118.6e6  -0.67 mV  0.048  4.900 / 4.892 MHz  0.18%    0.001 dB
+slow   4.207e6  0.702  0.989  83.7e6   0.33 mV   0.044  4.075 / 4.069 MHz  0.15%    0.033 dB
+fast   6.057e6  0.673  0.993  154.1e6  -3.75 mV  0.055  5.920 / 5.906 MHz  0.24%    0.058 dB
+hot    6.026e6  0.711  0.985  122.3e6  -2.56 mV  0.072  5.866 / 5.855 MHz  0.18%    0.040 dB
+====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
 
 Two rows hold the model to the transistors at every corner: model_f0 on f0 (within 3%) and model_gain on the gain at f0, each side read at its own f0 (within 0.5 dB), which holds Q. `make model-records` runs the model for records too long for CI, low-pass linearity from 10 mVpp to 0.9 Vpp, a spectrum of 2^20 samples with noise, and every ordered mode change under a tone. doc/model_records.rst gives the results and the command.
 

@@ -18,48 +18,50 @@ The datasheet (doc/datasheet.rst) gives the ports, modes, operating conditions, 
 
 ## Results
 
-The figures below come from the CI run of commit 4cd80b0 (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml and signoff/dvcc_filter.toml and took 176 s on eight cores). The core (dvcc and bias_ref) is simulated from its drawn layout, extracted with capacitance only. vcm_ref, out_buf and in_switch are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks, and the core's schematic carries none. Each figure is the one nearest its limit over the three corners (tt 1.2 V 27 C, slow 1.08 V 0 C with wcs passives, fast 1.32 V 110 C with bcs passives), and over both temperature ends where the row asks for them.
+The figures below come from the CI run of commit bfd3250 (`bash .ci/run` on a clean clone with HOME unset, which runs the tests and `signoff run` on signoff/core.toml and signoff/dvcc_filter.toml, and took 162 s on eight cores). The core (dvcc and bias_ref) is simulated from its drawn layout, extracted with capacitance only. vcm_ref, out_buf and in_switch are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks, and the core's schematic carries none. Each figure is the one nearest its limit over the four locked corners (tt 1.2 V 27 C, slow ss 1.08 V 0 C with wcs passives, fast ff 1.32 V 110 C with bcs passives, hot fs 1.08 V 110 C with bcs passives), and over both temperature ends where the row asks for them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Low-pass f0 at out | 3.5 to 6.5 MHz | 4.00 and 6.04 MHz (tt: 4.91 MHz at 0 C) | slow, 110 C and fast, 0 C | met |
-| Low-pass Q at out | 0.6 to 0.85 | 0.694 | fast, 110 C | met |
-| Low-pass gain at 100 kHz, from the vin pin | -0.5 to +0.3 dB | -0.122 dB | fast | met |
-| THD, 200 mVpp at 500 kHz | below -40 dB | -47.3 dB | fast | met |
-| Output noise, 10 kHz to 10 MHz | below 300 uV | 136 uV | tt | met |
-| f0 over 100 mismatch samples | 3.5 to 6.5 MHz | 4.02 MHz | slow | met |
-| Gain over 100 mismatch samples | -0.5 to +0.3 dB | -0.100 to -0.086 dB | slow | met |
-| Output offset sigma, 100 samples | below 4 mV | 2.52 mV | slow | met |
-| Supply current | below 750 uA | 653 uA | tt | met |
+| Low-pass Q at out | 0.6 to 0.85 | 0.680 | fast, 110 C | met |
+| Low-pass gain at 100 kHz, from the vin pin | -0.5 to +0.3 dB | -0.130 dB | hot | met |
+| THD, 200 mVpp at 500 kHz | below -40 dB | -45.3 dB | hot | met |
+| Output noise, 10 kHz to 10 MHz | below 300 uV | 128 uV | tt | met |
+| f0 over 100 mismatch samples | 3.5 to 6.5 MHz | 4.01 MHz | slow | met |
+| Gain over 100 mismatch samples | -0.5 to +0.3 dB | -0.108 to -0.084 dB | slow | met |
+| Output offset sigma, 100 samples | below 4 mV | 2.16 mV | slow | met |
+| Supply current | below 750 uA | 680 uA | tt | met |
 | Switch a on-resistance against R2 | below 2% | 0.93% | slow | met |
-| Whole circuit with its logic, 500 kHz gain | -0.5 to +0.3 dB | -0.154 dB | fast | met |
-| Modes, worst tone error | below 1 dB | 0.86 dB | tt | met |
-| Phase margin, DVCC X loop | above 45 deg | 60.5 deg | tt | met |
+| Whole circuit with its logic, 500 kHz gain | -0.5 to +0.3 dB | -0.179 dB | hot | met |
+| Modes, worst tone error | below 1 dB | 0.81 dB | tt | met |
+| Phase margin, DVCC X loop | above 45 deg | 55.2 deg | tt | met |
 | Phase margin, output buffer | above 45 deg | 52.0 deg | fast | met |
-| Phase margin, vcm follower | above 45 deg | 62.6 deg | fast | met |
-| Bias settled, from the ramp start | below 10 us | 1.73 us | fast | met |
+| Phase margin, vcm follower | above 45 deg | 62.4 deg | fast | met |
+| Bias settled, from the ramp start | below 10 us | 2.01 us | hot | met |
 | Start-up current left over | below 1% | 0.16% | fast | met |
-| PSRR at 1 MHz (stretch) | above 30 dB | 24.0 dB | fast | missed |
+| PSRR at 1 MHz (stretch) | above 30 dB | 22.8 dB | hot | missed |
 | f0 at 1.0 V (stretch) | 3.5 to 6.5 MHz | 4.06 MHz | slow | met |
-| Whole circuit at 1.0 V (stretch) | -0.5 to +0.3 dB | -0.39 dB | fast | met |
-| Core area (reported only) | | 5710 um2 | drawn core | |
-| Model f0 against the transistors (model against extracted core) | within 3% | 1.58% | fast | met |
+| Whole circuit at 1.0 V (stretch) | -0.5 to +0.3 dB | -0.25 dB | hot | met |
+| Core area (reported only) | | 6072 um2 | drawn core | |
+| Model f0 against the transistors (model against extracted core) | within 3% | 0.24% | fast | met |
 | Mode logic testbench and reset test (RTL and model) | 0 failures | 0 | Icarus | met |
 | Mode logic slack, slow and fast with a 5% derate (routed netlist) | 0 ns or more | 0.11 ns | hold at fast | met |
 | Mode logic routing, DRC and antenna violations | 0 | 0 | routed layout | met |
 
-The project's own rows, from the budgets of the architecture and the review of the first cut:
+The project's own rows, from the budgets of the architecture and the reviews:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Low-pass stop band, 50 MHz to 1 GHz | below -30 dB | -25.0 dB | fast, 110 C | missed, three attempts recorded |
-| DVCC i(z)/i(x) error at 10 MHz | below 2% | 0.79% | slow | met |
-| Z output conductance | below 3 uS | 2.32 uS | fast | met |
-| Z error current sigma, 100 samples | below 180 nA | 178 nA | slow | met |
-| Reference impedance seen by input a, to 10 MHz | below 5% of R2 | 3.98% | slow | met |
-| Core alone: i(z)/i(x) error at 10 MHz (signoff/core.toml) | below 2% | 0.79% | slow | met |
+| Low-pass stop band, 50 MHz to 1 GHz | below -30 dB | -23.0 dB | hot, 110 C | missed, three attempts recorded |
+| DVCC i(z)/i(x) error at 10 MHz | below 2% | 0.90% | hot | met |
+| Z output conductance | below 3 uS | 2.42 uS | hot | met |
+| Z error current sigma, 100 samples | below 180 nA | 157 nA | slow | met |
+| Reference impedance seen by input a, to 10 MHz | below 5% of R2 | 3.99% | hot | met |
+| Reset overlap of an input switch, vin to vss (in_switch schematic) | below 10 fC | 1.70 fC | fast | met |
+| Model gain at f0 against the transistors (model against extracted core) | within 0.5 dB | 0.058 dB | fast | met |
+| Core alone: i(z)/i(x) error at 10 MHz (signoff/core.toml) | below 2% | 0.90% | hot | met |
 
-The core configuration also shows no DRC error in the kit's deck and an LVS match, and `make check` runs the project's own LU.b and wide-metal scripts on the same GDS with no violation. Every row that is not met is listed, with its reason, in signoff/pending, which CI prints. The planted faults (two in circuits, one in the core layout and one in the mode logic) are all caught in the same run. The crossing runs (doc/crossings.rst) meet every locked row, and they miss the stop band at all six crossings and the Z conductance at ff, 1.08 V, 110 C.
+The core configuration also shows no DRC error in the kit's deck and an LVS match, and `make check` runs the project's own LU.b and wide-metal scripts on the same GDS with no violation. Every row that is not met is listed, with its reason, in signoff/pending, which CI prints. The seven planted faults (four in circuits, one in the core layout, one in the mode logic and one in the model) are all caught in the same run. The crossing runs of commit e20b690 (doc/crossings.rst) ran every testbench at eight crossing corners. They meet every locked row that the specification sets at every corner and every own row but the stop band, which misses there as at the locked corners.
 
 ## Sign-off
 
@@ -67,15 +69,16 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 ## Running
 
-The test command is `make check`, which CI calls through `.ci/run`. It runs the measurement and rule-script tests (pytest), draws the core, measures LU.b and the wide-metal rules on it, compiles the mode logic for d_cosim and runs `signoff run` on each configuration in signoff/. Within the main configuration, the model testbench composes the model's parameters from block runs at each corner and compares its f0 with the transistors, the logic testbench runs the mode logic's self-checking testbench and reset test in Icarus, and the flow testbench takes mode_ctrl through the OpenROAD flow and times it at slow and fast. `.ci/run` then prints signoff/pending.
+The test command is `make check`, which CI calls through `.ci/run`. It runs the measurement and rule-script tests (pytest), draws the core, measures LU.b and the wide-metal rules on it, compiles the mode logic for d_cosim and runs `signoff run` on each configuration in signoff/. Within the main configuration, the model testbench composes the model's parameters from block runs at each corner and compares its f0 and its gain at f0 with the transistors, the logic testbench runs the mode logic's self-checking testbench and reset test in Icarus, and the flow testbench takes mode_ctrl through the OpenROAD flow and times it at slow and fast. `.ci/run` then prints signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | the typical low-pass AC response, printing f0, Q, the 100 kHz gain and the stop band |
+| `make` | draws the core, builds the logic and runs the typical low-pass AC response, printing f0, Q, the 100 kHz gain and the stop band; it exits non-zero while the stop band misses its row |
 | `make check` | what CI runs |
 | `make layout` | draws the core into build/gds/core.gds |
 | `make plot-layout` | redraws doc/core_layout.png |
-| `make crossings` | the crossing runs of doc/crossings.rst, outside CI |
+| `make crossings` | the crossing runs of doc/crossings.rst, outside CI (`CROSSING_WORKERS=N` sets the workers) |
+| `make crossings-table` | writes the crossing results into doc/crossings_results.rst from the last run, on a clean tree |
 | `make plots` | redraws the datasheet's curves through signoff (needs matplotlib) |
 | `make model-records` | the model's linearity, spectrum and mode-change records in doc/model_records.rst |
 | `bash flow/mode_ctrl.sh` | the mode logic's flow alone, into build/flow |
@@ -83,4 +86,4 @@ The test command is `make check`, which CI calls through `.ci/run`. It runs the 
 | `signoff sim signoff/dvcc_filter.toml BENCH --corner tt` | one testbench at one corner while you work |
 | `signoff extract signoff/core.toml core` | the extracted core, in build/extracted/core.spice |
 
-You need ngspice with the OSDI models of the kit, Icarus Verilog with ngspice's ivlng library, the kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys, KLayout's Python module (pip package klayout), Python 3 with pytest and NumPy, and `signoff`.
+You need ngspice with the OSDI models of the kit, Icarus Verilog with ngspice's ivlng library, the kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys, KLayout's Python module (pip package klayout), Python 3 with pytest and NumPy, and `signoff`. Magic, which signoff runs to extract the core, stops with a segmentation fault when HOME is unset, so `.ci/run` sets HOME to /tmp when it is empty.
