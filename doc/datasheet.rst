@@ -69,7 +69,7 @@ Load on out                 2 pF                       used in every testbench
 Clock                       50 MHz                     the flow times 20 ns with a 5% derate
 =========================== ========================== ====================================
 
-The vcm tap settles within 10 us of the supply ramp (start-up plot). The whole-circuit testbench first settles the rail at 1.32 V and then steps it to the corner's supply in 100 ns, 8 us before it measures its tone. Block runs of out_buf and vcm_ref during design, which are not part of CI, gave the quasi-floating gate of the output buffer a time constant of 0.6 us or less and the tap filter one of 1.7 to 2.4 us.
+Every row is held at four locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 110 C, bcs passives) and hot (fs, 1.08 V, 110 C, bcs passives). The hot corner is where the X and Z stages have the least headroom at the bottom of the swing, so THD, the Z output conductance and the 100 kHz gain are worst there. The vcm tap settles within 10 us of the supply ramp (start-up plot). The whole-circuit testbench first settles the rail at 1.32 V and then steps it to the corner's supply in 100 ns, 8 us before it measures its tone. Block runs of out_buf and vcm_ref during design, which are not part of CI, gave the quasi-floating gate of the output buffer a time constant of 0.6 us or less and the tap filter one of 1.7 to 2.4 us.
 
 Electrical characteristics
 --------------------------

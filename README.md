@@ -61,7 +61,7 @@ The project's own rows, from the budgets of the architecture and the reviews:
 | Model gain at f0 against the transistors (model against extracted core) | within 0.5 dB | 0.058 dB | fast | met |
 | Core alone: i(z)/i(x) error at 10 MHz (signoff/core.toml) | below 2% | 0.90% | hot | met |
 
-The core configuration also shows no DRC error in the kit's deck and an LVS match, and `make check` runs the project's own LU.b and wide-metal scripts on the same GDS with no violation. Every row that is not met is listed, with its reason, in signoff/pending, which CI prints. The seven planted faults (four in circuits, one in the core layout, one in the mode logic and one in the model) are all caught in the same run. The crossing runs of commit e20b690 (doc/crossings.rst) ran every testbench at eight crossing corners. They meet every locked row that the specification sets at every corner and every own row but the stop band, which misses there as at the locked corners.
+The core configuration also shows no DRC error in the kit's deck and an LVS match, and `make check` runs the project's own LU.b and wide-metal scripts on the same GDS with no violation. Every row that is not met is listed, with its reason, in signoff/pending, which CI prints. The seven planted faults (four in circuits, one in the core layout, one in the mode logic and one in the model) are all caught in the same run. The crossing runs of commit e20b690 (doc/crossings.rst) ran every testbench at eight crossing corners. They meet every locked row that the specification sets at every corner, and every own row but the stop band, which misses there as at the locked corners. The PSRR stretch row misses at every crossing, and idd and modes, which the specification sets at tt only, miss at some crossings (doc/crossings.rst gives the reasons).
 
 ## Sign-off
 
