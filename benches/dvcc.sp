@@ -20,10 +20,7 @@ XCW_z z 0 cparasitic c={wire_z}
 
 * Z error: the filter's DC connection with z free on C2, the x current read through R2
 Xcore_dc vdd 0 o_dc z_dc x_dc x_dc z_dc tap ib_vcm_dc ib_buf_dc core
-XR1_dc o_dc x_dc 0 rppd w=1u l={r_length}
-XC1_dc o_dc 0 cap_cmim w={c1_side} l={c1_side}
-XC2_dc z_dc 0 cap_cmim w={c2_side} l={c2_side}
-XR2_dc x_dc a_dc 0 rppd w=1u l={r_length}
+Xpassives_dc vdd 0 o_dc x_dc z_dc a_dc 0 0 vdd 0 0 passives
 Ea_dc a_set 0 tap 0 1
 Va_dc a_set a_dc dc 0
 XMload_vcm ib_vcm_dc ib_vcm_dc vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u

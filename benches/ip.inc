@@ -16,9 +16,19 @@ Rrst rst_src rst_n 100
 Rmode1 mode1_src mode1 100
 Rmode0 mode0_src mode0 100
 
+* tuning pins: code from the start, then code1, code2 and code3 from tune_at1, tune_at2 and tune_at3
+.param code=4 code1=4 code2=4 code3=4 tune_at1=1 tune_at2=1 tune_at3=1
+.func tune_code(t) {(t < tune_at1) ? code : (t < tune_at2) ? code1 : (t < tune_at3) ? code2 : code3}
+Btune2 tune2_src 0 v = {vdd}*floor(tune_code(time)/4)
+Btune1 tune1_src 0 v = {vdd}*(floor(tune_code(time)/2)-2*floor(tune_code(time)/4))
+Btune0 tune0_src 0 v = {vdd}*(tune_code(time)-2*floor(tune_code(time)/2))
+Rtune2 tune2_src tune2 100
+Rtune1 tune1_src tune1 100
+Rtune0 tune0_src tune0 100
+
 * driving stage referenced to vcm, 100 Ohm source
 Evin vin1 0 vcm 0 1
 Rsrc vin2 vin 100
 
-Xdut vdd 0 vin vcm out clk rst_n mode1 mode0 dvcc_filter
+Xdut vdd 0 vin vcm out clk rst_n mode1 mode0 tune2 tune1 tune0 dvcc_filter
 Cload out 0 2p

@@ -7,7 +7,9 @@ Vmode1 mode1_src 0 pwl(0 0 17u 0 17.0005u {vdd})
 Vmode0 mode0_src 0 pwl(0 0 11.8u 0 11.8005u {vdd} 17u {vdd} 17.0005u 0)
 
 * one tone a window once the tap has settled, each starting at a zero crossing
-.param f0n=4.8meg
+* The tones follow the code's nominal f0, 4.8 MHz at code 4.
+.param f0n={4.8meg*1.5/(1+code/8)}
+Vf0n f0n 0 {f0n}
 Bsig vin2 vin1 v = 0.1*(
 + (time >= 7u && time < 10.2u) ? sin(2*pi*500k*(time-7u)) :
 + (time >= 10.2u && time < 11.8u) ? sin(4*pi*f0n*(time-10.2u)) :
@@ -18,7 +20,7 @@ Bsig vin2 vin1 v = 0.1*(
 
 .control
 tran 1n 22u 0 1n
-let f0n = 4.8meg
+let f0n = v(f0n)[0]
 
 * tones at 500 kHz and 2 f0, f0 and f0/4, 2 f0 and f0/2
 let x = vector(6)
@@ -43,6 +45,13 @@ let counts[3] = 2
 let counts[4] = 10
 let counts[5] = 4
 
+* fewer periods in each window below 4.8 MHz, more above
+let counts[1] = floor(counts[1]*f0n/4.8meg+1e-6)
+let counts[2] = floor(counts[2]*f0n/4.8meg+1e-6)
+let counts[3] = floor(counts[3]*f0n/4.8meg+1e-6)
+let counts[4] = floor(counts[4]*f0n/4.8meg+1e-6)
+let counts[5] = floor(counts[5]*f0n/4.8meg+1e-6)
+
 * measure each tone at out against the same tone at the vin pin
 let gains_db = vector(6)
 let k = 0
@@ -59,7 +68,7 @@ repeat 6
   let k = k+1
 end
 
-* ideal Butterworth response at 4.8 MHz
+* ideal Butterworth response at the nominal f0
 .include meas/ideal_response.ctl
 print gains_db ideal_db
 .include meas/worst_error.ctl

@@ -10,10 +10,9 @@ Vsig_meter vin_meter vin dc 0
 Vref_meter ref 0 dc 0
 Xdut vdd 0 vin ref nb en_sig en_ref in_switch
 
-* load nb with C1 and its bottom plate, top plate at vcm
+* load nb with C1 at code 4 and its bottom plates, o and z at vcm
 Vo o 0 {vdd/3}
-XC1 o nb cap_cmim w={c1_side} l={c1_side}
-XCB_b nb 0 cparasitic c=220f
+Xpassives vdd 0 o o o o nb 0 vdd 0 0 passives
 
 * swap the enables as reset does at 1 ns, and back at 5 ns once nb has settled
 Ven_sig en_sig_src 0 pwl(0 {vdd} 1n {vdd} 1.5n 0 5n 0 5.5n {vdd})

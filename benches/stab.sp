@@ -8,11 +8,8 @@ Vhi hi 0 {vdd}
 Xcore vdd 0 tap tap x xs zh tap ib_vcm ib_buf core
 Vbx xs x dc 0 ac 0
 Ibx 0 x dc 0 ac 0
-XR1 o x 0 rppd w=1u l={r_length}
-XR2 x na 0 rppd w=1u l={r_length}
-XC1 o 0 cap_cmim w={c1_side} l={c1_side}
+Xpassives vdd 0 o x zh na 0 0 hi 0 0 passives
 Xsw_a vdd 0 vcm vcm na hi 0 in_switch
-XCz zh 0 cap_cmim w={c2_side} l={c2_side}
 XCW_x x 0 cparasitic c={wire_x}
 XCW_o o 0 cparasitic c={wire_o}
 

@@ -3,25 +3,21 @@
 .include vcm_ref.spice
 .include out_buf.spice
 .include in_switch.spice
+.include passives.spice
 
-* passive sizes, also used by the testbenches that load a block as the filter does
-.param r_length=37u c1_side=38u c2_side=54u
+* wire loads, also used by the testbenches that load a block as the filter does
 .param wire_o=20f wire_x=15f wire_z=20f
 
-.subckt filter vdd vss vin vcm out sig_a sig_b sig_c ref_a ref_b ref_c
+.subckt filter vdd vss vin vcm out sig_a sig_b sig_c ref_a ref_b ref_c tune_on2 tune_on1 tune_on0
 
 * input switches
 Xsw_a vdd vss vin vcm na sig_a ref_a in_switch
 Xsw_b vdd vss vin vss nb sig_b ref_b in_switch
 Xsw_c vdd vss vin vss nc sig_c ref_c in_switch
 
-* passives, scaled so that the built circuit gives 4.8 MHz at tt
+* passives and banks, scaled so that the built circuit gives 4.8 MHz at tt at code 4
 * R1 = R2: adding the reference impedance of input a to R1 lowered the band-pass peak at tt
-XR1 o x vss rppd w=1u l={r_length}
-XR2 x na vss rppd w=1u l={r_length}
-* bottom plates on the switch side, away from o and z
-XC1 o nb cap_cmim w={c1_side} l={c1_side}
-XC2 z nc cap_cmim w={c2_side} l={c2_side}
+Xpassives vdd vss o x z na nb nc tune_on2 tune_on1 tune_on0 passives
 
 * DVCC and bias, x sensed at the resistor junction
 Xcore vdd vss o z x x z tap ib_vcm ib_buf core
@@ -34,9 +30,6 @@ Xbuf vdd vss o out out ib_buf out_buf
 XCW_o o vss cparasitic c={wire_o}
 XCW_x x vss cparasitic c={wire_x}
 XCW_z z vss cparasitic c={wire_z}
-* bottom plates, about 10% of each capacitor
-XCB_b nb vss cparasitic c=220f
-XCB_c nc vss cparasitic c=440f
 XCW_a na vss cparasitic c=15f
 XCW_vcm vcm vss cparasitic c=30f
 XCW_out out vss cparasitic c=30f

@@ -1,0 +1,26 @@
+* dvcc_filter capacitor bank switch
+.subckt bank_switch vdd vss node plate en units=1
+
+* Drains (the shared middle diffusions) face node, so o and z see the least junction.
+* A bit of n units has 2n fingers of each device. Junction areas are Wf*0.34u per outer
+* and Wf*0.38u per shared diffusion.
+
+* pass the bank
+* 2.5u fingers, 5u a unit: 2.5 kOhm a unit at ss, 1.08 V, 0 C with the node 0.1 V above vcm,
+* which puts the zero of a 181 fF unit at 350 MHz
+XMN1 node on plate vss sg13_lv_nmos w={5u*units} l=0.13u ng={2*units}
++ ad={units*2.5u*0.38u} pd={units*2*(2.5u+0.38u)}
++ as={2*2.5u*0.34u+(units-1)*2.5u*0.38u} ps={4*(2.5u+0.34u)+(units-1)*2*(2.5u+0.38u)}
+* small PMOS, it only helps at the high supply
+XMP1 node off plate vdd sg13_lv_pmos w={1u*units} l=0.13u ng={2*units}
++ ad={units*0.5u*0.38u} pd={units*2*(0.5u+0.38u)}
++ as={2*0.5u*0.34u+(units-1)*0.5u*0.38u} ps={4*(0.5u+0.34u)+(units-1)*2*(0.5u+0.38u)}
+
+* drive the gates
+* the largest bit's gates take about 100 fF, which a 2u inverter switches in about 1 ns
+XMN2 off en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP2 off en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN3 on off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP3 on off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+.ends bank_switch

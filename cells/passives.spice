@@ -1,0 +1,64 @@
+* dvcc_filter passives and capacitor banks
+.include bank_switch.spice
+
+* sizes, also used by the testbenches that load a block as the filter does
+* C1 = C1b (1 + k/8) and C2 = 2 C1 at code k. Code 4 gives the first release's 2.17 pF and
+* 4.38 pF, where C2b carries twice the fixed capacitance on o beyond its 16 units.
+.param r_length=37u unit_side=11.28u c1b_side=29.85u c2b_side=42.57u
+
+.subckt passives vdd vss o x z na nb nc tune_on2 tune_on1 tune_on0
+
+* resistors, R1 = R2
+XR1 o x vss rppd w=1u l={r_length}
+XR2 x na vss rppd w=1u l={r_length}
+
+* base capacitors, bottom plates on the switch side, away from o and z
+XC1b o nb cap_cmim w={c1b_side} l={c1b_side}
+XC2b z nc cap_cmim w={c2b_side} l={c2b_side}
+
+* C1 bank, 1, 2 and 4 units
+* Each gate sits on the top plate, so an open unit leaves only the gate's drain on o. A
+* gate on the bottom plate would leave the unit in series with its plate's 10% on o.
+XS10 vdd vss o t10 tune_on0 bank_switch units=1
+XC100 t10 nb cap_cmim w={unit_side} l={unit_side}
+XS11 vdd vss o t11 tune_on1 bank_switch units=2
+XC110 t11 nb cap_cmim w={unit_side} l={unit_side}
+XC111 t11 nb cap_cmim w={unit_side} l={unit_side}
+XS12 vdd vss o t12 tune_on2 bank_switch units=4
+XC120 t12 nb cap_cmim w={unit_side} l={unit_side}
+XC121 t12 nb cap_cmim w={unit_side} l={unit_side}
+XC122 t12 nb cap_cmim w={unit_side} l={unit_side}
+XC123 t12 nb cap_cmim w={unit_side} l={unit_side}
+
+* C2 bank, 2, 4 and 8 units
+XS20 vdd vss z t20 tune_on0 bank_switch units=2
+XC200 t20 nc cap_cmim w={unit_side} l={unit_side}
+XC201 t20 nc cap_cmim w={unit_side} l={unit_side}
+XS21 vdd vss z t21 tune_on1 bank_switch units=4
+XC210 t21 nc cap_cmim w={unit_side} l={unit_side}
+XC211 t21 nc cap_cmim w={unit_side} l={unit_side}
+XC212 t21 nc cap_cmim w={unit_side} l={unit_side}
+XC213 t21 nc cap_cmim w={unit_side} l={unit_side}
+XS22 vdd vss z t22 tune_on2 bank_switch units=8
+XC220 t22 nc cap_cmim w={unit_side} l={unit_side}
+XC221 t22 nc cap_cmim w={unit_side} l={unit_side}
+XC222 t22 nc cap_cmim w={unit_side} l={unit_side}
+XC223 t22 nc cap_cmim w={unit_side} l={unit_side}
+XC224 t22 nc cap_cmim w={unit_side} l={unit_side}
+XC225 t22 nc cap_cmim w={unit_side} l={unit_side}
+XC226 t22 nc cap_cmim w={unit_side} l={unit_side}
+XC227 t22 nc cap_cmim w={unit_side} l={unit_side}
+
+* bottom plates, about 10% of each capacitor
+XCB_b nb vss cparasitic c=270f
+XCB_c nc vss cparasitic c=540f
+
+* top-plate wiring, about 1 fF a unit
+XCW_t10 t10 vss cparasitic c=1f
+XCW_t11 t11 vss cparasitic c=2f
+XCW_t12 t12 vss cparasitic c=4f
+XCW_t20 t20 vss cparasitic c=2f
+XCW_t21 t21 vss cparasitic c=4f
+XCW_t22 t22 vss cparasitic c=8f
+
+.ends passives
