@@ -13,15 +13,7 @@ let f0s = vector(8)
 let qs = vector(8)
 let code = 0
 repeat 8
-  let bit2 = floor(code/4)
-  let bit1 = floor(code/2)-2*bit2
-  let bit0 = code-2*floor(code/2)
-  let level2 = supply*bit2
-  let level1 = supply*bit1
-  let level0 = supply*bit0
-  alter Vtune2 dc = $&level2
-  alter Vtune1 dc = $&level1
-  alter Vtune0 dc = $&level0
+.include meas/set_code.ctl
   ac dec 100 100k 100meg
 .include meas/lowpass_f0.ctl
   let {$store}.f0s[{$store}.code] = f0_hz

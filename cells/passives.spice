@@ -4,7 +4,7 @@
 * sizes, also used by the testbenches that load a block as the filter does
 * C1 = C1b (1 + k/8) and C2 = 2 C1 at code k. Code 4 gives the first release's 2.17 pF and
 * 4.38 pF, where C2b carries twice the fixed capacitance on o beyond its 16 units.
-.param r_length=37u unit_side=11.28u c1b_side=29.85u c2b_side=42.57u
+.param r_length=37u unit_side=11.39u c1b_side=29.97u c2b_side=42.75u
 
 .subckt passives vdd vss o x z na nb nc tune_on2 tune_on1 tune_on0
 
@@ -50,8 +50,8 @@ XC226 t22 nc cap_cmim w={unit_side} l={unit_side}
 XC227 t22 nc cap_cmim w={unit_side} l={unit_side}
 
 * bottom plates, about 10% of each capacitor
-XCB_b nb vss cparasitic c=270f
-XCB_c nc vss cparasitic c=540f
+XCB_b nb vss cparasitic c=273f
+XCB_c nc vss cparasitic c=550f
 
 * top-plate wiring, about 1 fF a unit
 XCW_t10 t10 vss cparasitic c=1f
