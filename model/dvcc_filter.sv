@@ -23,7 +23,8 @@ module dvcc_filter #(
     output real        out,
     input  logic       clk,
     input  logic       rst_n,
-    input  logic [1:0] mode
+    input  logic [1:0] mode,
+    input  logic [2:0] tune
 );
 
     localparam real PI = 3.14159265358979;
@@ -31,6 +32,7 @@ module dvcc_filter #(
 
     logic [2:0] sig;
     logic [2:0] ref_en;
+    logic [2:0] tune_on;
     logic       supply_ok;
 
     real a, b, c;
@@ -51,11 +53,13 @@ module dvcc_filter #(
     real wb, kb, bb0, bd1;
 
     mode_ctrl control (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .mode  (mode),
-        .sig   (sig),
-        .ref_en(ref_en)
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .mode   (mode),
+        .tune   (tune),
+        .sig    (sig),
+        .ref_en (ref_en),
+        .tune_on(tune_on)
     );
 
     // Derive the discrete filters from the parameters

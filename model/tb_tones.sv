@@ -18,6 +18,7 @@ module tb_tones #(
     real vdd, vss, vin, vcm, out;
     logic clk, rst_n;
     logic [1:0] mode;
+    logic [2:0] tune;
 
     integer tones, status, count, cycles, steps, n;
     real frequency, phase, settle_ns, window_ns, vin_last;
@@ -28,7 +29,7 @@ module tb_tones #(
         .OFFSET_V(OFFSET_V), .FLOOR(FLOOR), .STEP_NS(STEP_NS)
     ) dut (
         .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
-        .clk(clk), .rst_n(rst_n), .mode(mode)
+        .clk(clk), .rst_n(rst_n), .mode(mode), .tune(tune)
     );
 
     // Run the 50 MHz mode clock
@@ -40,6 +41,7 @@ module tb_tones #(
         vss = 0.0;
         vin = VDD / 3.0;
         mode = 2'b00;
+        tune = 3'd4;
         rst_n = 1'b0;
 
         // Release reset in low-pass

@@ -5,14 +5,18 @@ module mode_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [1:0] mode,
+    input  logic [2:0] tune,
     output logic [2:0] sig,
-    output logic [2:0] ref_en
+    output logic [2:0] ref_en,
+    output logic [2:0] tune_on
 );
 
     localparam logic [1:0] LOW_PASS  = 2'b00;
     localparam logic [1:0] BAND_PASS = 2'b01;
     localparam logic [1:0] HIGH_PASS = 2'b10;
     localparam logic [1:0] NOTCH     = 2'b11;
+
+    localparam logic [2:0] RESET_CODE = 3'd4;
 
     // Map a mode to its input gates (bit 0 is input a, bit 1 is b, bit 2 is c)
     function automatic logic [2:0] sig_gates(input logic [1:0] code);
@@ -31,6 +35,9 @@ module mode_ctrl (
     logic [1:0] mode_last;
     logic [1:0] mode_active;
     logic       release_gates;
+    logic [2:0] tune_meta;
+    logic [2:0] tune_sync;
+    logic [2:0] tune_last;
 
     // Release reset on a clock edge, assert it at once
     always_ff @(posedge clk or negedge rst_n) begin
@@ -73,6 +80,28 @@ module mode_ctrl (
             sig           <= 3'b000;
             ref_en        <= 3'b000;
         end
+    end
+
+    // Synchronise the tune pins and keep the previous code
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            tune_meta <= RESET_CODE;
+            tune_sync <= RESET_CODE;
+            tune_last <= RESET_CODE;
+        end else begin
+            tune_meta <= tune;
+            tune_sync <= tune_meta;
+            tune_last <= tune_sync;
+        end
+    end
+
+    // Apply a code seen twice in a row, all bits on one edge
+    // The bank gates never join two driven nodes, so a code change needs no release cycle.
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            tune_on <= RESET_CODE;
+        else if (tune_sync == tune_last)
+            tune_on <= tune_sync;
     end
 
 endmodule
