@@ -10,18 +10,25 @@ module mode_ctrl_tb;
     localparam real PI        = 3.14159265358979;
 
     // A change takes four clk edges in mode_ctrl, and six after a reset release
-    localparam int SETTLE_CYCLES  = 12;
-    localparam int LATENCY_CYCLES = 8;
-    localparam int HISTORY_SIZE   = 32;
+    // A tune code moves tune_on on the fourth, the edge where a mode change opens the switches.
+    localparam int SETTLE_CYCLES        = 12;
+    localparam int LATENCY_CYCLES       = 8;
+    localparam int TUNE_LATENCY_CYCLES  = 4;
+    localparam int RESET_LATENCY_CYCLES = 6;
+    localparam int HISTORY_SIZE         = 32;
 
     localparam logic [1:0] LOW_PASS  = 2'b00;
     localparam logic [1:0] BAND_PASS = 2'b01;
     localparam logic [1:0] HIGH_PASS = 2'b10;
     localparam logic [1:0] NOTCH     = 2'b11;
 
+    localparam logic [2:0] RESET_CODE = 3'd4;
+    localparam logic [2:0] MODE_CODE  = 3'd2;
+
     real vdd, vss, vin, vcm, out;
     logic clk, rst_n;
     logic [1:0] mode;
+    logic [2:0] tune;
 
     int failures = 0;
     int checks = 0;
@@ -35,14 +42,33 @@ module mode_ctrl_tb;
     realtime    history_time [0:HISTORY_SIZE-1];
     int         history_count = 0;
 
+    // Bits that change first in a skewed code change, the lower ones and then the upper ones
+    logic [2:0] early_sets [4] = '{3'b011, 3'b001, 3'b100, 3'b110};
+
+    logic [2:0] code_on = 3'bx;
+    logic [2:0] code_from = RESET_CODE;
+    logic [2:0] code_to = RESET_CODE;
+    int         code_moves = 0;
+    realtime    code_move_time = 0.0;
+    int         third_codes = 0;
+
     real tone_amplitude = 0.0;
     real tone_hz = 0.0;
     real vin_offset = 0.0;
 
     dvcc_filter #(.F0_HZ(F0_HZ), .GAIN(GAIN)) dut (
         .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
-        .clk(clk), .rst_n(rst_n), .mode(mode)
+        .clk(clk), .rst_n(rst_n), .mode(mode), .tune(tune)
     );
+
+    // Probe the first synchroniser stage
+    // The routed netlist has no register vectors, so tb/logic_gates.sh writes the paths of its flip-flops.
+`ifdef GATE_LEVEL
+`include "sync_probes.svh"
+`else
+`define MODE_META dut.control.mode_meta
+`define TUNE_META dut.control.tune_meta
+`endif
 
     // Mode table as {ref_en, sig}
     function automatic logic [5:0] gates(input logic [1:0] code);
@@ -133,6 +159,27 @@ module mode_ctrl_tb;
         end
     end
 
+    // Judge every settled change of tune_on
+    // Only the old and the new code of the change under test, or code 4 in reset, may appear.
+    always @(dut.tune_on) begin : tune_monitor
+        logic [2:0] next;
+        #0;
+        next = dut.tune_on;
+        if (next !== code_on) begin
+            if (monitor_on) begin
+                if (rst_n !== 1'b1) begin
+                    check(next === RESET_CODE, $sformatf("reset did not apply code 4 (tune_on %b)", next));
+                end else if (next !== code_from && next !== code_to) begin
+                    third_codes++;
+                    check(1'b0, $sformatf("tune_on %b is neither code %0d nor code %0d", next, code_from, code_to));
+                end
+                code_moves++;
+                code_move_time = $realtime;
+            end
+            code_on = next;
+        end
+    end
+
     // Check what the enables did since the history was cleared
     task automatic check_history(input logic [1:0] target, input bit moves, input realtime start, input string label);
         if (!moves) begin
@@ -152,6 +199,19 @@ module mode_ctrl_tb;
               $sformatf("%s: enables %b, expected %b", label, {dut.ref_en, dut.sig}, gates(target)));
     endtask
 
+    // Check what tune_on did since its count was cleared
+    task automatic check_code_history(input logic [2:0] target, input bit moves, input realtime expected,
+                                      input string label);
+        if (!moves) begin
+            check(code_moves == 0, $sformatf("%s: tune_on moved %0d times", label, code_moves));
+        end else begin
+            check(code_moves == 1, $sformatf("%s: %0d changes of tune_on, expected 1", label, code_moves));
+            check(code_move_time - expected < 0.01 && expected - code_move_time < 0.01,
+                  $sformatf("%s: tune_on moved at %0.1f ns, expected %0.1f ns", label, code_move_time, expected));
+        end
+        check(dut.tune_on === target, $sformatf("%s: tune_on %b, expected %b", label, dut.tune_on, target));
+    endtask
+
     // Settle in a mode from any other
     task automatic go_to(input logic [1:0] code);
         if (mode !== code) begin
@@ -164,6 +224,22 @@ module mode_ctrl_tb;
         check({dut.ref_en, dut.sig} === gates(code), $sformatf("did not settle in %s", mode_name(code)));
     endtask
 
+    // Settle at a tune code from any other
+    task automatic go_to_code(input logic [2:0] code);
+        if (tune !== code) begin
+            @(posedge clk);
+            #5;
+            code_from = dut.tune_on;
+            code_to = code;
+            tune = code;
+        end
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #5;
+        check(dut.tune_on === code, $sformatf("did not settle at code %0d", code));
+        code_from = code;
+        code_to = code;
+    endtask
+
     // Change the mode pins together between clk edges
     task automatic change(input logic [1:0] from, input logic [1:0] to);
         realtime start;
@@ -173,11 +249,13 @@ module mode_ctrl_tb;
         @(posedge clk);
         #5;
         history_count = 0;
+        code_moves = 0;
         start = $realtime;
         mode = to;
         repeat (SETTLE_CYCLES) @(posedge clk);
         #5;
         check_history(to, from != to, start, label);
+        check_code_history(tune, 1'b0, 0.0, label);
     endtask
 
     // Change the two mode bits 1 ns apart, one on each side of a clk edge
@@ -192,16 +270,18 @@ module mode_ctrl_tb;
         @(posedge clk);
         #(PERIOD_NS - 0.5);
         history_count = 0;
+        code_moves = 0;
         start = $realtime;
         mode[first] = to[first];
         #1.0;
         mode[1 - first] = to[1 - first];
-        check(dut.control.mode_meta === middle, $sformatf("%s: the synchroniser did not sample %b", label, middle));
+        check(`MODE_META === middle, $sformatf("%s: the synchroniser did not sample %b", label, middle));
         repeat (SETTLE_CYCLES) @(posedge clk);
         #5;
         for (int i = 0; i < history_count && i < HISTORY_SIZE; i++)
             check(history[i] !== gates(middle), $sformatf("%s: %s reached the enables", label, mode_name(middle)));
         check_history(to, 1'b1, start, label);
+        check_code_history(tune, 1'b0, 0.0, label);
     endtask
 
     // Assert reset in one phase of a change, then release it in a given mode
@@ -231,17 +311,154 @@ module mode_ctrl_tb;
         rst_n = 1'b0;
         #1;
         check({dut.ref_en, dut.sig} === gates(LOW_PASS), $sformatf("%s: low-pass not applied at once", label));
+        check(dut.tune_on === RESET_CODE, $sformatf("%s: code 4 not applied at once", label));
         mode = released_in;
         repeat (3) @(posedge clk);
         #5;
         check({dut.ref_en, dut.sig} === gates(LOW_PASS), $sformatf("%s: low-pass not held in reset", label));
+        check(dut.tune_on === RESET_CODE, $sformatf("%s: code 4 not held in reset", label));
 
+        // Release it with the tune pins away from code 4
         history_count = 0;
+        code_moves = 0;
+        code_from = RESET_CODE;
+        code_to = tune;
         start = $realtime;
         rst_n = 1'b1;
         repeat (SETTLE_CYCLES) @(posedge clk);
         #5;
         check_history(released_in, released_in != LOW_PASS, start, label);
+        check_code_history(tune, tune != RESET_CODE, start - 5.0 + RESET_LATENCY_CYCLES * PERIOD_NS, label);
+        code_from = tune;
+    endtask
+
+    // Change the tune pins together between clk edges
+    task automatic code_change(input logic [2:0] from, input logic [2:0] to);
+        realtime start;
+        string label;
+        label = $sformatf("code %0d to %0d", from, to);
+        go_to_code(from);
+        @(posedge clk);
+        #5;
+        history_count = 0;
+        code_moves = 0;
+        code_to = to;
+        start = $realtime;
+        tune = to;
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #5;
+        check_code_history(to, from != to, start - 5.0 + TUNE_LATENCY_CYCLES * PERIOD_NS, label);
+        check(history_count == 0, $sformatf("%s: enables moved %0d times", label, history_count));
+        code_from = to;
+    endtask
+
+    // Change the bits of early 1 ns ahead of the rest, one group on each side of a clk edge
+    task automatic skewed_code_change(input logic [2:0] from, input logic [2:0] to, input logic [2:0] early);
+        realtime edge_time;
+        string label;
+        logic [2:0] middle;
+        middle = (to & early) | (from & ~early);
+        label = $sformatf("code %0d to %0d through %0d", from, to, middle);
+        go_to_code(from);
+        @(posedge clk);
+        #(PERIOD_NS - 0.5);
+        history_count = 0;
+        code_moves = 0;
+        code_to = to;
+        tune = middle;
+        #1.0;
+        tune = to;
+        edge_time = $realtime - 0.5;
+        check(`TUNE_META === middle, $sformatf("%s: the synchroniser did not sample %b", label, middle));
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #5;
+        check_code_history(to, 1'b1, edge_time + TUNE_LATENCY_CYCLES * PERIOD_NS, label);
+        check(history_count == 0, $sformatf("%s: enables moved %0d times", label, history_count));
+        code_from = to;
+    endtask
+
+    // Change mode and tune code a number of clk cycles apart, the mode first for a positive lag
+    task automatic mode_and_code_change(input logic [1:0] mode_from, input logic [1:0] mode_to,
+                                        input logic [2:0] from, input logic [2:0] to, input int lag);
+        realtime first_edge, mode_start, code_edge;
+        string label;
+        label = $sformatf("%s to %s, code %0d to %0d, tune pins %0d cycles after the mode pins", mode_name(mode_from),
+                          mode_name(mode_to), from, to, lag);
+        go_to(mode_from);
+        go_to_code(from);
+        @(posedge clk);
+        first_edge = $realtime;
+        #5;
+        history_count = 0;
+        code_moves = 0;
+        code_to = to;
+        if (lag >= 0) begin
+            mode_start = $realtime;
+            mode = mode_to;
+            repeat (lag) @(posedge clk);
+            #5;
+            code_edge = first_edge + lag * PERIOD_NS;
+            tune = to;
+        end else begin
+            code_edge = first_edge;
+            tune = to;
+            repeat (-lag) @(posedge clk);
+            #5;
+            mode_start = $realtime;
+            mode = mode_to;
+        end
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #5;
+        check_history(mode_to, 1'b1, mode_start, label);
+        check_code_history(to, 1'b1, code_edge + TUNE_LATENCY_CYCLES * PERIOD_NS, label);
+        if (lag == 0)
+            check(code_move_time == history_time[0],
+                  $sformatf("%s: tune_on moved at %0.1f ns, the switches opened at %0.1f ns", label, code_move_time,
+                            history_time[0]));
+        code_from = to;
+    endtask
+
+    // Assert reset in one phase of a code change, then release it at a given code
+    // Phase k is k + 1 clk cycles after the pins change, so phase 3 falls just after tune_on moved.
+    task automatic reset_in_code_change(input logic [2:0] from, input logic [2:0] to, input int phase,
+                                        input logic [2:0] released_at);
+        realtime start;
+        string label;
+        logic [2:0] expected;
+        label = $sformatf("code %0d to %0d, reset in phase %0d, released at code %0d", from, to, phase, released_at);
+        go_to_code(from);
+        @(posedge clk);
+        #5;
+        code_to = to;
+        tune = to;
+
+        // Reach the phase 2 ns after a clk edge
+        repeat (phase + 1) @(posedge clk);
+        #2;
+        expected = phase == 3 ? to : from;
+        check(dut.tune_on === expected, $sformatf("%s: tune_on %b in this phase, expected %b", label, dut.tune_on,
+                                                  expected));
+
+        rst_n = 1'b0;
+        #1;
+        check(dut.tune_on === RESET_CODE, $sformatf("%s: code 4 not applied at once", label));
+        tune = released_at;
+        repeat (3) @(posedge clk);
+        #5;
+        check(dut.tune_on === RESET_CODE, $sformatf("%s: code 4 not held in reset", label));
+
+        history_count = 0;
+        code_moves = 0;
+        code_from = RESET_CODE;
+        code_to = released_at;
+        start = $realtime;
+        rst_n = 1'b1;
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #5;
+        check_code_history(released_at, released_at != RESET_CODE,
+                           start - 5.0 + RESET_LATENCY_CYCLES * PERIOD_NS, label);
+        check_history(mode, mode != LOW_PASS, start, label);
+        code_from = released_at;
     endtask
 
     // Correlate out with the tone over 20 of its cycles
@@ -273,17 +490,23 @@ module mode_ctrl_tb;
         vdd = VDD;
         vss = 0.0;
         mode = LOW_PASS;
+        tune = RESET_CODE;
         rst_n = 1'b1;
 
         start_group("reset at power-up");
         #3 rst_n = 1'b0;
         #1;
         check({dut.ref_en, dut.sig} === gates(LOW_PASS), "low-pass not applied at reset");
+        check(dut.tune_on === RESET_CODE, "code 4 not applied at reset");
         monitor_on = 1'b1;
         repeat (4) @(posedge clk);
         #5 rst_n = 1'b1;
         go_to(LOW_PASS);
+        go_to_code(RESET_CODE);
         end_group;
+
+        // Run the mode cases away from the reset code
+        go_to_code(MODE_CODE);
 
         start_group("mode changes in both orders and staying put");
         for (int i = 0; i < 4; i++)
@@ -308,6 +531,39 @@ module mode_ctrl_tb;
                         reset_in_change(i[1:0], j[1:0], phase, LOW_PASS);
                         reset_in_change(i[1:0], j[1:0], phase, j[1:0]);
                     end
+        end_group;
+
+        start_group("tune code changes in both orders and staying put");
+        for (int i = 0; i < 8; i++)
+            for (int j = 0; j < 8; j++)
+                code_change(i[2:0], j[2:0]);
+        end_group;
+
+        start_group("tune code changes skewed 1 ns across a clk edge");
+        third_codes = 0;
+        foreach (early_sets[k])
+            for (int i = 0; i < 8; i++)
+                for (int j = 0; j < 8; j++)
+                    if (((i ^ j) & early_sets[k]) != 0 && ((i ^ j) & ~early_sets[k] & 7) != 0)
+                        skewed_code_change(i[2:0], j[2:0], early_sets[k]);
+        $display("  third codes seen on tune_on: %0d", third_codes);
+        end_group;
+
+        start_group("tune code changes during mode changes and mode changes during code changes");
+        for (int i = 0; i < 4; i++)
+            for (int j = 0; j < 4; j++)
+                if (i != j)
+                    for (int lag = -3; lag <= 3; lag++)
+                        mode_and_code_change(i[1:0], j[1:0], 3'(i + 2 * j), ~3'(i + 2 * j), lag);
+        end_group;
+
+        start_group("reset during a code change");
+        go_to(HIGH_PASS);
+        for (int i = 0; i < 8; i++)
+            for (int phase = 0; phase < 4; phase++) begin
+                reset_in_code_change(i[2:0], ~i[2:0], phase, RESET_CODE);
+                reset_in_code_change(i[2:0], ~i[2:0], phase, ~i[2:0]);
+            end
         end_group;
 
         start_group("model output");
@@ -341,7 +597,7 @@ module mode_ctrl_tb;
         go_to(LOW_PASS);
         end_group;
 
-        $display("checks run: %0d", checks);
+        $display("checks run: %0d in %0.1f us", checks, $realtime / 1000.0);
         $display("failures = %0d", failures);
         $finish(0);
     end
