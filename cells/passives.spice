@@ -4,7 +4,7 @@
 * sizes, also used by the testbenches that load a block as the filter does
 * C1 = C1b (1 + k/8) and C2 = 2 C1 at code k. Code 4 gives the first release's 2.17 pF and
 * 4.38 pF, where C2b carries twice the fixed capacitance on o beyond its 16 units.
-.param r_length=37u unit_side=11.39u c1b_side=29.97u c2b_side=42.75u
+.param r_length=37u unit_side=11.39u c1b_side=28.92u c2b_side=43.60u
 
 .subckt passives vdd vss o x z na nb nc tune_on2 tune_on1 tune_on0
 
