@@ -19,27 +19,28 @@ XC2b z nc cap_cmim w={c2b_side} l={c2b_side}
 * C1 bank, 1, 2 and 4 units
 * Each gate sits on the top plate, so an open unit leaves only the gate's drain on o. A
 * gate on the bottom plate would leave the unit in series with its plate's 10% on o.
-XS10 vdd vss o t10 tune_on0 bank_switch units=1
+* An open unit is shorted, so it loads neither o nor input b.
+XS10 vdd vss o t10 nb tune_on0 bank_switch units=1
 XC100 t10 nb cap_cmim w={unit_side} l={unit_side}
-XS11 vdd vss o t11 tune_on1 bank_switch units=2
+XS11 vdd vss o t11 nb tune_on1 bank_switch units=2
 XC110 t11 nb cap_cmim w={unit_side} l={unit_side}
 XC111 t11 nb cap_cmim w={unit_side} l={unit_side}
-XS12 vdd vss o t12 tune_on2 bank_switch units=4
+XS12 vdd vss o t12 nb tune_on2 bank_switch units=4
 XC120 t12 nb cap_cmim w={unit_side} l={unit_side}
 XC121 t12 nb cap_cmim w={unit_side} l={unit_side}
 XC122 t12 nb cap_cmim w={unit_side} l={unit_side}
 XC123 t12 nb cap_cmim w={unit_side} l={unit_side}
 
 * C2 bank, 2, 4 and 8 units
-XS20 vdd vss z t20 tune_on0 bank_switch units=2
+XS20 vdd vss z t20 nc tune_on0 bank_switch units=2
 XC200 t20 nc cap_cmim w={unit_side} l={unit_side}
 XC201 t20 nc cap_cmim w={unit_side} l={unit_side}
-XS21 vdd vss z t21 tune_on1 bank_switch units=4
+XS21 vdd vss z t21 nc tune_on1 bank_switch units=4
 XC210 t21 nc cap_cmim w={unit_side} l={unit_side}
 XC211 t21 nc cap_cmim w={unit_side} l={unit_side}
 XC212 t21 nc cap_cmim w={unit_side} l={unit_side}
 XC213 t21 nc cap_cmim w={unit_side} l={unit_side}
-XS22 vdd vss z t22 tune_on2 bank_switch units=8
+XS22 vdd vss z t22 nc tune_on2 bank_switch units=8
 XC220 t22 nc cap_cmim w={unit_side} l={unit_side}
 XC221 t22 nc cap_cmim w={unit_side} l={unit_side}
 XC222 t22 nc cap_cmim w={unit_side} l={unit_side}

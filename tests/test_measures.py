@@ -609,3 +609,125 @@ def test_overlap_with_missing_or_garbled_input_fails(tmp_path, case, changes):
     print(f"overlap: {case}")
     values, _ = run_deck(tmp_path, overlap_deck([SIG_FORWARD], [REF_FORWARD], **changes))
     assert "overlap_fc" not in values
+
+
+# tuning steps, reach and spread of Q
+
+def steps_deck(f0s, qs):
+    lines = [f"let f0s[{k}] = {f0}\nlet qs[{k}] = {q}" for k, (f0, q) in enumerate(zip(f0s, qs))]
+    return control_deck("""V1 a 0 1
+R1 a 0 1
+""", f"""op
+let f0s = vector({len(f0s)})
+let qs = vector({len(qs)})
+{chr(10).join(lines)}
+""", "tune_steps")
+
+
+NOMINAL_F0S = [7.2e6 / (1 + k / 8) for k in range(8)]
+
+
+def test_tune_steps_known_answer(tmp_path):
+    # f0 falling as 1/(1 + k/8) steps by 1/(8 + k): 12.5% first, 7.14% last, and code 4 hits 4.8 MHz
+    qs = [0.72, 0.71, 0.70, 0.74, 0.70, 0.69, 0.71, 0.70]
+    values, _ = run_deck(tmp_path, steps_deck(NOMINAL_F0S, qs))
+    assert values["step_max_pct"] == pytest.approx(12.5, rel=1e-4)
+    assert values["step_min_pct"] == pytest.approx(100 / 14, rel=1e-4)
+    assert values["best_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert values["q_min"] == pytest.approx(0.69, abs=1e-9)
+    assert values["q_max"] == pytest.approx(0.74, abs=1e-9)
+
+
+@pytest.mark.parametrize("qs, low, high", [
+    ([0.60, 0.7, 0.7, 0.7, 0.7, 0.7, 0.7, 0.86], 0.60, 0.86),
+    ([0.86, 0.7, 0.7, 0.7, 0.7, 0.7, 0.7, 0.60], 0.60, 0.86),
+])
+def test_tune_steps_q_spread_in_either_order(tmp_path, qs, low, high):
+    values, _ = run_deck(tmp_path, steps_deck(NOMINAL_F0S, qs))
+    assert values["q_min"] == pytest.approx(low, abs=1e-9)
+    assert values["q_max"] == pytest.approx(high, abs=1e-9)
+
+
+def test_tune_steps_rising_step_reads_negative(tmp_path):
+    # code 3 above code 2: the step from 2 to 3 is a rise of 5%
+    f0s = list(NOMINAL_F0S)
+    f0s[3] = f0s[2] * 1.05
+    values, _ = run_deck(tmp_path, steps_deck(f0s, [0.7] * 8))
+    assert values["step_min_pct"] == pytest.approx(100 * (1 / 1.05 - 1), rel=1e-4)
+
+
+def test_tune_steps_reach_of_the_nearest_code(tmp_path):
+    # every code 10% high except code 5, 3% low: the best code reads 3%
+    f0s = [f0 * 1.1 for f0 in NOMINAL_F0S]
+    f0s[5] = 4.8e6 * 0.97
+    values, _ = run_deck(tmp_path, steps_deck(f0s, [0.7] * 8))
+    assert values["best_err_pct"] == pytest.approx(3.0, rel=1e-4)
+
+
+def test_tune_steps_without_q_fails(tmp_path):
+    deck = steps_deck(NOMINAL_F0S, [0.7] * 8).replace("let qs = vector", "let q_values = vector").replace("let qs[", "let q_values[")
+    values, _ = run_deck(tmp_path, deck)
+    assert "q_min" not in values
+
+
+# load of the banks beyond their drawn capacitors
+
+def load_deck(loads, drawn):
+    lines = [f"let loads[{k}] = {load}\nlet drawn[{k}] = {value}" for k, (load, value) in enumerate(zip(loads, drawn))]
+    return control_deck("""V1 a 0 1
+R1 a 0 1
+""", f"""op
+let loads = vector({len(loads)})
+let drawn = vector({len(drawn)})
+{chr(10).join(lines)}
+""", "worst_load", """print worst_load_pct
+""")
+
+
+@pytest.mark.parametrize("loads, drawn, percent", [
+    ([20e-15, 90e-15], [1.4e-12, 3.0e-12], 3.0),
+    ([90e-15, 20e-15], [3.0e-12, 1.4e-12], 3.0),
+    ([70e-15, 30e-15], [1.4e-12, 3.0e-12], 5.0),
+])
+def test_worst_load_picks_the_largest_share(tmp_path, loads, drawn, percent):
+    values, _ = run_deck(tmp_path, load_deck(loads, drawn))
+    assert values["worst_load_pct"] == pytest.approx(percent, rel=1e-6)
+
+
+def test_worst_load_without_drawn_values_fails(tmp_path):
+    values, _ = run_deck(tmp_path, load_deck([20e-15], [1.4e-12]).replace("let drawn[0]", "let other[0]").replace("let drawn = vector", "let other = vector"))
+    assert "worst_load_pct" not in values
+
+
+# zero of a series gate and capacitor
+
+def zero_deck(resistance, capacitance, frequency="100meg", swap=False):
+    """Admittance of a series R and C at one frequency, read by the measure."""
+    tail = "let dy_re = yre\nlet dy_im = yim\n" if not swap else "let dy_re = yim\nlet dy_im = yre\n"
+    return control_deck(f"""V1 a 0 dc 0 ac 1
+R1 a m {resistance}
+C1 m 0 {capacitance}
+""", f"""ac lin 1 {frequency} {frequency}
+let yre = -real(i(V1))
+let yim = -imag(i(V1))
+{tail}let f_meas = {frequency}
+""", "series_zero", """print zero_hz
+""")
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(300, 1.5e-12), (1500, 0.4e-12)])
+def test_series_zero_known_answer(tmp_path, resistance, capacitance):
+    values, _ = run_deck(tmp_path, zero_deck(resistance, capacitance))
+    assert values["zero_hz"] == pytest.approx(1 / (2 * math.pi * resistance * capacitance), rel=1e-4)
+
+
+def test_series_zero_with_swapped_parts_is_wrong(tmp_path):
+    # real and imaginary parts swapped give another answer, so a swap cannot pass for the right one
+    resistance, capacitance = 300, 1.5e-12
+    values, _ = run_deck(tmp_path, zero_deck(resistance, capacitance, swap=True))
+    assert values["zero_hz"] != pytest.approx(1 / (2 * math.pi * resistance * capacitance), rel=0.1)
+
+
+def test_series_zero_without_admittance_fails(tmp_path):
+    values, _ = run_deck(tmp_path, zero_deck(300, 1.5e-12).replace("let dy_im = yim", "let other = yim"))
+    assert "zero_hz" not in values

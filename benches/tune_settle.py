@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Settling of out after each tuning-code change, against its settled waveform."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def time_value(text):
+    number = float(text)
+    if not math.isfinite(number):
+        raise ValueError(f"{text} is not finite")
+    return number
+
+
+# Read an ngspice wrdata table of time and one vector
+def load_waveform(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    times, values = [], []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasureError(f"{path.name}, line {number}: expected time and value, found {line!r}")
+        try:
+            times.append(time_value(words[0]))
+            values.append(time_value(words[1]))
+        except ValueError as error:
+            raise MeasureError(f"{path.name}, line {number}: {error}") from error
+    if len(times) < 2:
+        raise MeasureError(f"{path.name} holds no waveform")
+    times = np.array(times)
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{path.name}: time does not rise")
+    return times, np.array(values)
+
+
+# Time from a change until out stays within the tolerance of its settled waveform
+# The settled waveform is the last tone period before the next change, repeated back
+# to the change, so a step and a change of swing both count.
+def settle_time(times, values, start, end, period, tolerance=0.01):
+    window_start = end - period
+    if not (times[0] <= start < window_start and end <= times[-1]):
+        raise MeasureError(f"the change at {start:g} s and its settled period before {end:g} s lie outside the data")
+    window = (times >= window_start) & (times < end)
+    settled = values[window]
+    swing = float(settled.max() - settled.min())
+    if swing <= 0:
+        raise MeasureError(f"out does not swing before {end:g} s")
+
+    span = (times >= start) & (times < window_start)
+    moments = times[span]
+    periods = np.ceil((window_start - moments) / period - 1e-9)
+    # interpolate from one sample before the settled period, so its start is not clamped
+    grid = (times >= window_start - np.median(np.diff(times))) & (times < end)
+    reference = np.interp(moments + periods * period, times[grid], values[grid])
+    outside = np.abs(values[span] - reference) > tolerance * swing
+    if not outside.any():
+        return 0.0, swing
+    return float(moments[outside][-1] - start), swing
+
+
+def settle_times(times, values, changes, end, period):
+    bounds = list(changes[1:]) + [end]
+    return [settle_time(times, values, start, stop, period) for start, stop in zip(changes, bounds)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--changes", required=True, help="change times in seconds, comma separated")
+    parser.add_argument("--end", type=float, required=True, help="end of the last settled period, in seconds")
+    parser.add_argument("--period", type=float, required=True, help="tone period in seconds")
+    parser.add_argument("--data", default=None, help="waveform table (default: tune_change.txt in SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        changes = [time_value(word) for word in arguments.changes.split(",")]
+        if sorted(changes) != changes:
+            raise MeasureError("the change times must rise")
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        data = Path(arguments.data) if arguments.data else folder / "tune_change.txt"
+        times, values = load_waveform(data)
+        results = settle_times(times, values, changes, arguments.end, arguments.period)
+    except (MeasureError, ValueError) as error:
+        print(f"tune_settle: {error}", file=sys.stderr)
+        return 1
+
+    # Print each change, then the worst
+    for number, (change, (settle, swing)) in enumerate(zip(changes, results), start=1):
+        print(f"change {number} at {change * 1e6:.2f} us: settled swing {swing * 1e3:.2f} mV, within 1% after {settle * 1e6:.3f} us")
+    print(f"settle_us = {max(settle for settle, _ in results) * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

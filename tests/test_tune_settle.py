@@ -1,0 +1,89 @@
+"""Known-answer tests of the settling measure of the tune_change testbench."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "tune_settle.py"
+PERIOD = 2e-6
+
+
+def write_wave(folder, steps, end=18e-6, step=2e-9):
+    """A 200 mVpp, 500 kHz tone with a decaying step (size, time constant) at each change time."""
+    times = np.arange(0, end + step / 2, step)
+    values = 0.4 + 0.1 * np.sin(2 * math.pi * times / PERIOD)
+    for start, (size, tau) in steps.items():
+        after = times >= start
+        values[after] += size * np.exp(-(times[after] - start) / tau)
+    path = folder / "wave.txt"
+    path.write_text("".join(f"{time:.9e} {value:.9e}\n" for time, value in zip(times, values)))
+    return path
+
+
+def run(path, changes, end=18e-6):
+    arguments = [sys.executable, str(SCRIPT), "--changes", ",".join(f"{change:g}" for change in changes),
+                 "--end", f"{end:g}", "--period", f"{PERIOD:g}", "--data", str(path)]
+    done = subprocess.run(arguments, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("settle_us = "):
+            figures["settle_us"] = float(line.split("=")[1])
+    return done.returncode, figures
+
+
+def expected_us(size, tau):
+    # the step falls to 1% of the 200 mV swing
+    return tau * math.log(abs(size) / 2e-3) * 1e6
+
+
+def test_settle_known_answer(tmp_path):
+    path = write_wave(tmp_path, {2e-6: (0.05, 0.2e-6)})
+    status, figures = run(path, [2e-6], end=10e-6)
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx(expected_us(0.05, 0.2e-6), abs=0.01)
+
+
+def test_settle_of_a_negative_step(tmp_path):
+    path = write_wave(tmp_path, {2e-6: (-0.08, 0.5e-6)})
+    status, figures = run(path, [2e-6], end=10e-6)
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx(expected_us(0.08, 0.5e-6), abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [((0.05, 0.1e-6), (0.05, 0.6e-6)), ((0.05, 0.6e-6), (0.05, 0.1e-6))])
+def test_settle_picks_the_slower_change_in_either_order(tmp_path, first, second):
+    path = write_wave(tmp_path, {2e-6: first, 10e-6: second})
+    status, figures = run(path, [2e-6, 10e-6])
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx(expected_us(0.05, 0.6e-6), abs=0.01)
+
+
+def test_settle_without_a_step_reads_zero(tmp_path):
+    path = write_wave(tmp_path, {})
+    status, figures = run(path, [2e-6, 10e-6])
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx(0, abs=1e-9)
+
+
+def test_settle_with_a_missing_table_fails(tmp_path):
+    status, figures = run(tmp_path / "none.txt", [2e-6])
+    assert status != 0 and not figures
+
+
+def test_settle_with_a_garbled_line_fails(tmp_path):
+    path = write_wave(tmp_path, {2e-6: (0.05, 0.2e-6)})
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].split()[0] + " nan"
+    path.write_text("\n".join(lines) + "\n")
+    status, figures = run(path, [2e-6])
+    assert status != 0 and not figures
+
+
+def test_settle_past_the_data_fails(tmp_path):
+    path = write_wave(tmp_path, {2e-6: (0.05, 0.2e-6)}, end=8e-6)
+    status, figures = run(path, [2e-6], end=10e-6)
+    assert status != 0 and not figures
