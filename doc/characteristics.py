@@ -14,6 +14,8 @@ CONFIGS = ("signoff/dvcc_filter.limits.toml", "signoff/dvcc_filter.toml", "signo
 SOURCES = {
     "model_f0": "model against extracted core",
     "model_gain": "model against extracted core",
+    "model_f0_code0": "model against extracted core",
+    "model_f0_code7": "model against extracted core",
     "switch_ron": "in_switch schematic",
     "overlap": "in_switch schematic",
     "logic_bench": "RTL and model in Icarus",

@@ -112,23 +112,28 @@ The whole circuit with its mode logic stepped through the four modes under a 2.4
 Real-number model
 -----------------
 
-model/dvcc_filter.sv is a real-number SystemVerilog model for chip simulation, with the ports of the IP (analog pins as ``real``, mode as ``logic [1:0]``). It contains mode_ctrl itself, so the switch sequence is the RTL's. The filter runs in discrete time with a step of STEP_NS (1 ns), using the bilinear form with f0 prewarped.
+model/dvcc_filter.sv is a real-number SystemVerilog model for chip simulation, with the ports of the IP (analog pins as ``real``, mode as ``logic [1:0]`` and tune as ``logic [2:0]``). It contains mode_ctrl itself, so the switch sequence and the applied tuning code are the RTL's. The filter runs in discrete time with a step of STEP_NS (1 ns). Its states are the voltages on C1 and C2, advanced by the trapezoidal rule with f0 prewarped, which is the bilinear form of the biquad.
 
-============ ====================================================================
-Parameter    Meaning
-============ ====================================================================
-F0_HZ        f0 of the biquad at o, read at -90 degrees
-Q            Q of the biquad at o
-GAIN         pass-band gain from vin to out
-F_BUF_HZ     pole of the output buffer
-OFFSET_V     offset of out against vcm
-FLOOR        stop-band floor of input a, as a gain
-K3           cubic compression of o (1/V^2), 0 by default
-NOISE_V      output noise from 10 kHz to 10 MHz (rms), 0 by default
-VDD_MIN/MAX  supply range; outside it the model prints a warning
-============ ====================================================================
+============== ====================================================================
+Parameter      Meaning
+============== ====================================================================
+F0_HZ          f0 of the biquad at o at the reset code, read at -90 degrees
+Q              Q of the biquad at o at the reset code
+GAIN           pass-band gain from vin to out
+F_BUF_HZ       pole of the output buffer
+OFFSET_V       offset of out against vcm
+FLOOR          stop-band floor of input a at the reset code, as a gain
+F0_RATIO_k     f0 at code k over F0_HZ, for every code k but 4
+Q_RATIO_k      Q at code k over Q, for every code k but 4
+FLOOR_RATIO_k  floor at code k over FLOOR, for every code k but 4
+K3             cubic compression of o (1/V^2), 0 by default
+NOISE_V        output noise from 10 kHz to 10 MHz (rms) at the reset code, 0 by default
+VDD_MIN/MAX    supply range; outside it the model prints a warning
+============== ====================================================================
 
-The model testbench (model/model_f0.py) derives the first six parameters at each corner from block runs: the passives as two-ports, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0 and compares its f0 at out, and its gain at that f0, with those of the whole transistor filter, each read at its own -90 degree crossing. The parameters below come from the CI run of commit bfd3250, with the core extracted.
+A new code changes the rates of the two capacitor voltages on the step where mode_ctrl applies it, and the voltages carry on from their last values, so out does not step by itself. The charge that a joining bank unit shares with o or z is not modelled. The per-code values are ratios, so if you override F0_HZ alone, every code moves with it. The input noise is set at the reset code and held, so the output noise grows with f0 at the lower codes as kT/C does.
+
+The model testbench (model/model_f0.py) derives the parameters at each corner from block runs: the passives block with its bank switches as admittances between o, x, a and z at each of the eight codes, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0, with codes 4, 0 and 7 on its tune pins, and compares its f0 at out, and at code 4 its gain at that f0, with those of the whole transistor filter at the same code, each read at its own -90 degree crossing. The parameters below come from the CI run of commit bfd3250, with the core extracted.
 
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
 Corner F0_HZ    Q      GAIN   F_BUF_HZ OFFSET_V  FLOOR  f0 model/filter    model_f0 model_gain
@@ -139,7 +144,7 @@ fast   6.057e6  0.673  0.993  154.1e6  -3.75 mV  0.055  5.920 / 5.906 MHz  0.24%
 hot    6.026e6  0.711  0.985  122.3e6  -2.56 mV  0.072  5.866 / 5.855 MHz  0.18%    0.040 dB
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
 
-Two rows hold the model to the transistors at every corner: model_f0 on f0 (within 3%) and model_gain on the gain at f0, each side read at its own f0 (within 0.5 dB), which holds Q. `make model-records` runs the model for records too long for CI, low-pass linearity from 10 mVpp to 0.9 Vpp, a spectrum of 2^20 samples with noise, and every ordered mode change under a tone. doc/model_records.rst gives the results and the command.
+Four rows hold the model to the transistors at every corner: model_f0, model_f0_code0 and model_f0_code7 on f0 at codes 4, 0 and 7 (within 3%), and model_gain on the gain at f0 at code 4, each side read at its own f0 (within 0.5 dB), which holds Q. `make model-records` runs the model for records too long for CI, low-pass linearity from 10 mVpp to 0.9 Vpp, a spectrum of 2^20 samples with noise, and every ordered mode change under a tone. doc/model_records.rst gives the results and the command.
 
 Mode logic
 ----------

@@ -13,8 +13,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "model" / "blocks"
+MODEL = ROOT / "model" / "dvcc_filter.sv"
 DECKS = ("passives.sp", "active.sp", "reference.sp")
 RUNS = ("o", "z", "a", "b")
+PORTS = ("o", "x", "a", "z")
+CODES = range(8)
+RESET_CODE = 4
+COMPARED_CODES = (4, 0, 7)
 
 
 class MeasureError(Exception):
@@ -88,10 +93,31 @@ def gain_error_db(gain, reference):
     return abs(20 * math.log10(gain / reference))
 
 
+# Compare two f0 readings in percent, as a magnitude
+def f0_error_pct(f0, reference):
+    if not (math.isfinite(f0) and math.isfinite(reference) and f0 > 0 and reference > 0):
+        raise MeasureError(f"cannot compare an f0 of {f0:g} Hz with {reference:g} Hz")
+    return abs(f0 / reference - 1) * 100
+
+
 # Solve x = A p on each frequency, for three runs and three unknowns
 def solve_runs(columns, targets):
     matrix = np.stack([np.stack(run, axis=-1) for run in columns], axis=1)
     return np.linalg.solve(matrix, np.stack(targets, axis=-1)[..., None])[..., 0]
+
+
+# Admittance matrix of the passives block at one code, ports in PORTS order
+# Column k holds the currents into every port with port k driven and the others at AC ground.
+def passives_admittance(folder, code):
+    frequency, columns = None, []
+    for port in PORTS:
+        table = load_table(Path(folder) / f"passives_code{code}_{port}.txt")
+        if frequency is None:
+            frequency = scale(table)
+        elif len(scale(table)) != len(frequency) or not np.allclose(scale(table), frequency):
+            raise MeasureError(f"passives_code{code}_{port}.txt has another frequency grid")
+        columns.append(np.stack([complex_column(table, f"i{name}") for name in PORTS], axis=-1))
+    return frequency, np.stack(columns, axis=-1)
 
 
 # Port model of the core with its wire loads
@@ -117,18 +143,21 @@ def core_ports(runs):
 
 
 # Low-pass response at o and out with input a driven, b and c at ground
-def compose(frequency, resistor, capacitor_1, capacitor_2, core):
-    y11, y12, y21, y22 = resistor
+# passives holds the block's admittances between o, x, a and z (PORTS order), and i(x) is
+# the current that the block sends into x.
+def compose(frequency, passives, core):
+    o, x, a, z = (PORTS.index(name) for name in ("o", "x", "a", "z"))
     responses_o = []
     for k in range(len(frequency)):
+        y = passives[k]
         # unknowns v(x), v(o), v(z), i(x); v(a) = 1
         matrix = np.array([
             [1.0, -core["alpha_o"][k], core["alpha_z"][k], -core["zx"][k]],
-            [y11[k] + y22[k], y21[k], 0.0, 1.0],
-            [0.0, -core["gamma"][k], -(capacitor_2[k] + core["yz"][k]), -core["beta"][k]],
-            [y12[k], y11[k] + capacitor_1[k] + core["yo"][k] + core["buffer_input"][k], core["yoz"][k], core["yox"][k]],
+            [y[x, x], y[x, o], y[x, z], 1.0],
+            [y[z, x], core["gamma"][k] + y[z, o], core["yz"][k] + y[z, z], core["beta"][k]],
+            [y[o, x], y[o, o] + core["yo"][k] + core["buffer_input"][k], y[o, z] + core["yoz"][k], core["yox"][k]],
         ], dtype=complex)
-        source = np.array([0.0, -y12[k], 0.0, 0.0], dtype=complex)
+        source = -np.array([0.0, y[x, a], y[z, a], y[o, a]], dtype=complex)
         responses_o.append(np.linalg.solve(matrix, source)[1])
     response_o = np.array(responses_o)
     return response_o, response_o * core["buffer_gain"]
@@ -176,6 +205,20 @@ def model_parameters(frequency, response_o, response_out, buffer_gain, offset):
         raise MeasureError("the buffer leads at f0")
     return {"F0_HZ": f0, "Q": q, "GAIN": low * buffer_low, "F_BUF_HZ": f0 / math.tan(buffer_phase),
             "OFFSET_V": offset, "FLOOR": floor}
+
+
+# Model parameters at every code, as the reset code's values and the other codes' ratios to them
+def code_parameters(fits):
+    missing = [code for code in CODES if code not in fits]
+    if missing:
+        raise MeasureError(f"no fit at codes {missing}")
+    reset = fits[RESET_CODE]
+    parameters = dict(reset)
+    for name, key in (("F0_HZ", "F0_RATIO"), ("Q", "Q_RATIO"), ("FLOOR", "FLOOR_RATIO")):
+        for code in CODES:
+            if code != RESET_CODE:
+                parameters[f"{key}_{code}"] = fits[code][name] / reset[name]
+    return parameters
 
 
 # Read the model's tone lines
@@ -227,6 +270,21 @@ def prepare(folder):
         shutil.copy(deck, folder / deck.name)
 
 
+# Run the model on tones around its f0 at one code, driven through its tune pins
+def model_tones(folder, parameters, code, vdd, model=MODEL):
+    f0 = parameters["F0_HZ"] * (1.0 if code == RESET_CODE else parameters[f"F0_RATIO_{code}"])
+    tones = f0 * np.logspace(math.log10(0.7), math.log10(1.4), 25)
+    run_folder = Path(folder) / f"model_code{code}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "tones.txt").write_text("".join(f"{tone:.6e}\n" for tone in tones))
+    (run_folder / "model_parameters.svh").write_text(
+        "`define MODEL_PARAMETERS " + ", ".join(f".{name}({value:.9g})" for name, value in parameters.items()) + "\n")
+    run(["iverilog", "-g2012", "-I", str(run_folder), "-o", "model.vvp", f"-Ptb_tones.VDD={vdd}", f"-Ptb_tones.TUNE={code}",
+         str(ROOT / "model" / "tb_tones.sv"), str(model), str(ROOT / "rtl" / "mode_ctrl.sv")],
+        run_folder, "compile.log")
+    return read_tones(run(["vvp", "-n", "model.vvp"], run_folder, "model.log"), len(tones))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -236,49 +294,46 @@ def main():
     for deck in DECKS:
         run(["ngspice", "-b", deck], folder, deck.replace(".sp", ".log"))
 
-    # Passives as admittances
-    drive_p = load_table(folder / "passives_p.txt")
-    drive_n = load_table(folder / "passives_n.txt")
-    frequency = scale(drive_p)
-    resistor = (complex_column(drive_p, "irp"), complex_column(drive_n, "irp"),
-                complex_column(drive_p, "irn"), complex_column(drive_n, "irn"))
-    capacitor_1 = complex_column(drive_p, "ic1")
-    capacitor_2 = complex_column(drive_p, "ic2")
-
     # Core and buffer ports
     runs = {}
     for name in RUNS:
-        table = load_table(folder / f"active_{name}.txt")
-        if not np.allclose(scale(table), frequency):
+        runs[name] = load_table(folder / f"active_{name}.txt")
+    frequency = scale(runs["o"])
+    for name, table in runs.items():
+        if len(scale(table)) != len(frequency) or not np.allclose(scale(table), frequency):
             raise MeasureError(f"active_{name}.txt has another frequency grid")
         runs[name] = {key: complex_column(table, key) for key in ("vo", "vz", "vx", "ix", "iz", "io", "vout", "ib", "vb")}
     core = core_ports(runs)
     operating = load_table(folder / "active_op.txt")
     offset = float(operating["offset_o"][0] + operating["offset_buf"][0])
 
-    # Compose the low-pass and derive the model parameters
-    response_o, response_out = compose(frequency, resistor, capacitor_1, capacitor_2, core)
-    parameters = model_parameters(frequency, response_o, response_out, core["buffer_gain"], offset)
+    # Compose the low-pass with the passives at every code and fit the biquad there
+    fits = {}
+    for code in CODES:
+        passives_frequency, passives = passives_admittance(folder, code)
+        if len(passives_frequency) != len(frequency) or not np.allclose(passives_frequency, frequency):
+            raise MeasureError(f"the passives at code {code} have another frequency grid than the core")
+        response_o, response_out = compose(frequency, passives, core)
+        fits[code] = model_parameters(frequency, response_o, response_out, core["buffer_gain"], offset)
+        print(f"code {code}: f0 {fits[code]['F0_HZ'] / 1e6:.4f} MHz, Q {fits[code]['Q']:.4f}, "
+              f"floor {fits[code]['FLOOR']:.4f}", flush=True)
+    parameters = code_parameters(fits)
     print("model parameters: " + ", ".join(f"{name} {value:.6g}" for name, value in parameters.items()), flush=True)
 
-    # Run the model on tones around f0
-    f0 = parameters["F0_HZ"]
-    tones = f0 * np.logspace(math.log10(0.7), math.log10(1.4), 25)
-    (folder / "tones.txt").write_text("".join(f"{tone:.6e}\n" for tone in tones))
-    overrides = [f"-Ptb_tones.{name}={value:.9g}" for name, value in parameters.items()] + [f"-Ptb_tones.VDD={vdd}"]
-    run(["iverilog", "-g2012", "-o", "model.vvp", *overrides,
-         str(ROOT / "model" / "tb_tones.sv"), str(ROOT / "model" / "dvcc_filter.sv"), str(ROOT / "rtl" / "mode_ctrl.sv")],
-        folder, "compile.log")
-    model_frequency, model_response = read_tones(run(["vvp", "-n", "model.vvp"], folder, "model.log"), len(tones))
+    # Read f0 and the gain there the same way on the model and the transistors
+    errors = {}
+    for code in COMPARED_CODES:
+        reference = load_table(folder / f"reference_code{code}.txt")
+        f0_transistors, gain_transistors = read_f0(scale(reference), complex_column(reference, "h"))
+        f0_model, gain_model = read_f0(*model_tones(folder, parameters, code, vdd))
+        print(f"code {code}: f0 transistors {f0_transistors / 1e6:.4f} MHz, model {f0_model / 1e6:.4f} MHz; "
+              f"gain at f0 transistors {gain_transistors:.5f}, model {gain_model:.5f}", flush=True)
+        errors[code] = (f0_error_pct(f0_model, f0_transistors), gain_error_db(gain_model, gain_transistors))
 
-    # Read f0 and the gain there the same way on both
-    reference = load_table(folder / "reference.txt")
-    f0_transistors, gain_transistors = read_f0(scale(reference), complex_column(reference, "h"))
-    f0_model, gain_model = read_f0(model_frequency, model_response)
-    print(f"f0: transistors {f0_transistors / 1e6:.4f} MHz, model {f0_model / 1e6:.4f} MHz", flush=True)
-    print(f"gain at f0: transistors {gain_transistors:.5f}, model {gain_model:.5f}", flush=True)
-    print(f"f0_err_pct = {abs(f0_model / f0_transistors - 1) * 100:.4f}")
-    print(f"gain_err_db = {gain_error_db(gain_model, gain_transistors):.4f}")
+    print(f"f0_err_pct = {errors[RESET_CODE][0]:.4f}")
+    print(f"gain_err_db = {errors[RESET_CODE][1]:.4f}")
+    print(f"f0_err_code0_pct = {errors[0][0]:.4f}")
+    print(f"f0_err_code7_pct = {errors[7][0]:.4f}")
     return 0
 
 

@@ -1,15 +1,11 @@
 // dvcc_filter model tone response
 `timescale 1ns / 1ps
+`include "model_parameters.svh"
 
 module tb_tones #(
-    parameter real F0_HZ    = 4.85e6,
-    parameter real Q        = 0.715,
-    parameter real GAIN     = 0.988,
-    parameter real F_BUF_HZ = 150.0e6,
-    parameter real OFFSET_V = 0.0,
-    parameter real FLOOR    = 0.056,
-    parameter real VDD      = 1.2,
-    parameter real STEP_NS  = 1.0
+    parameter real VDD       = 1.2,
+    parameter real STEP_NS   = 1.0,
+    parameter integer TUNE   = 4
 );
 
     localparam real PI = 3.14159265358979;
@@ -18,17 +14,15 @@ module tb_tones #(
     real vdd, vss, vin, vcm, out;
     logic clk, rst_n;
     logic [1:0] mode;
+    logic [2:0] tune;
 
     integer tones, status, count, cycles, steps, n;
     real frequency, phase, settle_ns, window_ns, vin_last;
     real out_sin, out_cos, in_sin, in_cos, in_mag;
 
-    dvcc_filter #(
-        .F0_HZ(F0_HZ), .Q(Q), .GAIN(GAIN), .F_BUF_HZ(F_BUF_HZ),
-        .OFFSET_V(OFFSET_V), .FLOOR(FLOOR), .STEP_NS(STEP_NS)
-    ) dut (
+    dvcc_filter #(`MODEL_PARAMETERS, .STEP_NS(STEP_NS)) dut (
         .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
-        .clk(clk), .rst_n(rst_n), .mode(mode)
+        .clk(clk), .rst_n(rst_n), .mode(mode), .tune(tune)
     );
 
     // Run the 50 MHz mode clock
@@ -40,9 +34,10 @@ module tb_tones #(
         vss = 0.0;
         vin = VDD / 3.0;
         mode = 2'b00;
+        tune = TUNE;
         rst_n = 1'b0;
 
-        // Release reset in low-pass
+        // Release reset in low-pass, and let the code through the synchroniser
         #(STEP_NS / 2.0);
         #100 rst_n = 1'b1;
         #400;

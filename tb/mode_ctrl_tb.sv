@@ -41,7 +41,7 @@ module mode_ctrl_tb;
 
     dvcc_filter #(.F0_HZ(F0_HZ), .GAIN(GAIN)) dut (
         .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
-        .clk(clk), .rst_n(rst_n), .mode(mode)
+        .clk(clk), .rst_n(rst_n), .mode(mode), .tune(3'd4)
     );
 
     // Mode table as {ref_en, sig}

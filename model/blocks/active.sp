@@ -36,13 +36,10 @@ XCW_o o 0 cparasitic c={wire_o}
 XCW_x x 0 cparasitic c={wire_x}
 XCW_z z 0 cparasitic c={wire_z}
 
-* the filter's DC connection, for its levels and the offset of o against a
-* Input a sits at vcm through its switch.
+* the filter's DC connection at code 4, for its levels and the offset of o against a
+* Input a sits at vcm through its switch, and nb and nc at vss.
 Xcore_dc vdd 0 o_dc z_dc x_dc x_dc z_dc tap ib_vcm_dc ib_buf_dc core
-XR1_dc o_dc x_dc 0 rppd w=1u l={r_length}
-XC1_dc o_dc 0 cap_cmim w={c1_side} l={c1_side}
-XC2_dc z_dc 0 cap_cmim w={c2_side} l={c2_side}
-XR2_dc x_dc a_dc 0 rppd w=1u l={r_length}
+Xpassives_dc vdd 0 o_dc x_dc z_dc a_dc 0 0 vdd 0 0 passives
 Ea_dc a_dc 0 vcm 0 1
 XMload_vcm ib_vcm_dc ib_vcm_dc vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XMload_buf ib_buf_dc ib_buf_dc vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u

@@ -10,10 +10,24 @@
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 100 100k 1g
-let h = v(out)/v(vin)
-let h_re = real(h)
-let h_im = imag(h)
-wrdata reference.txt h_re h_im
+let supply = @vdd[dc]
+set store = $curplot
+save out vin
+
+* read the low-pass at the reset code and at both ends of the code range
+foreach code 4 0 7
+  let level2 = supply*floor({$code}/4)
+  let level1 = supply*(floor({$code}/2)-2*floor({$code}/4))
+  let level0 = supply*({$code}-2*floor({$code}/2))
+  alter Vtune2 dc = $&level2
+  alter Vtune1 dc = $&level1
+  alter Vtune0 dc = $&level0
+  ac dec 100 100k 100meg
+  let h = v(out)/v(vin)
+  let h_re = real(h)
+  let h_im = imag(h)
+  wrdata reference_code{$code}.txt h_re h_im
+  setplot $store
+end
 .endc
 .end
