@@ -24,6 +24,7 @@ module mode_ctrl_tb;
 
     localparam logic [2:0] RESET_CODE = 3'd4;
     localparam logic [2:0] MODE_CODE  = 3'd2;
+    localparam real MODE_CODE_F0_RATIO = 1.2;
 
     real vdd, vss, vin, vcm, out;
     logic clk, rst_n;
@@ -56,7 +57,7 @@ module mode_ctrl_tb;
     real tone_hz = 0.0;
     real vin_offset = 0.0;
 
-    dvcc_filter #(.F0_HZ(F0_HZ), .GAIN(GAIN)) dut (
+    dvcc_filter #(.F0_HZ(F0_HZ), .GAIN(GAIN), .F0_RATIO_2(MODE_CODE_F0_RATIO)) dut (
         .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
         .clk(clk), .rst_n(rst_n), .mode(mode), .tune(tune)
     );
@@ -568,8 +569,9 @@ module mode_ctrl_tb;
 
         start_group("model output");
 
-        // Step vin by 50 mV in low-pass
+        // Step vin by 50 mV in low-pass at the mode code
         go_to(LOW_PASS);
+        go_to_code(MODE_CODE);
         #3000;
         rest = out - vcm;
         vin_offset = 0.05;
@@ -581,9 +583,9 @@ module mode_ctrl_tb;
         check(early < 0.3 * 0.05, "low-pass step reached out within 10 ns");
         check(late > 0.9 * GAIN * 0.05 && late < 1.1 * GAIN * 0.05, "low-pass step did not settle at out");
 
-        // Compare a tone at f0 in low-pass and notch
+        // Compare a tone at the mode code's f0 in low-pass and notch
         vin_offset = 0.0;
-        tone_hz = F0_HZ;
+        tone_hz = F0_HZ * MODE_CODE_F0_RATIO;
         tone_amplitude = 0.02;
         #3000;
         tone_gain(low_pass_gain);
