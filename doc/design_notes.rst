@@ -123,6 +123,26 @@ Crossings
 
 Q was 0.69 at that corner, so the effect on the filter was small, and the case stood in signoff/pending. The lighter X and Z stages and wider cascodes that mend THD at the hot corner (see "Cascode squeezed hot at the low supply") bring the Z conductance to 2.05 uS at ff_low_hot and 2.54 uS at ff_bcs_low_hot, its worst crossing (crossing run of commit e20b690), so the case has left signoff/pending.
 
+Tuning banks
+------------
+
+The figures in this section come from `signoff sim` runs at tt of the testbench named, with the core extracted and the passives, bank switches, input switches, vcm_ref and out_buf from their schematics, outside CI. modes at codes 0 and 7 is the tune_modes row.
+
+**Which plate takes the gate.** An AC run of one bank bit at tt, 1.2 V, with its node at vcm, compared the two places for the gate (5 um a unit). With the gate on the top plate, an open unit put 3.9 fF on o, and a closed one 14 fF beyond its own capacitance, mostly the pass NMOS's channel. With the gate on the bottom plate, an open unit put 20.6 fF on o (the unit in series with its plate's 10%), and a closed one nothing. Over the codes the top plate gives 1.9 to 3.6% of C1 and the bottom plate 0 to 9.1%, so each gate sits on the top plate.
+
+**Gate load cost band-pass gain.** With the first release's capacitors drawn at code 4 and 5 um gates, the gates' load lowered f0 at tt to 4.78 MHz, and the modes row read 1.29 dB (2 f0 tone in low-pass). Drawing the base capacitors smaller by the gates' load gave back 4.89 MHz, but the row still read 0.94 dB, because the gates' capacitance to ground is not driven from input c, and the band-pass tone at f0/4, which reads R times the capacitance driven from c, fell by 0.23 dB. The gates were cut to 3 um a unit, which halves their load, and the row read 0.86 dB. The zero of the largest bit stays at 496 MHz at slow with its node at vcm (bank_zero, against 200 MHz). With the node 0.1 V above vcm, at the top of a 200 mVpp swing, it falls to 147 MHz. The zero only shapes the stop band there.
+
+**Code 0 missed the tones.** With C2b/C1b near 2, code 0 read 1.22 dB on the modes testbench (band-pass f0/4 1.22 dB low, low-pass 2 f0 1.06 dB low). The capacitance on z that does not come from input c is a larger share of C2 at code 0, and the X loop and the stop-band floor take more of the 2 f0 tone at 7.3 MHz. C2b was raised by 4% and C1b lowered by 3%, which gave 1.13 dB, with the 2 f0 tone now the worst. C1b was lowered by a further 4%, which raised f0 at every code by 1 to 2% and Q by 3 to 4%, and gave 0.83 dB at code 0, 0.64 dB at code 4 and 0.62 dB at code 7. The drawn capacitors at code 4 are therefore 2.05 and 4.43 pF, against 2.17 and 4.37 pF in the first release.
+
+**Open top plates left the operating point unsolved.** With the open units' top plates floating behind their gates, the tune testbench failed its operating point at tt and slow at 0 C ("timestep too small"), and the model testbench at slow. The plates have no DC path but the off devices, and in silicon they would drift on leakage. Each bank switch now shorts its open units to their bottom plate through a small NMOS, driven by a NOR of the enable and the pass NMOS's drive, so the short never meets a closed gate. A shorted unit loads neither o nor input b. A code change then shares the unit's zero charge with o or z, and out is back within 1% of its swing 0.23 to 0.34 us after each change (tune_change).
+
+**Margins against the first release.** The CI figures of the second release are compared with those of the first release's CI run (commit bfd3250) in the README. The binding rows that lost margin are:
+
+- lp_f0 reaches 6.07 MHz at fast, 0 C (6.04 MHz before), 0.43 MHz under its limit, because the smaller capacitors raise f0 by about 1%.
+- Output noise is 131 uV (128 uV before), because kT/C grows with the smaller C1.
+
+modes (0.64 dB against 0.81 dB), lp_q (0.696 to 0.740 against 0.680 and up), the offset sigma (1.95 mV against 2.16 mV) and every other binding row keep or gain margin. lp_stop, already unmet, reads -22.7 dB at hot, 110 C (-23.0 dB before), because the floor rises as 1/C1.
+
 Model and logic
 ---------------
 
@@ -139,6 +159,8 @@ The model's parameters are composed from block runs at each corner: the passives
 **Model gain at f0 low at every corner.** The model read 0.20 to 0.48 dB under the transistors' gain at f0, worst at hot, for three reasons. The model adds its floor path to its biquad, but Q was read off the composed response at o, which already holds the feedthrough of input a, so the feedthrough was counted twice near f0 (about 0.27 dB at hot). The biquad is now fitted on the composed response with the model's own floor path taken out, so the model's sum gives back that response at f0. The block runs also held o, z and a at copies of the tap. x then sat at the core's offset (10 to 13 mV) from o and a and drew a DC current through R1 and R2, which moved the bias of the X and Z stages. The pass-band gain depends on their output conductances against R2, and read 0.956 at hot against 0.970 for the transistors. The block runs now hold each port at the level that the filter's DC connection settles to, with input a at vcm, and the two gains agree within 0.01%. Last, the port solution took the current into o from v(o) alone. The core couples o to x and z, so the composed f0 read 0.4% high at tt, and the current into o now has terms in v(z) and i(x). model_f0 reads 0.12 to 0.20% and model_gain 0.007 to 0.049 dB at the four corners, and model_gain applies at every corner. With the lower f0 error, the narrow_input_switch fault reads 3.9 to 6.6% on model_f0.
 
 **Unconstrained mode inputs in the flow.** With only a maximum delay on the asynchronous mode and reset inputs, OpenSTA warned of missing input delays and left the D pins of the first synchroniser stage unconstrained. An input delay of 0 against clk on those ports cleared the warnings, and the maximum delay of 20 ns stays.
+
+**Model tones off the code's f0.** Once the logic testbench ran its mode cases at code 2, its model-output checks still played their tone at the code-4 f0 and ran at whatever code the reset cases had left. The low-pass gain read 0.85 and the notch 0.31 at that tone. The checks now settle at code 2 first and play the tone at that code's f0.
 
 **Unknown check in Icarus.** In the reset testbench, $isunknown on an element of a packed array picked by a variable index returned a wrong result in Icarus 13. The testbench copies the element into a plain variable before the check.
 
