@@ -90,6 +90,34 @@ Review of the first release
                                                                   with typical and with bcs passives
 === ==================================================== ======== ============================================================ ==============================================
 
+Review of the second-release plan
+---------------------------------
+
+The plan of the tuned f0 was reviewed before it was built, and the flow finding of the first release's review (22) was mended with the grown logic. The figures come from the CI run named in the README.
+
+=== ==================================================== ======== ============================================================ ==============================================
+#   Failing case                                         Severity Fix                                                          Covered by
+=== ==================================================== ======== ============================================================ ==============================================
+22  The flow's figures read 0 violations with a fanout   Medium   Check_types violators (slew, capacitance, fanout) and        flow_slack, flow_drc, tests of
+    violation and two unconstrained endpoints, did not            unconstrained endpoints count as violations. A read_spef     flow/flow_figures.py
+    check read_spef, and counted only the router's DRC            line or an unannotated net stops the figures. The flow
+    before the fill                                               carries mode_ctrl to GDS and runs the kit's KLayout deck
+                                                                  (main, extra and antenna rules) on it
+24  A 45 MHz buffer pole pair at the reset code moved    High     The buffer keeps its bandwidth. Code 4 keeps the first       modes
+    every fixed tone of the modes row 0.16 dB per 1% of           release's f0 within 1%
+    f0, to 1.9 to 2.6 dB
+25  A buffer pole that takes 6 dB at 50 MHz at fast      High     No stop-band pole. lp_stop stays unmet with its best figure  lp_stop (signoff/pending)
+    leaves lp_f0 at slow, 110 C 1.4% inside its limit
+26  Q at code 0, slow, 0 C can reach 0.84 to 0.85        Medium   Q is held at every code, corner and temperature end          tune_q_low, tune_q_high
+27  Open units on their floating plate put 44 fF on o    Medium   Each gate sits on the top plate, and an open unit is         bank_o_load, bank_z_load, modes,
+    and 89 fF on z at code 4, and 8% of C1b on o at code          shorted to its bottom plate, so o and z see only the gates.  tune_modes
+    0                                                             The passives' load beyond the drawn capacitors is counted
+                                                                  at every code
+28  The overlap figure counted the reference NMOS's      Low      The figure integrates only the current that leaves sig and   overlap
+    own channel charge, about 60 fC with a perfect                enters ref at the same time
+    interlock
+=== ==================================================== ======== ============================================================ ==============================================
+
 Model and logic
 ---------------
 
@@ -110,19 +138,21 @@ These cases were met while the model, the logic testbench and the flow were buil
 Planted faults
 --------------
 
-Each fault is a patch that signoff applies to a copy of the project. All seven are caught in CI.
+Each fault is a patch that signoff applies to a copy of the project. All nine are caught in CI.
 
 =========================== ============================================================ ==========================
 Fault                       Slip                                                         Caught by
 =========================== ============================================================ ==========================
-swapped_capacitors          C1 and C2 swapped in the filter                              lp_q
+swapped_capacitors          the base capacitors C1b and C2b swapped in the passives      lp_q
 narrow_input_switch         the pass NMOS of every input switch is one 2 um finger       model_f0
 narrow_z_cascode            the Z cascode left at 12 um, drawn and in the schematic,     z_conductance at hot
                             when the X cascode was widened to 24 um
 switch_no_interlock         the reference gate's interlock taken from the input          overlap
                             driver's first stage in place of its last
+bank_bit_wrong_line         the 4-unit bit of the C2 bank on tune_on2 in place of        tune_step_max
+                            tune_on1
 layout_swapped_x_pair       gates of MB1 and MB2 swapped in layout/core.py               lvs (core configuration)
 mode_ctrl_single_cycle      mode_last loaded from the first synchroniser stage           logic_bench
+mode_ctrl_tune_edges        tune bit 2 applied one clk cycle after bits 1 and 0          logic_bench
 model_inverted_q            the model's biquad takes Q where it needs 1/Q                model_gain
 =========================== ============================================================ ==========================
-
