@@ -15,6 +15,7 @@ fail() {
     echo "logic_gates: $1" >&2
     exit 1
 }
+source tb/run_counted.sh
 
 for model in sg13g2_stdcell.v sg13g2_udp.v; do
     [ -f "$cells/$model" ] || fail "no cell model $cells/$model"
@@ -66,17 +67,8 @@ for bench in mode_ctrl_tb mode_ctrl_reset_tb; do
     [ "$status" -eq 0 ] || fail "$bench does not compile on the netlist"
 
     # Run it, showing its progress on stderr
-    # Its own count line is held back, so that stdout and stderr carry one figure between them.
     echo "logic_gates: running $bench" >&2
-    timeout 600 vvp -n "$folder/$bench.vvp" 2>&1 | tee "$folder/$bench.log" | grep -v '^failures = ' >&2
-    status=${PIPESTATUS[0]}
-    [ "$status" -eq 0 ] || fail "$bench stopped with status $status"
-
-    # Read its count from its last line, which must be its only count
-    last=$(grep -v '^[[:space:]]*$' "$folder/$bench.log" | tail -n 1)
-    [[ $last =~ ^failures\ =\ ([0-9]+)$ ]] || fail "$bench did not end with its failure count"
-    count=${BASH_REMATCH[1]}
-    [ "$(grep -c '^failures = ' "$folder/$bench.log")" -eq 1 ] || fail "$bench printed more than one failure count"
+    run_counted "$folder/$bench.vvp" "$folder/$bench.log"
     echo "logic_gates: $bench failed $count checks on the netlist" >&2
     total=$((total + 10#$count))
 done
