@@ -1,40 +1,48 @@
 dvcc_filter datasheet
 =====================
 
-dvcc_filter is a second-order continuous-time filter for IHP SG13G2, made of sg13_lv devices only. Its main mode is a 4.8 MHz Butterworth low-pass that you place ahead of the sampler of a droop or current-sense monitor. The same core gives band-pass, high-pass and notch responses when you change the mode pins. The filter runs from 1.08 to 1.32 V over 0 to 110 C, and its signal sits at one third of the supply.
+dvcc_filter is a second-order continuous-time filter for IHP SG13G2, made of sg13_lv devices only. Its main mode is a 4.8 MHz Butterworth low-pass that you place ahead of the sampler of a droop or current-sense monitor. The same core gives band-pass, high-pass and notch responses when you change the mode pins, and three tune pins move f0 in eight steps. The filter runs from 1.08 to 1.32 V over 0 to 110 C, and its signal sits at one third of the supply.
 
-One differential voltage current conveyor (DVCC) forces v(x) - v(vref) = v(y1) - v(y2) and copies the current of its X stage to Z. R1 runs from the output node o to x, R2 from x to input a, C1 from o to input b and C2 from z to input c, with y1 = o and y2 = z. What the input switches connect to a, b and c sets the response. C2 = 2 C1 (4.37 and 2.17 pF drawn) and R1 = R2 (about 9.6 kOhm at tt) set Q near 0.71 and a band-pass gain of -1 at f0. An output buffer copies o to the pin out and drives up to 2 pF.
+One differential voltage current conveyor (DVCC) forces v(x) - v(vref) = v(y1) - v(y2) and copies the current of its X stage to Z. R1 runs from the output node o to x, R2 from x to input a, C1 from o to input b and C2 from z to input c, with y1 = o and y2 = z. What the input switches connect to a, b and c sets the response. C2 = 2 C1 and R1 = R2 (about 9.6 kOhm at tt) set Q near 0.71 and a band-pass gain of -1 at f0. C1 and C2 each hold a base capacitor and a binary bank of unit capacitors, which the tuning code connects to o and z. An output buffer copies o to the pin out and drives up to 2 pF.
 
 Block diagram
 -------------
 
 ::
 
-                  clk rst_n mode[1:0]
-                         |
-                    [mode_ctrl]  sig_a..c, ref_a..c
-                         |
+                  clk rst_n mode[1:0] tune[2:0]
+                              |
+                         [mode_ctrl]
+                              |
+                  sig_a..c, ref_a..c to sw_a..c, tune_on[2:0] to the bank gates [g]
+
     vin --+--[sw_a]-- R2 -- x --R1--+-- o --[out_buf]-- out (2 pF)
           |                         |
-          +--[sw_b]-- C1 -----------+      [core: dvcc + bias_ref, drawn]
-          +--[sw_c]-- C2 -- z              y1 = o, y2 = z = Z, X = x
-                                  [vcm_ref] -- vcm (pin, sw_a reference), tap (vref)
+          +--[sw_b]--+-- C1b -------+
+          |          +-- C1 bank --[g]-- o      1, 2 and 4 units
+          |
+          +--[sw_c]--+-- C2b ---------- z
+                     +-- C2 bank --[g]-- z      2, 4 and 8 units
+
+    [core: dvcc + bias_ref, drawn]  y1 = o, y2 = z = Z, X = x
+    [vcm_ref] -- vcm (pin, sw_a reference), tap (vref)
 
 Ports
 -----
 
-======== ========= ==============================================================
+======== ========= ==============================================================================
 Pin      Direction Function
-======== ========= ==============================================================
+======== ========= ==============================================================================
 vdd      supply    1.08 to 1.32 V
 vss      supply    ground
 vin      input     signal, centred on vcm, from 100 Ohm or less
 vcm      output    common-mode reference at vdd/3, for the stage that drives vin
 out      output    filter output, centred on vcm, up to 2 pF
-clk      input     mode clock, 50 MHz
+clk      input     clock of the mode and tune pins, 50 MHz
 rst_n    input     asynchronous reset, active low
 mode1:0  input     mode select, sampled on clk
-======== ========= ==============================================================
+tune2:0  input     tuning code k (tune2 is the most significant bit), sampled on clk, 4 at reset
+======== ========= ==============================================================================
 
 Modes
 -----
@@ -48,11 +56,52 @@ High-pass  10        vcm     vin     vin     unity high-frequency gain
 Notch      11        vin     vin     vin     zero at f0
 ========== ========= ======= ======= ======= ==========================
 
-mode_ctrl samples mode[1:0] through two flip-flops and acts only on a code that it sees on two clk cycles in a row, so a two-bit change whose bits arrive on different edges never passes through a third mode. On a change every switch opens for one clk cycle before the new set closes. A change on the pins reaches the switches after three to five clk cycles (80 ns in the mode-change plot below). rst_n low applies low-pass at once, without a clock, and low-pass holds for two clk cycles after rst_n rises.
+mode_ctrl samples mode[1:0] through two flip-flops and acts only on a code that it sees on two clk cycles in a row, so a two-bit change whose bits arrive on different edges never passes through a third mode. On a change every switch opens for one clk cycle before the new set closes. A change on the pins reaches the switches after three to five clk cycles (80 ns in the mode-change plot below). rst_n low applies low-pass and code 4 at once, without a clock, and both hold for two clk cycles after rst_n rises.
 
 A change of b or c between vss and vin steps o and z by about vcm, and out shows a spike of up to 0.3 V that settles within a few microseconds (mode-change plot). Do not change the mode while the sampler behind the filter is in use.
 
 Reset during band-pass, high-pass or notch turns the signal gates of b and c off and their reference gates on in the same event. Each input switch interlocks its two gates, so the gate that closes waits until both devices of the other gate are off, and vin never meets vss or vcm through a switch. The overlap testbench swaps the enables of switch b on one edge and reads 0.8 to 1.7 fC flowing from vin to vss through both gates at once over the locked corners, against 25 to 33 fC without the interlock.
+
+Tuning
+------
+
+The code k on tune2:0 sets C1 = C1b (1 + k/8) and C2 = 2 C1, counting the fixed capacitance on o and z, so Q holds while f0 scales as 1/(1 + k/8). f0 at out is therefore about 4.8 MHz x 1.5/(1 + k/8) at tt, and adjacent codes lie 1/(8 + k) apart, 12.5% at most. Code 4 is applied at reset and gives nearly the first release's response, with f0 about 1% and Q 2 to 3% higher. C1b and C2b are sized so that the modes row also holds at code 0, which leaves the drawn C1 and C2 at code 4 at 2.05 and 4.43 pF (2.17 and 4.37 pF in the first release).
+
+The figures in this section come from the CI run named in the README unless they say otherwise. At tt and 27 C, f0 at out is 7.44 MHz at code 0, 4.93 MHz at code 4 and 3.94 MHz at code 7. Over the locked corners and both temperature ends, f0 falls at every step by 7.1 to 12.8%, Q stays between 0.685 and 0.776 at every code, and the best code brings f0 within 0.3 to 3.2% of 4.8 MHz. The modes testbench, run against the ideal response at each code's nominal f0, reads a worst tone error of 0.83 dB at code 0, 0.64 dB at code 4 and 0.62 dB at code 7.
+
+.. image:: tune_tt.png
+
+Low-pass magnitude and phase at out against vin at every code at tt, drawn by `make plots` through signoff with the extracted core. The dotted line marks 4.8 MHz, and each code's f0 lies where its phase crosses -90 degrees.
+
+The table gives f0 at out at every code at each locked corner.
+
+.. include:: tune_codes.rst
+
+Taking a code
+~~~~~~~~~~~~~
+
+mode_ctrl takes tune2:0 through the same two-flip-flop synchroniser as the mode pins. It applies a code only once it has seen it on two clk cycles in a row, and then sets all bits on one edge, so a change whose bits are sampled on different edges never applies a third code. A new code reaches the banks three to four clk cycles after the pins change. rst_n low applies code 4 at once, without a clock. A code change does not open the input switches.
+
+Choosing the code
+~~~~~~~~~~~~~~~~~
+
+f0 at code 4 moves with process, supply and temperature, so you choose the code on the part. Measure f0 once at code 4, as the frequency at which out lags vin by 90 degrees, which is how every f0 in this datasheet is read. Because f0 scales as 1/(1 + k/8), the code to use is
+
+::
+
+    k = round(8 (1.5 f0_4 / 4.8 MHz - 1)), limited to 0 to 7
+
+where f0_4 is the f0 that you read at code 4. A part that reads 4.00 MHz, for example, takes code 2, where f0 is 4.00 MHz x 1.5/1.25 = 4.80 MHz. You can check the choice against the f0 of its code in the table above. You can also apply a 4.8 MHz tone and step the code instead. Where out lags vin by more than 90 degrees, f0 is below 4.8 MHz and a lower code raises it, so you keep the code whose lag is nearest to 90 degrees.
+
+Code changes
+~~~~~~~~~~~~
+
+A code change steps out. Every open unit is shorted to its bottom plate and holds no charge, so a unit that the new code connects shares its zero charge with o or z. The tune_change testbench runs the whole circuit with its logic under a 200 mVpp, 500 kHz tone through codes 4, 0, 7 and back to 4, and out is back within 1% of its settled swing 0.23 to 0.34 us after each change (its row allows 5 us). Choose the code before the sampler behind the filter is in use, as you would the mode.
+
+Banks
+~~~~~
+
+Each unit reaches o or z through a transmission gate on its top plate, so every tuning gate sits in series with a capacitor and none meets a resistor. At the worst code of each corner, the gates and the open units put 2.0 to 2.6% of C1 on o and 1.7 to 2.2% of C2 on z beyond the drawn capacitors. The on-resistance of the largest bit's gate sets a zero at 496 MHz at slow with its node at vcm. With the node 0.1 V above vcm, at the top of a 200 mVpp swing, the zero falls to 147 MHz in a run of the bank testbench outside CI. Either lies in the stop band.
 
 Operating conditions
 --------------------
@@ -74,11 +123,13 @@ Every row is held at four locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 
 Electrical characteristics
 --------------------------
 
-Each figure is the least, the typical and the greatest value over the four locked corners: tt (1.2 V, 27 C, typical passives), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 110 C, bcs passives) and hot (fs, 1.08 V, 110 C, bcs passives), at both temperature ends where the row asks for them, and over 100 fixed-seed mismatch samples at slow for the statistical rows. "Extracted core" means that the DVCC and its bias are simulated from their drawn layout with capacitance only, and vcm_ref, out_buf and in_switch from their schematics with junction areas and estimated wire loads. The stretch rows (PSRR and the two rows at 1.0 V) come last. A row whose Min and Max are equal is measured at one corner or as one statistic.
+Each figure is the least, the typical and the greatest value over the four locked corners: tt (1.2 V, 27 C, typical passives), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 110 C, bcs passives) and hot (fs, 1.08 V, 110 C, bcs passives), at both temperature ends where the row asks for them, and over 100 fixed-seed mismatch samples at slow for the statistical rows. "Extracted core" means that the DVCC and its bias are simulated from their drawn layout with capacitance only, and vcm_ref, out_buf, in_switch and the passives with their bank switches from their schematics with junction areas and estimated wire loads. A row runs at code 4 unless it names its codes. The stretch rows (PSRR and the two rows at 1.0 V) come last. A row whose Min and Max are equal is measured at one corner or as one statistic.
 
 .. include:: characteristics.rst
 
-The low-pass stop band misses the project's own -30 dB row at every corner. Above the X loop's crossing the X port no longer holds x, so input a reaches o through R2 and R1, and the response rises back to between -27 and -23 dB from about 40 to 150 MHz before it falls again. The hot corner gives the highest floor. You must allow for this floor when you choose the sampling rate behind the filter. The three attempts to lower it are recorded in doc/attempts, and the row stands in signoff/pending.
+The low-pass stop band misses the project's own -30 dB row at every corner. Above the X loop's crossing the X port no longer holds x, so input a reaches o through R2 and R1, and the response rises back to a plateau from about 40 to 150 MHz before it falls again. The characteristics table gives its highest point at code 4, which the hot corner sets (-22.7 dB at 110 C). The plateau rises as 1/C1 at the lower codes, by about 3.5 dB at code 0 against code 4. You must allow for the plateau at your code when you choose the sampling rate behind the filter.
+
+The plateau stays because each way of lowering it costs a binding row (dvcc_filter architecture, section "Stop band"). A pole after o that lowers it adds phase at f0, which moves the f0 read at out down and costs lp_f0 its margin at slow. Raising the biquad to make up for it moves every fixed tone of the modes row off the ideal response by 0.16 dB per 1% of f0. A faster X loop gained only 1.4 dB for 46 uA. The attempts are recorded in "Stop band: a faster X loop", "Stop band: a small pole in the input path" and "Stop band: a large pole in the input path", and the row stands as unmet with its best figure.
 
 Typical curves
 --------------
@@ -149,9 +200,11 @@ Four rows hold the model to the transistors at every corner: model_f0, model_f0_
 Mode logic
 ----------
 
-mode_ctrl (rtl/mode_ctrl.sv) goes through the kit's OpenROAD flow in flow/mode_ctrl.sh. It places 81 standard cells, 17 of them flip-flops, in 1437 um2 of cell area. Timed at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) with a 5% derate, its worst slack is 0.11 ns (hold at fast), and routing leaves no DRC, antenna or open violation. The testbench tb/mode_ctrl_tb.sv checks every mode pair, skewed two-bit changes, break-before-make and reset during a change, and tb/mode_ctrl_reset_tb.sv checks that no output is unknown after reset.
+mode_ctrl (rtl/mode_ctrl.sv) takes both the mode and the tune pins. The flow testbench takes it through the kit's OpenROAD flow (flow/mode_ctrl.sh) to GDS, and the kit's KLayout DRC deck then runs on the routed logic with its main, extra and antenna rules and finds no errors. The density rules are left out, because they apply to a whole chip after its fill. In the run of the flow testbench the routed logic has 2364 um2 of cell area, and timed at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) with a 5% derate, its worst slack is 0.10 ns (hold at fast). The flow counts every slew, capacitance and fanout violator that check_types reports and every unconstrained endpoint as a violation, and it fails on any read_spef warning and on any net left without parasitics. Routing leaves no DRC, antenna or open violation.
 
-In the whole-circuit testbenches the logic runs as its RTL in Icarus through ngspice's d_cosim, not as the routed netlist in the kit's standard-cell SPICE. The routed netlist is synthesised from the same RTL, but no equivalence check between the two is run.
+The testbench tb/mode_ctrl_tb.sv checks every mode pair, skewed two-bit changes, break-before-make and reset during a change, and the same cases for the tune code, with code changes during mode changes too. tb/mode_ctrl_reset_tb.sv checks that no output is unknown after reset. The logic testbench runs both on the RTL, and the logic_gates testbench runs them on the routed netlist with the kit's standard-cell Verilog models in Icarus, with its own row (0 failures). The kit's models carry zero path delays, so logic_gates checks the function of the netlist and the flow checks its timing.
+
+In the whole-circuit testbenches the logic still runs as its RTL in Icarus through ngspice's d_cosim, not as the routed netlist in the kit's standard-cell SPICE.
 
 Blocks
 ------
@@ -167,9 +220,15 @@ core         cells/core.spice           dvcc and bias_ref, drawn by layout/core.
 vcm_ref      cells/vcm_ref.spice        rppd ladder at vdd/3, tap filter below 100 kHz, 1:4 PMOS-input follower
 out_buf      cells/out_buf.spice        two-stage Miller, PMOS input, quasi-floating-gate class-AB output
 in_switch    cells/in_switch.spice      transmission gates to sig and ref, local drivers that interlock them
-filter       cells/filter.spice         analog top with passives and estimated wire loads
+passives     cells/passives.spice       R1 and R2 (rppd), C1b and C2b, and banks of 1, 2 and 4 and of 2, 4
+                                        and 8 unit capacitors (cap_cmim), each bit on its bank_switch
+bank_switch  cells/bank_switch.spice    transmission gate on a bit's top plate, a small NMOS that shorts
+                                        the open units, and the drivers of both
+filter       cells/filter.spice         analog top: input switches, passives, core, vcm_ref, out_buf and
+                                        estimated wire loads
 dvcc_filter  cells/dvcc_filter.spice    IP top: filter and mode_ctrl through ngspice's d_cosim
-mode_ctrl    rtl/mode_ctrl.sv           synchroniser, break-before-make, reset to low-pass
+mode_ctrl    rtl/mode_ctrl.sv           synchroniser for mode and tune, break-before-make, reset to
+                                        low-pass and code 4
 ============ ========================== ====================================================================
 
 Four blocks have one pin more than a plain block would, so that a testbench can break each feedback loop at a gate. The filter ties each pair together.
@@ -200,13 +259,14 @@ Layout
 
 .. image:: core_layout.png
 
-The core (dvcc and bias_ref) is drawn by layout/core.py in 6072 um2 (`make plot-layout` draws the image). The two input pairs are common-centroid with dummies, the X and Z stages and the mirror are interdigitated, and the PMOS sources form a common-centroid quad. The rest of the IP is not drawn. The passives, switches, vcm_ref and out_buf are simulated from their schematics, and mode_ctrl is placed and routed on its own by the flow.
+The core (dvcc and bias_ref) is drawn by layout/core.py in 6072 um2 (`make plot-layout` draws the image). The two input pairs are common-centroid with dummies, the X and Z stages and the mirror are interdigitated, and the PMOS sources form a common-centroid quad. The rest of the IP is not drawn. The passives with their banks and bank switches, the input switches, vcm_ref and out_buf are simulated from their schematics, and mode_ctrl is placed and routed on its own by the flow.
 
 What was not run
 ----------------
 
-- A layout of the whole IP, and its DRC, LVS and extraction. Only the core is drawn.
-- The routed mode_ctrl in the kit's standard-cell SPICE, an equivalence check of its netlist against the RTL, and KLayout DRC of its layout. The flow stops after routing.
-- A limit on band-pass, high-pass and notch away from tt. The modes row is judged at tt, as the specification asks. The crossing runs (doc/crossings.rst) record the modes testbench at eight crossing corners and the AC responses of the three modes at slow and fast.
+- A layout of the whole IP, and its DRC, LVS and extraction. Only the core is drawn. The passives, with their banks and bank switches, are simulated from their schematics.
+- An equivalence check of the routed mode_ctrl netlist against its RTL, and LVS of its layout. The logic_gates testbench runs the self-checking testbenches on the routed netlist instead, and the whole-circuit testbenches run the RTL, not the routed netlist in the kit's standard-cell SPICE.
+- Most rows at codes other than 4. Only the tune rows, tune_change, the modes row at codes 0 and 7, the bank rows and the model's f0 at codes 0 and 7 leave code 4, so THD, noise, PSRR, the offset and the stop band are judged at code 4 alone.
+- A limit on band-pass, high-pass and notch away from tt. The modes row and its runs at codes 0 and 7 are judged at tt, as the specification asks. The crossing runs (doc/crossings.rst) record the modes testbench at eight crossing corners and the AC responses of the three modes at slow and fast.
 - Transistor noise in transients. ngspice's devices are silent there, so the noise row comes from .noise and the model's spectrum record uses the noise row's figure.
 - The block runs of out_buf and vcm_ref that set their time constants, and the AC runs behind the signal on vcm, are not part of CI.

@@ -28,6 +28,11 @@ MODES = ["lowpass", "bandpass", "highpass", "notch"]
 MODE_NAMES = {"lowpass": "low-pass", "bandpass": "band-pass", "highpass": "high-pass", "notch": "notch"}
 SAMPLES = 100
 
+# tuning codes, with the one that reset applies
+CODES = list(range(8))
+RESET_CODE = 4
+TARGET_F0_MHZ = 4.8
+
 # stop-band row span, as in the low-pass measure
 STOP_BAND_FROM = 50e6
 STOP_BAND_TO = 1e9
@@ -46,19 +51,25 @@ class PlotError(Exception):
 class Run:
     """One signoff sim call, into its own folder under build/plots."""
 
-    def __init__(self, name, bench, corners, samples=0, cores=1):
+    def __init__(self, name, bench, corners, samples=0, cores=1, sweep=None):
         self.name = name
         self.bench = bench
         self.corners = corners
         self.samples = samples
         self.cores = cores
+        self.sweep = sweep
         self.folder = OUT / name
         self.figures = {}
+        self.points = {}
         self.text = ""
 
     def command(self):
-        return ["signoff", "sim", CONFIG, self.bench, "--corner", ",".join(self.corners),
-                "--samples", str(self.samples), "-j", str(self.cores), "--out", str(self.folder)]
+        command = ["signoff", "sim", CONFIG, self.bench, "--corner", ",".join(self.corners),
+                   "--samples", str(self.samples), "-j", str(self.cores), "--out", str(self.folder)]
+        if self.sweep:
+            parameter, values = self.sweep
+            command += ["--at", f"{parameter}={','.join(f'{value:g}' for value in values)}"]
+        return command
 
     def execute(self):
         print(f"[{self.name}] start: {' '.join(self.command())}", flush=True)
@@ -83,16 +94,27 @@ class Run:
 
     def parse(self):
         for line in self.text.splitlines():
-            match = re.match(rf"^{self.bench} (\S+?)(?: [^:]*)?: (.*)$", line)
+            match = re.match(rf"^{self.bench} (\S+?)(?: ([^:]*))?: (.*)$", line)
             if not match:
                 continue
-            figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", match.group(2)))
-            if "ngspice" in match.group(2) or not figures:
+            figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", match.group(3)))
+            if "ngspice" in match.group(3) or not figures:
                 raise PlotError(f"{self.name}: run failed: {line}")
             self.figures[match.group(1)] = figures
+            if self.sweep:
+                self.points[(match.group(1), self.swept_value(match.group(2) or "", line))] = figures
         for corner in self.corners:
             if corner not in self.figures:
                 raise PlotError(f"{self.name}: nothing printed at {corner}\n{self.text}")
+            for value in self.sweep[1] if self.sweep else []:
+                if (corner, value) not in self.points:
+                    raise PlotError(f"{self.name}: nothing printed at {corner}, {self.sweep[0]}={value:g}")
+
+    def swept_value(self, setting, line):
+        match = re.fullmatch(rf"{self.sweep[0]}=([-+0-9.eE]+)", setting.strip())
+        if not match:
+            raise PlotError(f"{self.name}: no {self.sweep[0]} in {line!r}")
+        return float(match.group(1))
 
     def run_folder(self, corner):
         folder = self.folder / "spec" / self.bench / corner
@@ -100,11 +122,32 @@ class Run:
             raise PlotError(f"{self.name}: no run folder {folder}")
         return folder
 
+    def point_folder(self, corner, value):
+        """Folder of one swept value, named as CORNER_PARAMETER_VALUE."""
+        prefix = f"{corner}_{self.sweep[0]}_"
+        found = []
+        for folder in (self.folder / "spec" / self.bench).glob(f"{prefix}*"):
+            try:
+                if folder.is_dir() and float(folder.name[len(prefix):]) == value:
+                    found.append(folder)
+            except ValueError:
+                continue
+        if len(found) != 1:
+            raise PlotError(f"{self.name}: expected one run folder at {corner}, {self.sweep[0]}={value:g}, "
+                            f"found {len(found)}")
+        return found[0]
+
     def figure(self, corner, name):
         try:
             return float(self.figures[corner][name])
         except (KeyError, ValueError):
             raise PlotError(f"{self.name}: no figure {name} at {corner}") from None
+
+    def point_figure(self, corner, value, name):
+        try:
+            return float(self.points[(corner, value)][name])
+        except (KeyError, ValueError):
+            raise PlotError(f"{self.name}: no figure {name} at {corner}, {self.sweep[0]}={value:g}") from None
 
 
 def configuration():
@@ -219,6 +262,46 @@ def plot_lowpass(runs):
     gain_axes.set_title(f"Low-pass response, out against vin, at the four locked corners, {same_view(views)}", fontsize=9)
     figure.tight_layout(pad=0.4)
     save(figure, "lowpass_corners.png")
+
+
+def plot_tune(runs):
+    run = runs["tune"]
+    figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    colors = plt.get_cmap("viridis")(np.linspace(0, 0.9, len(CODES)))
+    views = []
+    lowest = 0
+    for code, color in zip(CODES, colors):
+        folder = run.point_folder("tt", code)
+        views.append(core_view(folder))
+        data = read_columns(folder / "lowpass.txt")
+        band = (data["frequency"] >= 1e5) & (data["frequency"] <= 1e8)
+        lowest = min(lowest, data["gain_db"][band].min())
+        f0 = run.point_figure("tt", code, "lp_f0_mhz")
+        q = run.point_figure("tt", code, "lp_q")
+        label = f"code {code}{' (reset)' if code == RESET_CODE else ''}: f0 {f0:.2f} MHz, Q {q:.3f}"
+        megahertz = data["frequency"][band] / 1e6
+        gain_axes.semilogx(megahertz, data["gain_db"][band], color=color, label=label)
+        phase_axes.semilogx(megahertz, data["phase_deg"][band], color=color)
+
+    # mark the f0 that the code is chosen for
+    for axes in (gain_axes, phase_axes):
+        axes.axvline(TARGET_F0_MHZ, color="black", linestyle=":", linewidth=0.8)
+    phase_axes.text(TARGET_F0_MHZ * 1.05, -170, f"{TARGET_F0_MHZ:g} MHz", fontsize=7)
+
+    gain_axes.set_ylabel("Gain (dB)")
+    gain_axes.set_ylim(gain_floor(lowest), 5)
+    gain_axes.legend(fontsize=6, loc="lower left", ncol=2)
+    phase_axes.set_ylabel("Phase (deg)")
+    phase_axes.set_yticks([0, -45, -90, -135, -180])
+    phase_axes.set_xlabel("Frequency (MHz)")
+    phase_axes.set_xlim(0.1, 100)
+    plain_ticks(phase_axes)
+    for axes in (gain_axes, phase_axes):
+        axes.grid(True, which="both", alpha=0.3)
+    gain_axes.set_title(f"Low-pass response at every tuning code at {corner_label('tt')}, {same_view(views)}",
+                        fontsize=9)
+    figure.tight_layout(pad=0.4)
+    save(figure, "tune_tt.png")
 
 
 def plot_stop_band(runs):
@@ -401,6 +484,7 @@ PLOTS = {
     "lowpass": (plot_lowpass, ["lowpass"]),
     "modes": (plot_modes, ["modes"]),
     "stopband": (plot_stop_band, ["lowpass"]),
+    "tune": (plot_tune, ["tune"]),
     "offset": (plot_offset, ["offset"]),
     "startup": (plot_startup, ["startup"]),
     "mode_change": (plot_mode_change, ["mode_change"]),
@@ -416,6 +500,7 @@ def make_runs():
         "startup": Run("startup", "plot_startup", ["tt"]),
         "lowpass": Run("lowpass", "plot_lowpass", CORNERS),
         "modes": Run("modes", "plot_modes", ["tt"]),
+        "tune": Run("tune", "plot_lowpass", ["tt"], sweep=("code", CODES)),
     }
 
 
@@ -453,7 +538,7 @@ def main():
     else:
         # simulate what the chosen plots need, in two lanes
         lanes = [[runs[name] for name in ["offset"] if name in needed],
-                 [runs[name] for name in ["mode_change", "startup", "lowpass", "modes"] if name in needed]]
+                 [runs[name] for name in ["mode_change", "startup", "lowpass", "modes", "tune"] if name in needed]]
         threads = [threading.Thread(target=run_lane, args=(lane, failures)) for lane in lanes if lane]
         for thread in threads:
             thread.start()
