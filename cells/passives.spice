@@ -2,8 +2,9 @@
 .include bank_switch.spice
 
 * sizes, also used by the testbenches that load a block as the filter does
-* C1 = C1b (1 + k/8) and C2 = 2 C1 at code k. Code 4 gives the first release's 2.17 pF and
-* 4.38 pF, where C2b carries twice the fixed capacitance on o beyond its 16 units.
+* C1 = C1b (1 + k/8) and C2 = 2 C1 at code k, counting the fixed capacitance on o and z.
+* The base capacitors are drawn smaller than 8 and 16 units by the gates' load, and C2b/C1b
+* is above 2, so that the modes tones hold at code 0. Code 4 draws 2.05 and 4.43 pF.
 .param r_length=37u unit_side=11.39u c1b_side=28.92u c2b_side=43.60u
 
 .subckt passives vdd vss o x z na nb nc tune_on2 tune_on1 tune_on0

@@ -127,7 +127,7 @@ Each figure is the least, the typical and the greatest value over the four locke
 
 .. include:: characteristics.rst
 
-The low-pass stop band misses the project's own -30 dB row at every corner. Above the X loop's crossing the X port no longer holds x, so input a reaches o through R2 and R1, and the response rises back to a plateau from about 40 to 150 MHz before it falls again. The characteristics table gives its highest point at code 4, which the hot corner sets (-22.7 dB at 110 C). The plateau rises as 1/C1 at the lower codes, by about 3.5 dB at code 0 against code 4. You must allow for the plateau at your code when you choose the sampling rate behind the filter.
+The low-pass stop band misses the project's own -30 dB row at every corner. Above the X loop's crossing the X port no longer holds x, so input a reaches o through R2 and R1, and the response rises back to a plateau from about 40 to 150 MHz before it falls again. The characteristics table gives its highest point at code 4, which the hot corner sets (-22.7 dB at 110 C). The plateau rises as 1/C1 at the lower codes. In the runs behind the tuning plot (tt) it reads -26.2 dB at code 4 and -22.3 dB at code 0, 3.9 dB higher. You must allow for the plateau at your code when you choose the sampling rate behind the filter.
 
 The plateau stays because each way of lowering it costs a binding row (dvcc_filter architecture, section "Stop band"). A pole after o that lowers it adds phase at f0, which moves the f0 read at out down and costs lp_f0 its margin at slow. Raising the biquad to make up for it moves every fixed tone of the modes row off the ideal response by 0.16 dB per 1% of f0. A faster X loop gained only 1.4 dB for 46 uA. The attempts are recorded in "Stop band: a faster X loop", "Stop band: a small pole in the input path" and "Stop band: a large pole in the input path", and the row stands as unmet with its best figure.
 
