@@ -29,7 +29,7 @@ Running
 
 You start every case with ``make crossings``. It rebuilds the core's GDS (``make layout``), because signoff extracts the core from it, and the mode logic (``make rtl``), which the whole-circuit testbenches run. It then runs ``python3 crossings/run_crossings.py --workers 2``. The script reads the testbenches from crossings/crossings.toml and the files it includes, and it runs every one that has corners (all but logic and flow, which set no_corners) at every crossing corner. A testbench added to signoff/dvcc_filter.toml is therefore run without a change to the script. mode_ac and startup_ramp run at slow and fast only.
 
-The 126 cases (15 testbenches at 8 corners, 2 mode_ac runs and 4 startup_ramp runs) take about 20 minutes of CPU time, about 10 minutes with two workers and 4 minutes with seven. modes takes about 70 s a case and func about 35 s, which is three quarters of the CPU time, and every other case takes seconds. Each worker runs one ``signoff sim`` with ``-j 1``, so the run keeps to two cores. You set another count with ``make crossings CROSSING_WORKERS=4``. The cases finish out of order when more than one worker runs, but the summary always lists them in the order of the case list.
+The 150 cases (18 testbenches at 8 corners, 2 mode_ac runs and 4 startup_ramp runs) take about 95 minutes of CPU time, 19 minutes with six workers. tune_change takes about 2 minutes a case, modes (with codes 0 and 7 at tt only) about 70 s and func about 35 s. Each worker runs one ``signoff sim`` with ``-j 1``, so the run keeps to two cores. You set another count with ``make crossings CROSSING_WORKERS=4``. The cases finish out of order when more than one worker runs, but the summary always lists them in the order of the case list.
 
 Each case is one ``signoff sim`` call with ``--samples 0``, and its temperature and supply are pinned to the corner's with ``--at``, because lp_f0 and lp_q would otherwise add runs at 0 and 110 C, and lowvdd_f0 and lowvdd_func a run at 1.0 V. Rows over mismatch samples (mc_f0, mc_gain, mc_offset and z_error) are left out, so offset prints its nominal offset with no row, and the Z error current of dvcc is a single nominal run. For example, you repeat one case by hand with::
 
@@ -60,13 +60,17 @@ func         whole IP and logic low-pass gain of a 500 kHz tone from power-up
 modes        whole IP and logic worst tone-gain error stepped through low-pass, band-pass and high-pass
 dvcc         core               i(z)/i(x) error at 10 MHz, Z output conductance, Z error current
 vcmz         vcm_ref            impedance that input a sees through its switch to vcm, against R2
-model        model and blocks   f0 of the real-number model against the transistors
+tune         filter, low-pass   f0 and Q at every tuning code, steps between codes, reach of the best code
+tune_change  whole IP and logic settling of out under a tone after each of the codes 4, 0, 7 and 4
+bank         passives           load on o and z beyond the drawn capacitors, zero of the largest bank bit
+model        model and blocks   f0 and gain at f0 of the real-number model against the transistors, f0 at
+                                codes 0 and 7
 mode_ac      filter, 3 modes    band-pass peak, high-pass gain and 3 dB edge, notch depth
 startup_ramp core (bias)        settling after the end of a 50 ns or 1 ms ramp, start-up current left
                                 over
 ============ ================== ========================================================================
 
-The first 15 testbenches run at the eight crossing corners. mode_ac and startup_ramp run at slow and fast. The specification sets noise, idd and modes at tt only, so the noise, supply and modes testbenches are judged against those limits at each crossing for information. A miss of these rows at a crossing is not a miss of the specification.
+The first 18 testbenches run at the eight crossing corners. mode_ac and startup_ramp run at slow and fast. The specification sets noise, idd and modes at tt only, and tune_modes extends modes at tt, so the noise, supply and modes testbenches are judged against those limits at each crossing for information. A miss of these rows at a crossing is not a miss of the specification.
 
 mode_ac sets the mode pins of the low-pass fixture to band-pass (a at vcm, b at vss, c at vin), then high-pass (b and c at vin) and then notch (a, b and c at vin), with an AC sweep from 100 kHz to 100 MHz at 1000 points a decade in each. Every figure is read from v(out)/v(vin) at the vin pin. The band-pass peak is the highest point of the sweep. The high-pass gain is read at 4 times the band-pass peak frequency, and its 3 dB edge is the first frequency where the high-pass rises through 3 dB below that gain. The notch depth is the 100 kHz gain less the lowest point of the sweep. For an ideal Butterworth biquad the band-pass peaks at 0 dB at f0, the high-pass is -0.02 dB at 4 f0 and 3 dB down at f0, and the notch lies at f0. The specification sets no limit on these figures, so no row judges them.
 
@@ -75,6 +79,8 @@ startup_ramp uses the low-pass fixture with ramp_time set through ``--at``. The 
 Results
 -------
 
-Every row that the specification sets at every corner is met at every crossing, and so are the project's own rows except lp_stop. THD is -49.5 dB or lower at the three low-supply hot crossings, and the Z output conductance is 2.54 uS at ff_bcs_low_hot, its worst crossing, against its 3 uS budget. lp_stop misses at every crossing, as it does at the locked corners (signoff/pending), and the PSRR stretch row misses at every crossing. idd and modes miss at some crossings, where the specification does not set them. The supply current grows with the supply and the temperature, and the modes testbench compares each tone with the ideal response at 4.8 MHz, while f0 moves with the passives and the temperature.
+Every row that the specification sets at every corner is met at every crossing, and so are the project's own rows except lp_stop. THD is -49.5 dB or lower at the three low-supply hot crossings, and the Z output conductance is 2.54 uS at ff_bcs_low_hot, its worst crossing, against its 3 uS budget. The tuning rows hold at every crossing. The largest step between codes reads 12.95% at ff_wcs_hot against 13%, because wcs capacitors make the fixed capacitance on o and z a smaller share of C1 and C2, and the settling after a code change reads 2.9 us there against 5 us. lp_stop misses at every crossing, as it does at the locked corners (signoff/pending), and the PSRR stretch row misses at every crossing. idd, modes and tune_modes miss at some crossings, where the specification does not set them. The supply current grows with the supply and the temperature, and the modes testbench compares each tone with the ideal response at the code's nominal f0, while f0 moves with the passives and the temperature.
+
+The run was made on commit b39718a. The commits after it outside doc change a comment in cells/passives.spice, the tool check of .ci/run, the logic testbench scripts and tests, and no simulated netlist.
 
 .. include:: crossings_results.rst

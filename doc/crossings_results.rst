@@ -1,8 +1,8 @@
 .. Written by ``make crossings-table`` (crossings/crossings_table.py) from build/crossings/summary.json. Edit the generator, not this file.
 
-The run below was made with ``make crossings`` on commit e20b690, with 7 workers, in 4 min (20 min of CPU time). All 126 cases ran.
+The run below was made with ``make crossings`` on commit b39718a, with 6 workers, in 19 min (96 min of CPU time). All 150 cases ran.
 
-signoff simulated in_switch, out_buf and vcm_ref from their schematics wherever a testbench holds them, and every other block from its extracted layout.
+signoff simulated bank_switch, in_switch, out_buf, passives and vcm_ref from their schematics wherever a testbench holds them, and every other block from its extracted layout.
 
 The worst case of a row is the one nearest its limit, or furthest past it. A row marked tt only is bound by the specification at tt alone, so its miss at a crossing is for information. A missed value is marked missed.
 
@@ -24,37 +24,37 @@ Rows
    * - lp_f0
      - locked
      - at least 3.5, at most 6.5 MHz
-     - 3.997 MHz
-     - ac at ss_wcs_hot
+     - 5.996 MHz
+     - ac at ss_bcs_cold
      - none of 8
    * - lp_q
      - locked
      - at least 0.6, at most 0.85
-     - 0.676
+     - 0.693
      - ac at ff_wcs_hot
      - none of 8
    * - lp_gain
      - locked
      - at least -0.5, at most 0.3 dB
-     - -0.07047 dB
+     - -0.07576 dB
      - ac at ff_wcs_hot
      - none of 8
    * - thd
      - locked
      - at most -40 dB
-     - -49.46 dB
+     - -49.47 dB
      - thd at tt_low_hot
      - none of 8
    * - noise
      - locked, tt only
      - at most 300 uV
-     - 145.9 uV
+     - 149.6 uV
      - noise at tt_low_hot
      - none of 8
    * - idd
      - locked, tt only
      - at most 750 uA
-     - 927.5 uA
+     - 927.7 uA
      - supply at ff_bcs_low_hot
      - 4 of 8: ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot
    * - switch_ron
@@ -66,19 +66,19 @@ Rows
    * - func
      - locked
      - at least -0.5, at most 0.3 dB
-     - -0.1517 dB
+     - -0.1445 dB
      - func at ss_wcs_hot
      - none of 8
    * - modes
      - locked, tt only
      - at most 1 dB
-     - 5.785 dB
+     - 5.676 dB
      - modes at ss_wcs_hot
      - 6 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot
    * - pm_dvcc
      - locked
      - at least 45 deg
-     - 55.05 deg
+     - 54.87 deg
      - stab at sf_typ
      - none of 8
    * - pm_buf
@@ -108,7 +108,7 @@ Rows
    * - model_f0
      - locked
      - at most 3 %
-     - 0.2285 %
+     - 0.2302 %
      - model at ss_bcs_cold
      - none of 8
    * - psrr
@@ -120,7 +120,7 @@ Rows
    * - lp_stop
      - project
      - at most -30 dB
-     - -23.56 dB
+     - -23.25 dB
      - ac at ss_bcs_cold
      - 8 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot, fs_typ, sf_typ
    * - z_transfer
@@ -144,19 +144,91 @@ Rows
    * - overlap
      - project
      - at most 10 fC
-     - 1.63 fC
+     - 1.656 fC
      - overlap at ff_wcs_hot
      - none of 8
    * - model_gain
      - project
      - at most 0.5 dB
-     - 0.0546 dB
+     - 0.0591 dB
      - model at ff_bcs_low_hot
+     - none of 8
+   * - model_f0_code0
+     - project
+     - at most 3 %
+     - 0.2371 %
+     - model at ff_bcs_low_hot
+     - none of 8
+   * - model_f0_code7
+     - project
+     - at most 3 %
+     - 0.234 %
+     - model at ss_bcs_cold
+     - none of 8
+   * - tune_step_max
+     - project
+     - at most 13 %
+     - 12.95 %
+     - tune at ff_wcs_hot
+     - none of 8
+   * - tune_step_min
+     - project
+     - at least 3 %
+     - 7.104 %
+     - tune at ss_bcs_cold
+     - none of 8
+   * - tune_reach
+     - project
+     - at most 6.5 %
+     - 2.784 %
+     - tune at fs_typ
+     - none of 8
+   * - tune_q_low
+     - project
+     - at least 0.6
+     - 0.683
+     - tune at ff_wcs_hot
+     - none of 8
+   * - tune_q_high
+     - project
+     - at most 0.85
+     - 0.7824
+     - tune at ss_bcs_cold
+     - none of 8
+   * - tune_modes
+     - project, tt only
+     - at most 1 dB
+     - 7.225 dB
+     - modes at ss_wcs_hot
+     - 6 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot
+   * - tune_change
+     - project
+     - at most 5 us
+     - 2.92 us
+     - tune_change at ff_wcs_hot
+     - none of 8
+   * - bank_o_load
+     - project
+     - at most 5 %
+     - 2.51 %
+     - bank at ff_bcs_low_hot
+     - none of 8
+   * - bank_z_load
+     - project
+     - at most 5 %
+     - 2.153 %
+     - bank at ff_bcs_low_hot
+     - none of 8
+   * - bank_zero
+     - project
+     - at least 200 MHz
+     - 590.5 MHz
+     - bank at ss_wcs_hot
      - none of 8
    * - ramp_startup
      - crossing
      - at most 10 us
-     - 0.7836 us
+     - 0.7864 us
      - startup_ramp at fast, ramp_time=50n
      - none of 4
    * - ramp_startup_off
@@ -178,45 +250,45 @@ ac (rows)
      - lp_gain (dB)
      - lp_stop (dB)
    * - ss_bcs_cold
-     - 5.949
-     - 0.7247
-     - -0.09852
-     - -23.56 missed
+     - 5.996
+     - 0.7418
+     - -0.09841
+     - -23.25 missed
    * - ff_wcs_hot
-     - 4.037
-     - 0.676
-     - -0.07047
-     - -28.42 missed
+     - 4.076
+     - 0.693
+     - -0.07576
+     - -28.08 missed
    * - ff_low_hot
-     - 4.82
-     - 0.6904
-     - -0.09701
-     - -26.01 missed
+     - 4.862
+     - 0.7076
+     - -0.1012
+     - -25.68 missed
    * - tt_low_hot
-     - 4.804
-     - 0.7107
-     - -0.1128
-     - -25.12 missed
+     - 4.846
+     - 0.7296
+     - -0.1137
+     - -24.8 missed
    * - ff_bcs_low_hot
-     - 5.876
-     - 0.6973
-     - -0.09294
-     - -24.12 missed
+     - 5.915
+     - 0.7146
+     - -0.09659
+     - -23.82 missed
    * - ss_wcs_hot
-     - 3.997
-     - 0.7158
-     - -0.124
-     - -26.04 missed
+     - 4.04
+     - 0.7347
+     - -0.1239
+     - -25.69 missed
    * - fs_typ
-     - 4.894
-     - 0.7121
-     - -0.0786
-     - -26.45 missed
+     - 4.934
+     - 0.7319
+     - -0.07858
+     - -26.13 missed
    * - sf_typ
-     - 4.889
-     - 0.712
-     - -0.08107
-     - -26.53 missed
+     - 4.93
+     - 0.7313
+     - -0.08091
+     - -26.21 missed
 
 offset (figures, no row)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -228,29 +300,29 @@ offset (figures, no row)
      - vos_avg
      - vos_mv
    * - ss_bcs_cold
-     - 0.00020682
-     - 0.20682
+     - 0.00020681
+     - 0.20681
    * - ff_wcs_hot
-     - -0.003335
-     - -3.335
+     - -0.0033624
+     - -3.3624
    * - ff_low_hot
-     - -0.0033793
-     - -3.3793
+     - -0.0034053
+     - -3.4053
    * - tt_low_hot
-     - -0.0024421
-     - -2.4421
+     - -0.0024472
+     - -2.4472
    * - ff_bcs_low_hot
-     - -0.0037219
-     - -3.7219
+     - -0.0037459
+     - -3.7459
    * - ss_wcs_hot
-     - -0.0015624
-     - -1.5624
+     - -0.001563
+     - -1.563
    * - fs_typ
-     - -0.00073449
-     - -0.73449
+     - -0.00073484
+     - -0.73484
    * - sf_typ
-     - -0.00060767
-     - -0.60767
+     - -0.00060772
+     - -0.60772
 
 thd (rows)
 ~~~~~~~~~~
@@ -261,21 +333,21 @@ thd (rows)
    * - Case
      - thd (dB)
    * - ss_bcs_cold
-     - -58.85
+     - -58.8
    * - ff_wcs_hot
-     - -52.75
+     - -52.57
    * - ff_low_hot
-     - -50.72
+     - -50.83
    * - tt_low_hot
-     - -49.46
+     - -49.47
    * - ff_bcs_low_hot
-     - -52.42
+     - -52.57
    * - ss_wcs_hot
-     - -51.56
+     - -51.53
    * - fs_typ
-     - -58.24
+     - -58.18
    * - sf_typ
-     - -56.99
+     - -56.89
 
 noise (rows)
 ~~~~~~~~~~~~
@@ -286,21 +358,21 @@ noise (rows)
    * - Case
      - noise (uV)
    * - ss_bcs_cold
-     - 124.9
+     - 127.9
    * - ff_wcs_hot
-     - 139.7
+     - 143
    * - ff_low_hot
-     - 143.5
+     - 147
    * - tt_low_hot
-     - 145.9
+     - 149.6
    * - ff_bcs_low_hot
-     - 145.8
+     - 149.3
    * - ss_wcs_hot
-     - 145.2
+     - 149
    * - fs_typ
-     - 128.3
+     - 131.6
    * - sf_typ
-     - 128
+     - 131.2
 
 supply (rows)
 ~~~~~~~~~~~~~
@@ -313,13 +385,13 @@ supply (rows)
    * - ss_bcs_cold
      - 537.3
    * - ff_wcs_hot
-     - 925.5 missed
+     - 925.8 missed
    * - ff_low_hot
-     - 846.2 missed
+     - 846.4 missed
    * - tt_low_hot
-     - 771.6 missed
+     - 771.7 missed
    * - ff_bcs_low_hot
-     - 927.5 missed
+     - 927.7 missed
    * - ss_wcs_hot
      - 640.6
    * - fs_typ
@@ -336,11 +408,11 @@ psrr (rows)
    * - Case
      - psrr (dB)
    * - ss_bcs_cold
-     - 23.26 missed
+     - 23.25 missed
    * - ff_wcs_hot
-     - 25.79 missed
+     - 25.82 missed
    * - ff_low_hot
-     - 24.09 missed
+     - 24.1 missed
    * - tt_low_hot
      - 23.94 missed
    * - ff_bcs_low_hot
@@ -348,7 +420,7 @@ psrr (rows)
    * - ss_wcs_hot
      - 24.68 missed
    * - fs_typ
-     - 24.92 missed
+     - 24.93 missed
    * - sf_typ
      - 25.14 missed
 
@@ -388,37 +460,37 @@ stab (rows)
      - pm_buf (deg)
      - pm_vcm (deg)
    * - ss_bcs_cold
-     - 59.63
+     - 59.34
      - 60.37
-     - 66.41
+     - 66.4
    * - ff_wcs_hot
-     - 58.23
+     - 58.12
      - 50.89
      - 63.77
    * - ff_low_hot
-     - 62.08
+     - 61.89
      - 60.72
      - 65.39
    * - tt_low_hot
-     - 60.37
+     - 60.14
      - 62.94
      - 66.04
    * - ff_bcs_low_hot
-     - 63.53
+     - 63.29
      - 58.25
      - 64.94
    * - ss_wcs_hot
-     - 59.46
+     - 59.23
      - 68.24
      - 67.45
    * - fs_typ
-     - 55.31
+     - 55.14
      - 58.34
      - 64.78
    * - sf_typ
-     - 55.05
+     - 54.87
      - 57.83
-     - 64.92
+     - 64.91
 
 startup (rows)
 ~~~~~~~~~~~~~~
@@ -430,7 +502,7 @@ startup (rows)
      - startup (us)
      - startup_off (%)
    * - ss_bcs_cold
-     - 1.422
+     - 1.424
      - 0.0001129
    * - ff_wcs_hot
      - 1.702
@@ -448,10 +520,10 @@ startup (rows)
      - 1.779
      - 0.01851
    * - fs_typ
-     - 1.434
+     - 1.435
      - 0.005834
    * - sf_typ
-     - 1.447
+     - 1.448
      - 0.001269
 
 func (rows)
@@ -463,21 +535,21 @@ func (rows)
    * - Case
      - func (dB)
    * - ss_bcs_cold
-     - -0.09994
+     - -0.09686
    * - ff_wcs_hot
-     - -0.07822
+     - -0.07617
    * - ff_low_hot
-     - -0.1215
+     - -0.1203
    * - tt_low_hot
-     - -0.1447
+     - -0.1405
    * - ff_bcs_low_hot
-     - -0.1108
+     - -0.1107
    * - ss_wcs_hot
-     - -0.1517
+     - -0.1445
    * - fs_typ
-     - -0.08114
+     - -0.07627
    * - sf_typ
-     - -0.08349
+     - -0.07854
 
 modes (rows)
 ~~~~~~~~~~~~
@@ -487,22 +559,31 @@ modes (rows)
 
    * - Case
      - modes (dB)
+     - tune_modes (dB)
    * - ss_bcs_cold
-     - 3.909 missed
+     - 3.674 missed
+     - 3.66 missed
    * - ff_wcs_hot
-     - 5.187 missed
+     - 5.031 missed
+     - 5.622 missed
    * - ff_low_hot
-     - 2.001 missed
+     - 1.855 missed
+     - 2.373 missed
    * - tt_low_hot
-     - 1.86 missed
+     - 1.724 missed
+     - 2.365 missed
    * - ff_bcs_low_hot
-     - 2.814 missed
+     - 2.716 missed
+     - 2.841 missed
    * - ss_wcs_hot
-     - 5.785 missed
+     - 5.676 missed
+     - 7.225 missed
    * - fs_typ
-     - 0.8156
+     - 0.6513
+     - 0.8347
    * - sf_typ
-     - 0.8078
+     - 0.6428
+     - 0.829
 
 dvcc (rows)
 ~~~~~~~~~~~
@@ -572,21 +653,150 @@ overlap (rows)
    * - Case
      - overlap (fC)
    * - ss_bcs_cold
-     - 0.8556
+     - 0.9027
    * - ff_wcs_hot
-     - 1.63
+     - 1.656
    * - ff_low_hot
-     - 1.592
+     - 1.615
    * - tt_low_hot
-     - 0.9516
+     - 0.9845
    * - ff_bcs_low_hot
-     - 1.624
+     - 1.648
    * - ss_wcs_hot
-     - 0.7906
+     - 0.8272
    * - fs_typ
-     - 0.9413
+     - 0.9777
    * - sf_typ
-     - 0.8427
+     - 0.8959
+
+tune (rows)
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tune_step_max (%)
+     - tune_step_min (%)
+     - tune_reach (%)
+     - tune_q_low
+     - tune_q_high
+   * - ss_bcs_cold
+     - 12.38
+     - 7.104
+     - 0.0989
+     - 0.7275
+     - 0.7824
+   * - ff_wcs_hot
+     - 12.95
+     - 7.291
+     - 2.31
+     - 0.683
+     - 0.7198
+   * - ff_low_hot
+     - 12.63
+     - 7.183
+     - 1.288
+     - 0.6957
+     - 0.7402
+   * - tt_low_hot
+     - 12.59
+     - 7.164
+     - 0.9513
+     - 0.7166
+     - 0.765
+   * - ff_bcs_low_hot
+     - 12.43
+     - 7.115
+     - 1.284
+     - 0.7015
+     - 0.7503
+   * - ss_wcs_hot
+     - 12.66
+     - 7.191
+     - 1.073
+     - 0.7218
+     - 0.7705
+   * - fs_typ
+     - 12.81
+     - 7.235
+     - 2.784
+     - 0.7203
+     - 0.7631
+   * - sf_typ
+     - 12.79
+     - 7.233
+     - 2.708
+     - 0.7197
+     - 0.7628
+
+tune_change (rows)
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tune_change (us)
+   * - ss_bcs_cold
+     - 0.22
+   * - ff_wcs_hot
+     - 2.92
+   * - ff_low_hot
+     - 0.282
+   * - tt_low_hot
+     - 0.27
+   * - ff_bcs_low_hot
+     - 0.24
+   * - ss_wcs_hot
+     - 0.306
+   * - fs_typ
+     - 0.338
+   * - sf_typ
+     - 0.342
+
+bank (rows)
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - bank_o_load (%)
+     - bank_z_load (%)
+     - bank_zero (MHz)
+   * - ss_bcs_cold
+     - 2.427
+     - 2.071
+     - 602.9
+   * - ff_wcs_hot
+     - 2.152
+     - 1.855
+     - 1568
+   * - ff_low_hot
+     - 2.287
+     - 1.964
+     - 1104
+   * - tt_low_hot
+     - 2.24
+     - 1.917
+     - 862.5
+   * - ff_bcs_low_hot
+     - 2.51
+     - 2.153
+     - 1224
+   * - ss_wcs_hot
+     - 2.034
+     - 1.737
+     - 590.5
+   * - fs_typ
+     - 2.283
+     - 1.961
+     - 1323
+   * - sf_typ
+     - 2.258
+     - 1.935
+     - 1050
 
 model (rows)
 ~~~~~~~~~~~~
@@ -597,30 +807,48 @@ model (rows)
    * - Case
      - model_f0 (%)
      - model_gain (dB)
+     - model_f0_code0 (%)
+     - model_f0_code7 (%)
    * - ss_bcs_cold
-     - 0.2285
-     - 0.0211
+     - 0.2302
+     - 0.0219
+     - 0.2142
+     - 0.234
    * - ff_wcs_hot
-     - 0.1516
-     - 0.0438
+     - 0.1572
+     - 0.0575
+     - 0.1551
+     - 0.1531
    * - ff_low_hot
-     - 0.1612
-     - 0.0246
+     - 0.1674
+     - 0.0182
+     - 0.1606
+     - 0.1645
    * - tt_low_hot
-     - 0.1679
-     - 0.0111
+     - 0.1795
+     - 0.003
+     - 0.143
+     - 0.1794
    * - ff_bcs_low_hot
-     - 0.2174
-     - 0.0546
+     - 0.2236
+     - 0.0591
+     - 0.2371
+     - 0.222
    * - ss_wcs_hot
-     - 0.1514
-     - 0.0224
+     - 0.1516
+     - 0.0358
+     - 0.1315
+     - 0.1691
    * - fs_typ
-     - 0.1673
-     - 0.0017
+     - 0.1714
+     - 0.0089
+     - 0.1523
+     - 0.1629
    * - sf_typ
-     - 0.1933
-     - 0.0039
+     - 0.1963
+     - 0.0081
+     - 0.1835
+     - 0.1865
 
 mode_ac (figures, no row)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -638,23 +866,23 @@ mode_ac (figures, no row)
      - notch_depth_db
      - notch_mhz
    * - slow
-     - -0.14183
-     - 4.1687
-     - 0.017428
-     - 4.0485e+06
-     - 4.0485
-     - -0.097964
-     - 43.336
-     - 4.0926
+     - 0.27553
+     - 4.1976
+     - -0.12055
+     - 3.9394e+06
+     - 3.9394
+     - -0.09753
+     - 22.932
+     - 4.1495
    * - fast
-     - -0.58907
-     - 5.781
-     - 0.15645
-     - 5.6223e+06
-     - 5.6223
-     - -0.062161
-     - 27.93
-     - 5.6234
+     - -0.21446
+     - 5.7943
+     - 0.0049343
+     - 5.4666e+06
+     - 5.4666
+     - -0.062367
+     - 33.907
+     - 5.6885
 
 startup_ramp (rows)
 ~~~~~~~~~~~~~~~~~~~
@@ -666,13 +894,13 @@ startup_ramp (rows)
      - ramp_startup (us)
      - ramp_startup_off (%)
    * - slow, ramp_time=50n
-     - 0.3827
+     - 0.3807
      - 0.0001444
    * - slow, ramp_time=1m
      - 0
      - 0.0001444
    * - fast, ramp_time=50n
-     - 0.7836
+     - 0.7864
      - 0.1612
    * - fast, ramp_time=1m
      - 0
