@@ -6,12 +6,12 @@
 * and Wf*0.38u per shared diffusion.
 
 * pass the bank
-* 1.5u fingers, 3u a unit: 1.3 kOhm a unit at ss, 1.08 V, 0 C with the node at vcm, which
-* puts the zero of a 197 fF unit at 630 MHz, and 200 MHz with the node 0.1 V above vcm.
-* Wider gates load o and z with their channels and cost band-pass gain.
-XMN1 node on plate vss sg13_lv_nmos w={3u*units} l=0.13u ng={2*units}
-+ ad={units*1.5u*0.38u} pd={units*2*(1.5u+0.38u)}
-+ as={2*1.5u*0.34u+(units-1)*1.5u*0.38u} ps={4*(1.5u+0.34u)+(units-1)*2*(1.5u+0.38u)}
+* 2.25u fingers, 4.5u a unit: the largest bit's zero reads 276 MHz at ss, 1.08 V, 0 C with
+* the node 0.1 V above vcm, at the top of the swing. Wider gates load o and z with
+* their channels and cost band-pass gain.
+XMN1 node on plate vss sg13_lv_nmos w={4.5u*units} l=0.13u ng={2*units}
++ ad={units*2.25u*0.38u} pd={units*2*(2.25u+0.38u)}
++ as={2*2.25u*0.34u+(units-1)*2.25u*0.38u} ps={4*(2.25u+0.34u)+(units-1)*2*(2.25u+0.38u)}
 * small PMOS, it only helps at the high supply
 XMP1 node off plate vdd sg13_lv_pmos w={0.5u*units} l=0.13u ng={2*units}
 + ad={units*0.25u*0.38u} pd={units*2*(0.25u+0.38u)}

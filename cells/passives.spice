@@ -2,10 +2,9 @@
 .include bank_switch.spice
 
 * sizes, also used by the testbenches that load a block as the filter does
-* C1 = C1b (1 + k/8) and C2 = 2 C1 at code k, counting the fixed capacitance on o and z.
-* The base capacitors are drawn smaller than 8 and 16 units by the gates' load, and C2b/C1b
-* is above 2, so that the modes tones hold at code 0. Code 4 draws 2.05 and 4.43 pF.
-.param r_length=37u unit_side=11.39u c1b_side=28.92u c2b_side=43.60u
+* C1b is 8 units and C2b 16, so C2 = 2 C1 in units at every code and C1 = C1b (1 + k/8).
+* Code 4 draws 2.14 and 4.27 pF, and the gates' load makes up the first release's f0.
+.param r_length=37u unit_side=10.84u
 
 .subckt passives vdd vss o x z na nb nc tune_on2 tune_on1 tune_on0
 
@@ -13,9 +12,31 @@
 XR1 o x vss rppd w=1u l={r_length}
 XR2 x na vss rppd w=1u l={r_length}
 
-* base capacitors, bottom plates on the switch side, away from o and z
-XC1b o nb cap_cmim w={c1b_side} l={c1b_side}
-XC2b z nc cap_cmim w={c2b_side} l={c2b_side}
+* base capacitors, 8 and 16 units, bottom plates on the switch side, away from o and z
+XC1b0 o nb cap_cmim w={unit_side} l={unit_side}
+XC1b1 o nb cap_cmim w={unit_side} l={unit_side}
+XC1b2 o nb cap_cmim w={unit_side} l={unit_side}
+XC1b3 o nb cap_cmim w={unit_side} l={unit_side}
+XC1b4 o nb cap_cmim w={unit_side} l={unit_side}
+XC1b5 o nb cap_cmim w={unit_side} l={unit_side}
+XC1b6 o nb cap_cmim w={unit_side} l={unit_side}
+XC1b7 o nb cap_cmim w={unit_side} l={unit_side}
+XC2b00 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b01 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b02 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b03 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b04 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b05 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b06 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b07 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b08 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b09 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b10 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b11 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b12 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b13 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b14 z nc cap_cmim w={unit_side} l={unit_side}
+XC2b15 z nc cap_cmim w={unit_side} l={unit_side}
 
 * C1 bank, 1, 2 and 4 units
 * Each gate sits on the top plate, so an open unit leaves only the gate's drain on o. A
@@ -52,8 +73,8 @@ XC226 t22 nc cap_cmim w={unit_side} l={unit_side}
 XC227 t22 nc cap_cmim w={unit_side} l={unit_side}
 
 * bottom plates, about 10% of each capacitor
-XCB_b nb vss cparasitic c=273f
-XCB_c nc vss cparasitic c=550f
+XCB_b nb vss cparasitic c=267f
+XCB_c nc vss cparasitic c=534f
 
 * top-plate wiring, about 1 fF a unit
 XCW_t10 t10 vss cparasitic c=1f
