@@ -118,6 +118,46 @@ The plan of the tuned f0 was reviewed before it was built, and the flow finding 
     interlock
 === ==================================================== ======== ============================================================ ==============================================
 
+Review of the built banks
+-------------------------
+
+The built passives were reviewed twice against the specification and the plan, first the bases drawn smaller than whole units (commit e33e607), then a base of 7 and 14 units proposed to close tune_modes at code 0. The second review worked the biquad through with the fixed capacitance on o and z. The figures come from `signoff sim` runs at the corners named, with the core extracted.
+
+=== ==================================================== ======== ============================================================ ==============================================
+#   Failing case                                         Severity Fix                                                          Covered by
+=== ==================================================== ======== ============================================================ ==============================================
+36  The bases were drawn smaller than 8 and 16 units,    High     Each base is 8 or 16 separate unit instances, so C2 = 2 C1   notch_depth (own row, codes 0, 4 and 7),
+    with C2b/C1b at 2.27, so C2 = 2 C1 held at no                 in units at every code                                       tune_q_low, tune_q_high
+    code and the notch read 16 to 27 dB
+37  The largest bit's zero fell to 147 MHz at slow with  Medium   Bank gates of 4.5 um a unit. bank_zero reads the lowest      bank_zero
+    its node 0.1 V above vcm, and bank_zero read it at            zero with the node at vcm - 0.1 V, vcm and vcm + 0.1 V
+    vcm only
+38  bank_o_load and bank_z_load read the gates' load     Low      The load is read against (8 + k) and (16 + 2k) units         bank_o_load, bank_z_load
+    against bases that were not whole units
+39  tune_change made its first change at 10 us, before   Medium   The changes come at 14, 22 and 30 us                         tune_change
+    the tap settles with wcs passives (about 12 us)
+40  The bottom-plate load of nb and nc followed the      Low      10% of 15 and 30 units, 267 and 534 fF                       modes, notch_depth
+    earlier capacitor sizes
+41  swapped_capacitors swapped two instances that no     Low      The fault swaps the 8 and 16 base units                      fault swapped_capacitors (lp_q)
+    longer exist
+42  Bases of 7 and 14 units read 1.33 dB on tune_modes  High     The bases stay at 8 and 16 units. tune_modes at code 0       tune_modes (signoff/pending, three recorded
+    at code 0. The band-pass tone at f0/4 follows R              stands unmet with its best figure                            attempts)
+    times the drawn C2, and a whole-unit base of any
+    size balances it against the low-pass tone at 2 f0
+    near 1.25 dB
+43  With 7 and 14 units the step from code 0 to 1 is    Medium   The bases stay at 8 and 16 units, where the step is 1/(8 +   tune_step_max
+    1/(7 + a), with a the fixed capacitance in units,             a), 12.5% at most
+    and crosses 13% once a falls under 0.69
+44  swapped_capacitors did not apply to the 7 and 14     High     The bases stay at 8 and 16 units, which the fault matches    fault swapped_capacitors
+    units
+45  The comments of the passives and the bank switch     Low      The bases stay at 8 and 16 units, which the comments give    reading of cells/passives.spice and
+    gave 8 and 16 units and a 276 MHz zero                                                                                     cells/bank_switch.spice
+46  The plan's array of 45 units has a centre cell for   Low      The bases stay at 8 and 16 units                             passives_ratio (third release)
+    one odd group, and 7 and 14 units give two
+47  The record of the attempt laid the band-pass loss    Low      The record gives the loss through C2 from input c, 0.41 dB   reading of "Tuned modes at code 0: bases of
+    on input b and 1.2 dB                                         beyond the 8 and 16 units                                    whole units"
+=== ==================================================== ======== ============================================================ ==============================================
+
 Model and logic
 ---------------
 
