@@ -1,6 +1,6 @@
 .. Written by ``make crossings-table`` (crossings/crossings_table.py) from build/crossings/summary.json. Edit the generator, not this file.
 
-The run below was made with ``make crossings`` on commit b39718a, with 6 workers, in 19 min (96 min of CPU time). All 150 cases ran.
+The run below was made with ``make crossings`` on commit 8b217b6, with 2 workers, in 48 min (93 min of CPU time). All 158 cases ran.
 
 signoff simulated bank_switch, in_switch, out_buf, passives and vcm_ref from their schematics wherever a testbench holds them, and every other block from its extracted layout.
 
@@ -24,31 +24,31 @@ Rows
    * - lp_f0
      - locked
      - at least 3.5, at most 6.5 MHz
-     - 5.996 MHz
-     - ac at ss_bcs_cold
+     - 4.001 MHz
+     - ac at ss_wcs_hot
      - none of 8
    * - lp_q
      - locked
      - at least 0.6, at most 0.85
-     - 0.693
+     - 0.6721
      - ac at ff_wcs_hot
      - none of 8
    * - lp_gain
      - locked
      - at least -0.5, at most 0.3 dB
-     - -0.07576 dB
-     - ac at ff_wcs_hot
+     - -0.1243 dB
+     - ac at ss_wcs_hot
      - none of 8
    * - thd
      - locked
      - at most -40 dB
-     - -49.47 dB
+     - -49.57 dB
      - thd at tt_low_hot
      - none of 8
    * - noise
      - locked, tt only
      - at most 300 uV
-     - 149.6 uV
+     - 145.3 uV
      - noise at tt_low_hot
      - none of 8
    * - idd
@@ -66,19 +66,19 @@ Rows
    * - func
      - locked
      - at least -0.5, at most 0.3 dB
-     - -0.1445 dB
+     - -0.1532 dB
      - func at ss_wcs_hot
      - none of 8
    * - modes
      - locked, tt only
      - at most 1 dB
-     - 5.676 dB
+     - 5.78 dB
      - modes at ss_wcs_hot
      - 6 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot
    * - pm_dvcc
      - locked
      - at least 45 deg
-     - 54.87 deg
+     - 55.05 deg
      - stab at sf_typ
      - none of 8
    * - pm_buf
@@ -96,7 +96,7 @@ Rows
    * - startup
      - locked
      - at most 10 us
-     - 1.861 us
+     - 1.86 us
      - startup at tt_low_hot
      - none of 8
    * - startup_off
@@ -108,19 +108,19 @@ Rows
    * - model_f0
      - locked
      - at most 3 %
-     - 0.2302 %
+     - 0.2308 %
      - model at ss_bcs_cold
      - none of 8
    * - psrr
      - stretch
      - at least 30 dB
-     - 23.05 dB
+     - 23.11 dB
      - psrr at ff_bcs_low_hot
      - 8 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot, fs_typ, sf_typ
    * - lp_stop
      - project
      - at most -30 dB
-     - -23.25 dB
+     - -23.65 dB
      - ac at ss_bcs_cold
      - 8 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot, fs_typ, sf_typ
    * - z_transfer
@@ -144,91 +144,97 @@ Rows
    * - overlap
      - project
      - at most 10 fC
-     - 1.656 fC
+     - 1.631 fC
      - overlap at ff_wcs_hot
      - none of 8
    * - model_gain
      - project
      - at most 0.5 dB
-     - 0.0591 dB
+     - 0.0583 dB
      - model at ff_bcs_low_hot
      - none of 8
    * - model_f0_code0
      - project
      - at most 3 %
-     - 0.2371 %
-     - model at ff_bcs_low_hot
+     - 0.2576 %
+     - model at ss_bcs_cold
      - none of 8
    * - model_f0_code7
      - project
      - at most 3 %
-     - 0.234 %
+     - 0.2438 %
      - model at ss_bcs_cold
      - none of 8
    * - tune_step_max
      - project
      - at most 13 %
-     - 12.95 %
+     - 11.26 %
      - tune at ff_wcs_hot
      - none of 8
    * - tune_step_min
      - project
      - at least 3 %
-     - 7.104 %
+     - 6.557 %
      - tune at ss_bcs_cold
      - none of 8
    * - tune_reach
      - project
      - at most 6.5 %
-     - 2.784 %
+     - 1.715 %
      - tune at fs_typ
      - none of 8
    * - tune_q_low
      - project
      - at least 0.6
-     - 0.683
+     - 0.6674
      - tune at ff_wcs_hot
      - none of 8
    * - tune_q_high
      - project
      - at most 0.85
-     - 0.7824
+     - 0.739
      - tune at ss_bcs_cold
      - none of 8
    * - tune_modes
      - project, tt only
      - at most 1 dB
-     - 7.225 dB
+     - 8.335 dB
      - modes at ss_wcs_hot
-     - 6 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot
+     - 8 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot, fs_typ, sf_typ
    * - tune_change
      - project
      - at most 5 us
-     - 2.92 us
+     - 0.334 us
      - tune_change at ff_wcs_hot
+     - none of 8
+   * - notch_depth
+     - project, tt only
+     - at least 20 dB
+     - 24.02 dB
+     - notch at ff_low_hot
      - none of 8
    * - bank_o_load
      - project
      - at most 5 %
-     - 2.51 %
+     - 3.384 %
      - bank at ff_bcs_low_hot
      - none of 8
    * - bank_z_load
      - project
      - at most 5 %
-     - 2.153 %
+     - 3.137 %
      - bank at ff_bcs_low_hot
      - none of 8
    * - bank_zero
      - project
      - at least 200 MHz
-     - 590.5 MHz
-     - bank at ss_wcs_hot
+     - 335.5 MHz
+     - bank at ss_bcs_cold
      - none of 8
    * - ramp_startup
      - crossing
      - at most 10 us
-     - 0.7864 us
+     - 0.7857 us
      - startup_ramp at fast, ramp_time=50n
      - none of 4
    * - ramp_startup_off
@@ -250,45 +256,45 @@ ac (rows)
      - lp_gain (dB)
      - lp_stop (dB)
    * - ss_bcs_cold
-     - 5.996
-     - 0.7418
-     - -0.09841
-     - -23.25 missed
+     - 5.926
+     - 0.719
+     - -0.09855
+     - -23.65 missed
    * - ff_wcs_hot
-     - 4.076
-     - 0.693
-     - -0.07576
-     - -28.08 missed
+     - 4.037
+     - 0.6721
+     - -0.07948
+     - -28.46 missed
    * - ff_low_hot
-     - 4.862
-     - 0.7076
-     - -0.1012
-     - -25.68 missed
+     - 4.812
+     - 0.686
+     - -0.1041
+     - -26.07 missed
    * - tt_low_hot
-     - 4.846
-     - 0.7296
-     - -0.1137
-     - -24.8 missed
+     - 4.796
+     - 0.7063
+     - -0.1146
+     - -25.18 missed
    * - ff_bcs_low_hot
-     - 5.915
-     - 0.7146
-     - -0.09659
-     - -23.82 missed
+     - 5.849
+     - 0.6926
+     - -0.09903
+     - -24.21 missed
    * - ss_wcs_hot
-     - 4.04
-     - 0.7347
-     - -0.1239
-     - -25.69 missed
+     - 4.001
+     - 0.7111
+     - -0.1243
+     - -26.07 missed
    * - fs_typ
-     - 4.934
-     - 0.7319
-     - -0.07858
-     - -26.13 missed
+     - 4.882
+     - 0.7081
+     - -0.07889
+     - -26.52 missed
    * - sf_typ
-     - 4.93
-     - 0.7313
-     - -0.08091
-     - -26.21 missed
+     - 4.878
+     - 0.7078
+     - -0.08114
+     - -26.59 missed
 
 offset (figures, no row)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -303,26 +309,26 @@ offset (figures, no row)
      - 0.00020681
      - 0.20681
    * - ff_wcs_hot
-     - -0.0033624
-     - -3.3624
+     - -0.0033728
+     - -3.3728
    * - ff_low_hot
-     - -0.0034053
-     - -3.4053
+     - -0.0034159
+     - -3.4159
    * - tt_low_hot
-     - -0.0024472
-     - -2.4472
+     - -0.0024493
+     - -2.4493
    * - ff_bcs_low_hot
-     - -0.0037459
-     - -3.7459
+     - -0.0037558
+     - -3.7558
    * - ss_wcs_hot
-     - -0.001563
-     - -1.563
+     - -0.0015632
+     - -1.5632
    * - fs_typ
-     - -0.00073484
-     - -0.73484
+     - -0.00073497
+     - -0.73497
    * - sf_typ
-     - -0.00060772
-     - -0.60772
+     - -0.00060775
+     - -0.60775
 
 thd (rows)
 ~~~~~~~~~~
@@ -333,21 +339,21 @@ thd (rows)
    * - Case
      - thd (dB)
    * - ss_bcs_cold
-     - -58.8
+     - -59.07
    * - ff_wcs_hot
-     - -52.57
+     - -52.85
    * - ff_low_hot
-     - -50.83
+     - -51
    * - tt_low_hot
-     - -49.47
+     - -49.57
    * - ff_bcs_low_hot
-     - -52.57
+     - -52.74
    * - ss_wcs_hot
-     - -51.53
+     - -51.71
    * - fs_typ
-     - -58.18
+     - -58.47
    * - sf_typ
-     - -56.89
+     - -57.2
 
 noise (rows)
 ~~~~~~~~~~~~
@@ -358,21 +364,21 @@ noise (rows)
    * - Case
      - noise (uV)
    * - ss_bcs_cold
-     - 127.9
+     - 124.2
    * - ff_wcs_hot
-     - 143
+     - 139.2
    * - ff_low_hot
-     - 147
+     - 142.9
    * - tt_low_hot
-     - 149.6
+     - 145.3
    * - ff_bcs_low_hot
-     - 149.3
+     - 145.1
    * - ss_wcs_hot
-     - 149
+     - 144.6
    * - fs_typ
-     - 131.6
+     - 127.8
    * - sf_typ
-     - 131.2
+     - 127.4
 
 supply (rows)
 ~~~~~~~~~~~~~
@@ -408,21 +414,21 @@ psrr (rows)
    * - Case
      - psrr (dB)
    * - ss_bcs_cold
-     - 23.25 missed
+     - 23.31 missed
    * - ff_wcs_hot
-     - 25.82 missed
+     - 25.95 missed
    * - ff_low_hot
-     - 24.1 missed
+     - 24.19 missed
    * - tt_low_hot
-     - 23.94 missed
+     - 24.02 missed
    * - ff_bcs_low_hot
-     - 23.05 missed
+     - 23.11 missed
    * - ss_wcs_hot
-     - 24.68 missed
+     - 24.79 missed
    * - fs_typ
-     - 24.93 missed
+     - 25.01 missed
    * - sf_typ
-     - 25.14 missed
+     - 25.23 missed
 
 switch (rows)
 ~~~~~~~~~~~~~
@@ -460,37 +466,37 @@ stab (rows)
      - pm_buf (deg)
      - pm_vcm (deg)
    * - ss_bcs_cold
-     - 59.34
+     - 59.64
      - 60.37
      - 66.4
    * - ff_wcs_hot
-     - 58.12
+     - 58.27
      - 50.89
      - 63.77
    * - ff_low_hot
-     - 61.89
+     - 62.12
      - 60.72
      - 65.39
    * - tt_low_hot
-     - 60.14
+     - 60.39
      - 62.94
      - 66.04
    * - ff_bcs_low_hot
-     - 63.29
+     - 63.58
      - 58.25
      - 64.94
    * - ss_wcs_hot
-     - 59.23
+     - 59.45
      - 68.24
      - 67.45
    * - fs_typ
-     - 55.14
+     - 55.31
      - 58.34
      - 64.78
    * - sf_typ
-     - 54.87
+     - 55.05
      - 57.83
-     - 64.91
+     - 64.92
 
 startup (rows)
 ~~~~~~~~~~~~~~
@@ -502,7 +508,7 @@ startup (rows)
      - startup (us)
      - startup_off (%)
    * - ss_bcs_cold
-     - 1.424
+     - 1.423
      - 0.0001129
    * - ff_wcs_hot
      - 1.702
@@ -511,7 +517,7 @@ startup (rows)
      - 1.788
      - 0.1786
    * - tt_low_hot
-     - 1.861
+     - 1.86
      - 0.05752
    * - ff_bcs_low_hot
      - 1.757
@@ -523,7 +529,7 @@ startup (rows)
      - 1.435
      - 0.005834
    * - sf_typ
-     - 1.448
+     - 1.447
      - 0.001269
 
 func (rows)
@@ -535,21 +541,21 @@ func (rows)
    * - Case
      - func (dB)
    * - ss_bcs_cold
-     - -0.09686
+     - -0.1006
    * - ff_wcs_hot
-     - -0.07617
+     - -0.08846
    * - ff_low_hot
-     - -0.1203
+     - -0.1288
    * - tt_low_hot
-     - -0.1405
+     - -0.1471
    * - ff_bcs_low_hot
-     - -0.1107
+     - -0.1167
    * - ss_wcs_hot
-     - -0.1445
+     - -0.1532
    * - fs_typ
-     - -0.07627
+     - -0.08224
    * - sf_typ
-     - -0.07854
+     - -0.0844
 
 modes (rows)
 ~~~~~~~~~~~~
@@ -561,29 +567,29 @@ modes (rows)
      - modes (dB)
      - tune_modes (dB)
    * - ss_bcs_cold
-     - 3.674 missed
-     - 3.66 missed
+     - 4.083 missed
+     - 4.197 missed
    * - ff_wcs_hot
-     - 5.031 missed
-     - 5.622 missed
+     - 5.212 missed
+     - 6.728 missed
    * - ff_low_hot
-     - 1.855 missed
-     - 2.373 missed
+     - 2.071 missed
+     - 3.531 missed
    * - tt_low_hot
-     - 1.724 missed
-     - 2.365 missed
+     - 1.921 missed
+     - 3.538 missed
    * - ff_bcs_low_hot
-     - 2.716 missed
-     - 2.841 missed
+     - 2.968 missed
+     - 3.082 missed
    * - ss_wcs_hot
-     - 5.676 missed
-     - 7.225 missed
+     - 5.78 missed
+     - 8.335 missed
    * - fs_typ
-     - 0.6513
-     - 0.8347
+     - 0.9349
+     - 1.971 missed
    * - sf_typ
-     - 0.6428
-     - 0.829
+     - 0.9293
+     - 1.941 missed
 
 dvcc (rows)
 ~~~~~~~~~~~
@@ -653,21 +659,21 @@ overlap (rows)
    * - Case
      - overlap (fC)
    * - ss_bcs_cold
-     - 0.9027
+     - 0.8767
    * - ff_wcs_hot
-     - 1.656
+     - 1.631
    * - ff_low_hot
-     - 1.615
+     - 1.593
    * - tt_low_hot
-     - 0.9845
+     - 0.9603
    * - ff_bcs_low_hot
-     - 1.648
+     - 1.624
    * - ss_wcs_hot
-     - 0.8272
+     - 0.8042
    * - fs_typ
-     - 0.9777
+     - 0.9512
    * - sf_typ
-     - 0.8959
+     - 0.8651
 
 tune (rows)
 ~~~~~~~~~~~
@@ -682,53 +688,53 @@ tune (rows)
      - tune_q_low
      - tune_q_high
    * - ss_bcs_cold
-     - 12.38
-     - 7.104
-     - 0.0989
-     - 0.7275
-     - 0.7824
+     - 10.81
+     - 6.557
+     - 0.7177
+     - 0.711
+     - 0.739
    * - ff_wcs_hot
-     - 12.95
-     - 7.291
-     - 2.31
-     - 0.683
-     - 0.7198
+     - 11.26
+     - 6.733
+     - 0.5181
+     - 0.6674
+     - 0.684
    * - ff_low_hot
-     - 12.63
-     - 7.183
-     - 1.288
-     - 0.6957
-     - 0.7402
+     - 10.99
+     - 6.633
+     - 0.2437
+     - 0.6797
+     - 0.7017
    * - tt_low_hot
-     - 12.59
-     - 7.164
-     - 0.9513
-     - 0.7166
-     - 0.765
+     - 10.96
+     - 6.611
+     - 0.08837
+     - 0.6993
+     - 0.7231
    * - ff_bcs_low_hot
-     - 12.43
-     - 7.115
-     - 1.284
-     - 0.7015
-     - 0.7503
+     - 10.85
+     - 6.582
+     - 0.6522
+     - 0.6854
+     - 0.7106
    * - ss_wcs_hot
-     - 12.66
-     - 7.191
-     - 1.073
-     - 0.7218
-     - 0.7705
+     - 11
+     - 6.628
+     - 1.71
+     - 0.7043
+     - 0.7276
    * - fs_typ
-     - 12.81
-     - 7.235
-     - 2.784
-     - 0.7203
-     - 0.7631
+     - 11.14
+     - 6.68
+     - 1.715
+     - 0.7023
+     - 0.722
    * - sf_typ
-     - 12.79
-     - 7.233
-     - 2.708
-     - 0.7197
-     - 0.7628
+     - 11.12
+     - 6.676
+     - 1.635
+     - 0.702
+     - 0.7218
 
 tune_change (rows)
 ~~~~~~~~~~~~~~~~~~
@@ -739,21 +745,46 @@ tune_change (rows)
    * - Case
      - tune_change (us)
    * - ss_bcs_cold
-     - 0.22
+     - 0.218
    * - ff_wcs_hot
-     - 2.92
+     - 0.334
    * - ff_low_hot
-     - 0.282
+     - 0.278
    * - tt_low_hot
-     - 0.27
+     - 0.268
    * - ff_bcs_low_hot
-     - 0.24
+     - 0.238
    * - ss_wcs_hot
-     - 0.306
+     - 0.302
    * - fs_typ
-     - 0.338
+     - 0.264
    * - sf_typ
-     - 0.342
+     - 0.266
+
+notch (rows)
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - notch_depth (dB)
+   * - ss_bcs_cold
+     - 25.94
+   * - ff_wcs_hot
+     - 24.1
+   * - ff_low_hot
+     - 24.02
+   * - tt_low_hot
+     - 29.52
+   * - ff_bcs_low_hot
+     - 24.87
+   * - ss_wcs_hot
+     - 31.97
+   * - fs_typ
+     - 32.57
+   * - sf_typ
+     - 33.24
 
 bank (rows)
 ~~~~~~~~~~~
@@ -766,37 +797,37 @@ bank (rows)
      - bank_z_load (%)
      - bank_zero (MHz)
    * - ss_bcs_cold
-     - 2.427
-     - 2.071
-     - 602.9
+     - 3.274
+     - 3.021
+     - 335.5
    * - ff_wcs_hot
-     - 2.152
-     - 1.855
-     - 1568
+     - 2.885
+     - 2.683
+     - 1989
    * - ff_low_hot
-     - 2.287
-     - 1.964
-     - 1104
+     - 3.075
+     - 2.852
+     - 1152
    * - tt_low_hot
-     - 2.24
-     - 1.917
-     - 862.5
+     - 3.013
+     - 2.786
+     - 790.6
    * - ff_bcs_low_hot
-     - 2.51
-     - 2.153
-     - 1224
+     - 3.384
+     - 3.137
+     - 1275
    * - ss_wcs_hot
-     - 2.034
-     - 1.737
-     - 590.5
+     - 2.726
+     - 2.515
+     - 458.4
    * - fs_typ
-     - 2.283
-     - 1.961
-     - 1323
+     - 3.079
+     - 2.856
+     - 1347
    * - sf_typ
-     - 2.258
-     - 1.935
-     - 1050
+     - 3.041
+     - 2.815
+     - 959.1
 
 model (rows)
 ~~~~~~~~~~~~
@@ -810,45 +841,45 @@ model (rows)
      - model_f0_code0 (%)
      - model_f0_code7 (%)
    * - ss_bcs_cold
-     - 0.2302
-     - 0.0219
-     - 0.2142
-     - 0.234
+     - 0.2308
+     - 0.0274
+     - 0.2576
+     - 0.2438
    * - ff_wcs_hot
-     - 0.1572
-     - 0.0575
-     - 0.1551
-     - 0.1531
+     - 0.1553
+     - 0.0465
+     - 0.1514
+     - 0.1465
    * - ff_low_hot
-     - 0.1674
-     - 0.0182
-     - 0.1606
-     - 0.1645
+     - 0.1684
+     - 0.0279
+     - 0.1797
+     - 0.1785
    * - tt_low_hot
-     - 0.1795
-     - 0.003
-     - 0.143
-     - 0.1794
+     - 0.1722
+     - 0.0185
+     - 0.1766
+     - 0.1893
    * - ff_bcs_low_hot
-     - 0.2236
-     - 0.0591
-     - 0.2371
+     - 0.2269
+     - 0.0583
      - 0.222
+     - 0.2205
    * - ss_wcs_hot
-     - 0.1516
-     - 0.0358
-     - 0.1315
-     - 0.1691
+     - 0.1564
+     - 0.0255
+     - 0.1019
+     - 0.1651
    * - fs_typ
-     - 0.1714
-     - 0.0089
-     - 0.1523
-     - 0.1629
+     - 0.1717
+     - 0.0022
+     - 0.1775
+     - 0.1646
    * - sf_typ
-     - 0.1963
-     - 0.0081
-     - 0.1835
-     - 0.1865
+     - 0.1979
+     - 0.0041
+     - 0.2104
+     - 0.1906
 
 mode_ac (figures, no row)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -866,23 +897,23 @@ mode_ac (figures, no row)
      - notch_depth_db
      - notch_mhz
    * - slow
-     - 0.27553
-     - 4.1976
-     - -0.12055
-     - 3.9394e+06
-     - 3.9394
-     - -0.09753
-     - 22.932
-     - 4.1495
+     - -0.4245
+     - 4.1687
+     - -0.19487
+     - 4.0679e+06
+     - 4.0679
+     - -0.09791
+     - 48.242
+     - 4.1305
    * - fast
-     - -0.21446
-     - 5.7943
-     - 0.0049343
-     - 5.4666e+06
-     - 5.4666
-     - -0.062367
-     - 33.907
-     - 5.6885
+     - -0.90608
+     - 5.7412
+     - -0.092296
+     - 5.6095e+06
+     - 5.6095
+     - -0.062737
+     - 26.311
+     - 5.6624
 
 startup_ramp (rows)
 ~~~~~~~~~~~~~~~~~~~
@@ -894,13 +925,13 @@ startup_ramp (rows)
      - ramp_startup (us)
      - ramp_startup_off (%)
    * - slow, ramp_time=50n
-     - 0.3807
+     - 0.3788
      - 0.0001444
    * - slow, ramp_time=1m
      - 0
      - 0.0001444
    * - fast, ramp_time=50n
-     - 0.7864
+     - 0.7857
      - 0.1612
    * - fast, ramp_time=1m
      - 0

@@ -65,9 +65,9 @@ Reset during band-pass, high-pass or notch turns the signal gates of b and c off
 Tuning
 ------
 
-The code k on tune2:0 sets C1 = C1b (1 + k/8) and C2 = 2 C1, counting the fixed capacitance on o and z, so Q holds while f0 scales as 1/(1 + k/8). f0 at out is therefore about 4.8 MHz x 1.5/(1 + k/8) at tt, and adjacent codes lie 1/(8 + k) apart, 12.5% at most. Code 4 is applied at reset and gives nearly the first release's response, with f0 about 1% and Q 2 to 3% higher. C1b and C2b are sized so that the modes row also holds at code 0, which leaves the drawn C1 and C2 at code 4 at 2.05 and 4.43 pF (2.17 and 4.37 pF in the first release).
+The code k on tune2:0 switches binary banks of unit capacitors onto o and z. C1 is a base of 8 units and C2 one of 16, and the banks add k units to C1 and 2k to C2, so C1 = C1b (1 + k/8) and C2 = 2 C1 in drawn units at every code, and Q holds while f0 falls with the code. Code 4 is applied at reset and draws 2.14 and 4.27 pF, where the gates' load makes up the first release's f0. The capacitance on o and z that does not scale with the code (about one unit on o and two on z) compresses the range, so code 0 gives 1.44 times the f0 of code 4, not 1.5.
 
-The figures in this section come from the CI run named in the README unless they say otherwise. At tt and 27 C, f0 at out is 7.44 MHz at code 0, 4.93 MHz at code 4 and 3.94 MHz at code 7. Over the locked corners and both temperature ends, f0 falls at every step by 7.1 to 12.8%, Q stays between 0.685 and 0.776 at every code, and the best code brings f0 within 0.3 to 3.2% of 4.8 MHz. The modes testbench, run against the ideal response at each code's nominal f0, reads a worst tone error of 0.83 dB at code 0, 0.64 dB at code 4 and 0.62 dB at code 7.
+The figures in this section come from the CI run named in the README unless they say otherwise. Over the locked corners and both temperature ends, f0 falls at every step by 6.6 to 11.2%, Q stays between 0.669 and 0.734 at every code, and the best code brings f0 within 0.09 to 2.1% of 4.8 MHz. The modes testbench, run against the ideal response at each code's nominal f0 (4.8 MHz x 1.5/(1 + k/8)), reads a worst tone error of 0.93 dB at code 4 and 0.92 dB at code 7. At code 0 it reads 1.95 dB, with the low-pass tone at 2 f0 the worst, because f0 sits 2% under its nominal 7.2 MHz. This own row stands unmet. The notch at out is 32.9 to 55.3 dB deep at codes 0, 4 and 7.
 
 .. image:: tune_tt.png
 
@@ -85,23 +85,23 @@ mode_ctrl takes tune2:0 through the same two-flip-flop synchroniser as the mode 
 Choosing the code
 ~~~~~~~~~~~~~~~~~
 
-f0 at code 4 moves with process, supply and temperature, so you choose the code on the part. Measure f0 once at code 4, as the frequency at which out lags vin by 90 degrees, which is how every f0 in this datasheet is read. Because f0 scales as 1/(1 + k/8), the code to use is
+f0 at code 4 moves with process, supply and temperature, so you choose the code on the part. Measure f0 once at code 4, as the frequency at which out lags vin by 90 degrees, which is how every f0 in this datasheet is read. f0 scales as 1/(9 + k), the 8 + k units of C1 and about one unit that does not scale, so the code to use is
 
 ::
 
-    k = round(8 (1.5 f0_4 / 4.8 MHz - 1)), limited to 0 to 7
+    k = round(13 f0_4 / 4.8 MHz - 9), limited to 0 to 7
 
-where f0_4 is the f0 that you read at code 4. A part that reads 4.00 MHz, for example, takes code 2, where f0 is 4.00 MHz x 1.5/1.25 = 4.80 MHz. You can check the choice against the f0 of its code in the table above. You can also apply a 4.8 MHz tone and step the code instead. Where out lags vin by more than 90 degrees, f0 is below 4.8 MHz and a lower code raises it, so you keep the code whose lag is nearest to 90 degrees.
+where f0_4 is the f0 that you read at code 4. A part that reads 4.00 MHz, for example, takes code 2, where f0 is 4.00 MHz x 13/11 = 4.73 MHz. You can check the choice against the f0 of its code in the table above. You can also apply a 4.8 MHz tone and step the code instead. Where out lags vin by more than 90 degrees, f0 is below 4.8 MHz and a lower code raises it, so you keep the code whose lag is nearest to 90 degrees.
 
 Code changes
 ~~~~~~~~~~~~
 
-A code change steps out. Every open unit is shorted to its bottom plate and holds no charge, so a unit that the new code connects shares its zero charge with o or z. The tune_change testbench runs the whole circuit with its logic under a 200 mVpp, 500 kHz tone through codes 4, 0, 7 and back to 4, and out is back within 1% of its settled swing 0.23 to 0.34 us after each change (its row allows 5 us). Choose the code before the sampler behind the filter is in use, as you would the mode.
+A code change steps out. Every open unit is shorted to its bottom plate and holds no charge, so a unit that the new code connects shares its zero charge with o or z. The tune_change testbench runs the whole circuit with its logic under a 200 mVpp, 500 kHz tone through codes 4, 0, 7 and back to 4, and out is back within 1% of its settled swing 0.23 to 0.30 us after each change (its row allows 5 us). Choose the code before the sampler behind the filter is in use, as you would the mode.
 
 Banks
 ~~~~~
 
-Each unit reaches o or z through a transmission gate on its top plate, so every tuning gate sits in series with a capacitor and none meets a resistor. At the worst code of each corner, the gates and the open units put 2.0 to 2.6% of C1 on o and 1.7 to 2.2% of C2 on z beyond the drawn capacitors. The on-resistance of the largest bit's gate sets a zero at 496 MHz at slow with its node at vcm. With the node 0.1 V above vcm, at the top of a 200 mVpp swing, the zero falls to 147 MHz in a run of the bank testbench outside CI. Either lies in the stop band.
+Each unit reaches o or z through a transmission gate on its top plate, so every tuning gate sits in series with a capacitor and none meets a resistor. At the worst code of each corner, the gates put 2.7 to 3.5% of C1 on o and 2.5 to 3.2% of C2 on z beyond the drawn capacitors. The on-resistance of the largest bit's gate sets a zero at 276 MHz or more at slow, with its node anywhere from 0.1 V below to 0.1 V above vcm, in the stop band.
 
 Operating conditions
 --------------------
@@ -127,14 +127,14 @@ Each figure is the least, the typical and the greatest value over the four locke
 
 .. include:: characteristics.rst
 
-The low-pass stop band misses the project's own -30 dB row at every corner. Above the X loop's crossing the X port no longer holds x, so input a reaches o through R2 and R1, and the response rises back to a plateau from about 40 to 150 MHz before it falls again. The characteristics table gives its highest point at code 4, which the hot corner sets (-22.7 dB at 110 C). The plateau rises as 1/C1 at the lower codes. In the runs behind the tuning plot (tt) it reads -26.2 dB at code 4 and -22.3 dB at code 0, 3.9 dB higher. You must allow for the plateau at your code when you choose the sampling rate behind the filter.
+The low-pass stop band misses the project's own -30 dB row at every corner. Above the X loop's crossing the X port no longer holds x, so input a reaches o through R2 and R1, and the response rises back to a plateau from about 40 to 150 MHz before it falls again. The characteristics table gives its highest point at code 4, which the hot corner sets (-23.1 dB at 110 C). The plateau rises as 1/C1 at the lower codes. In the runs behind the tuning plot (tt) it reads -26.6 dB at code 4 and -23.3 dB at code 0, 3.3 dB higher. You must allow for the plateau at your code when you choose the sampling rate behind the filter.
 
 The plateau stays because each way of lowering it costs a binding row (dvcc_filter architecture, section "Stop band"). A pole after o that lowers it adds phase at f0, which moves the f0 read at out down and costs lp_f0 its margin at slow. Raising the biquad to make up for it moves every fixed tone of the modes row off the ideal response by 0.16 dB per 1% of f0. A faster X loop gained only 1.4 dB for 46 uA. The attempts are recorded in "Stop band: a faster X loop", "Stop band: a small pole in the input path" and "Stop band: a large pole in the input path", and the row stands as unmet with its best figure.
 
 Typical curves
 --------------
 
-The curves come from `make plots` (doc/plots/make_plots.py) on commit 0586264. Each runs through signoff at the corner named in its title, with the extracted core.
+The curves come from `make plots` (doc/plots/make_plots.py) on the circuit of commit 0a07e6f. Each runs through signoff at the corner named in its title, with the extracted core.
 
 .. image:: lowpass_corners.png
 
@@ -142,7 +142,7 @@ Low-pass magnitude and phase at out against vin at the four locked corners. The 
 
 .. image:: modes_tt.png
 
-The four modes at tt. The band-pass peak is -0.23 dB at 5.00 MHz, and the notch is 42.5 dB deep at 4.90 MHz.
+The four modes at tt. The band-pass peak is -0.52 dB at 4.99 MHz, and the notch is 55.3 dB deep at 4.94 MHz.
 
 .. image:: stopband_corners.png
 
@@ -150,7 +150,7 @@ The low-pass stop band to 1 GHz at the four locked corners, with the -30 dB line
 
 .. image:: offset_slow.png
 
-Output offset against vcm over the 100 mismatch samples at slow (sigma 2.16 mV).
+Output offset against vcm over the 100 mismatch samples at slow (sigma 2.42 mV).
 
 .. image:: startup_tt.png
 
@@ -184,15 +184,15 @@ VDD_MIN/MAX    supply range; outside it the model prints a warning
 
 A new code changes the rates of the two capacitor voltages on the step where mode_ctrl applies it, and the voltages carry on from their last values, so out does not step by itself. The charge that a joining bank unit shares with o or z is not modelled. The per-code values are ratios, so if you override F0_HZ alone, every code moves with it. The input noise is set at the reset code and held, so the output noise grows with f0 at the lower codes as kT/C does.
 
-The model testbench (model/model_f0.py) derives the parameters at each corner from block runs: the passives block with its bank switches as admittances between o, x, a and z at each of the eight codes, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0, with codes 4, 0 and 7 on its tune pins, and compares its f0 at out, and at code 4 its gain at that f0, with those of the whole transistor filter at the same code, each read at its own -90 degree crossing. The parameters below come from the CI run of commit bfd3250, with the core extracted.
+The model testbench (model/model_f0.py) derives the parameters at each corner from block runs: the passives block with its bank switches as admittances between o, x, a and z at each of the eight codes, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0, with codes 4, 0 and 7 on its tune pins, and compares its f0 at out, and at code 4 its gain at that f0, with those of the whole transistor filter at the same code, each read at its own -90 degree crossing. The parameters below come from the CI run of commit 0a07e6f, with the core extracted. At codes 0 and 7 the model's f0 lies within 0.11 to 0.28% of the transistors' at every corner.
 
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
 Corner F0_HZ    Q      GAIN   F_BUF_HZ OFFSET_V  FLOOR  f0 model/filter    model_f0 model_gain
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
-tt     5.027e6  0.705  0.991  118.6e6  -0.67 mV  0.048  4.900 / 4.892 MHz  0.18%    0.001 dB
-slow   4.207e6  0.702  0.989  83.7e6   0.33 mV   0.044  4.075 / 4.069 MHz  0.15%    0.033 dB
-fast   6.057e6  0.673  0.993  154.1e6  -3.75 mV  0.055  5.920 / 5.906 MHz  0.24%    0.058 dB
-hot    6.026e6  0.711  0.985  122.3e6  -2.56 mV  0.072  5.866 / 5.855 MHz  0.18%    0.040 dB
+tt     5.017e6  0.701  0.991  118.6e6  -0.67 mV  0.047  4.890 / 4.881 MHz  0.18%    0.003 dB
+slow   4.213e6  0.697  0.989  83.7e6   0.33 mV   0.044  4.080 / 4.074 MHz  0.15%    0.037 dB
+fast   6.026e6  0.668  0.992  154.1e6  -3.79 mV  0.054  5.889 / 5.875 MHz  0.25%    0.063 dB
+hot    6.000e6  0.706  0.985  122.3e6  -2.57 mV  0.071  5.840 / 5.829 MHz  0.19%    0.043 dB
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
 
 Four rows hold the model to the transistors at every corner: model_f0, model_f0_code0 and model_f0_code7 on f0 at codes 4, 0 and 7 (within 3%), and model_gain on the gain at f0 at code 4, each side read at its own f0 (within 0.5 dB), which holds Q. `make model-records` runs the model for records too long for CI, low-pass linearity from 10 mVpp to 0.9 Vpp, a spectrum of 2^20 samples with noise, and every ordered mode change under a tone. doc/model_records.rst gives the results and the command.

@@ -126,22 +126,28 @@ Q was 0.69 at that corner, so the effect on the filter was small, and the case s
 Tuning banks
 ------------
 
-The figures in this section come from `signoff sim` runs at tt of the testbench named, with the core extracted and the passives, bank switches, input switches, vcm_ref and out_buf from their schematics, outside CI. modes at codes 0 and 7 is the tune_modes row.
+The figures in this section come from `signoff sim` runs at tt of the testbench named, with the core extracted and the passives, bank switches, input switches, vcm_ref and out_buf from their schematics, outside CI, unless they name the CI run. modes at codes 0 and 7 is the tune_modes row.
 
 **Which plate takes the gate.** An AC run of one bank bit at tt, 1.2 V, with its node at vcm, compared the two places for the gate (5 um a unit). With the gate on the top plate, an open unit put 3.9 fF on o, and a closed one 14 fF beyond its own capacitance, mostly the pass NMOS's channel. With the gate on the bottom plate, an open unit put 20.6 fF on o (the unit in series with its plate's 10%), and a closed one nothing. Over the codes the top plate gives 1.9 to 3.6% of C1 and the bottom plate 0 to 9.1%, so each gate sits on the top plate.
 
-**Gate load cost band-pass gain.** With the first release's capacitors drawn at code 4 and 5 um gates, the gates' load lowered f0 at tt to 4.78 MHz, and the modes row read 1.29 dB (2 f0 tone in low-pass). Drawing the base capacitors smaller by the gates' load gave back 4.89 MHz, but the row still read 0.94 dB, because the gates' capacitance to ground is not driven from input c, and the band-pass tone at f0/4, which reads R times the capacitance driven from c, fell by 0.23 dB. The gates were cut to 3 um a unit, which halves their load, and the row read 0.86 dB. The zero of the largest bit stays at 496 MHz at slow with its node at vcm (bank_zero, against 200 MHz). With the node 0.1 V above vcm, at the top of a 200 mVpp swing, it falls to 147 MHz. The zero only shapes the stop band there.
+**Gate load cost band-pass gain.** With the first release's capacitors drawn at code 4 and 5 um gates, the gates' load lowered f0 at tt to 4.78 MHz, and the modes row read 1.29 dB (2 f0 tone in low-pass). The band-pass tone at f0/4 reads R times the capacitance driven from input c, and the gates' capacitance to ground is not driven, so the gates were cut to 3 um a unit, which halves their load.
 
-**Code 0 missed the tones.** With C2b/C1b near 2, code 0 read 1.22 dB on the modes testbench (band-pass f0/4 1.22 dB low, low-pass 2 f0 1.06 dB low). The capacitance on z that does not come from input c is a larger share of C2 at code 0, and the X loop and the stop-band floor take more of the 2 f0 tone at 7.3 MHz. C2b was raised by 4% and C1b lowered by 3%, which gave 1.13 dB, with the 2 f0 tone now the worst. C1b was lowered by a further 4%, which raised f0 at every code by 1 to 2% and Q by 3 to 4%, and gave 0.83 dB at code 0, 0.64 dB at code 4 and 0.62 dB at code 7. The drawn capacitors at code 4 are therefore 2.05 and 4.43 pF, against 2.17 and 4.37 pF in the first release.
+**The bank zero over the swing.** With 3 um gates the zero of the largest bit read 496 MHz at slow with its node at vcm, but 147 MHz with the node 0.1 V above vcm, at the top of a 200 mVpp swing. High-pass and notch put vin on that node, so the zero must hold over the swing. The gates are now 4.5 um a unit, and bank_zero reads the lowest zero with the node at vcm - 0.1 V, vcm and vcm + 0.1 V, 276 MHz at slow.
 
-**Open top plates left the operating point unsolved.** With the open units' top plates floating behind their gates, the tune testbench failed its operating point at tt and slow at 0 C ("timestep too small"), and the model testbench at slow. The plates have no DC path but the off devices, and in silicon they would drift on leakage. Each bank switch now shorts its open units to their bottom plate through a small NMOS, driven by a NOR of the enable and the pass NMOS's drive, so the short never meets a closed gate. A shorted unit loads neither o nor input b. A code change then shares the unit's zero charge with o or z, and out is back within 1% of its swing 0.23 to 0.34 us after each change (tune_change).
+**Code 0 misses the tones.** With the bases drawn as 8 and 16 whole units, the capacitance on o and z that does not scale with the code (about one unit on o and two on z) holds code 0 at 1.44 times the reset f0, 2% under its nominal 7.2 MHz. The low-pass tone at 2 f0 then reads 1.95 dB low, against 1 dB. Three attempts are recorded in "Tuned modes at code 0: base capacitors that absorb the gates' load", "Tuned modes at code 0: a smaller C1b" and "Tuned modes at code 0: bases of whole units". Bases drawn smaller than whole units read 1.22 and 1.13 dB. A further 4% off C1b read 0.83 dB, but C2b/C1b was then 2.27 and the notch fell to 16 to 27 dB, so the own row notch_depth now holds the notch at 20 dB at codes 0, 4 and 7. Bases of 7 and 14 units read 1.33 dB, because the band-pass tone at f0/4 follows R times the drawn C2, and a design review showed that a whole-unit base of any size balances the two tones near 1.25 dB. The bases stay at 8 and 16 units, and tune_modes stands in signoff/pending until the fixed capacitance on o and z is cut.
+
+**Open top plates left the operating point unsolved.** With the open units' top plates floating behind their gates, the tune testbench failed its operating point at tt and slow at 0 C ("timestep too small"), and the model testbench at slow. The plates have no DC path but the off devices, and in silicon they would drift on leakage. Each bank switch now shorts its open units to their bottom plate through a small NMOS, driven by a NOR of the enable and the pass NMOS's drive, so the short never meets a closed gate. A shorted unit loads neither o nor input b. A code change then shares the unit's zero charge with o or z, and out is back within 1% of its swing 0.23 to 0.30 us after each change (tune_change in the CI run named in the README).
+
+**The first code change came before the tap settled.** tune_change made its first change at 10 us. With wcs passives the tap settles until about 12 us, so the figure after that change held the tail of the start-up, and read 2.9 us at ff_wcs_hot in the crossing run of commit b39718a. The changes now come at 14, 22 and 30 us, and the figure reads 0.33 us there in the crossing run of commit 8b217b6.
 
 **Margins against the first release.** The CI figures of the second release are compared with those of the first release's CI run (commit bfd3250) in the README. The binding rows that lost margin are:
 
-- lp_f0 reaches 6.07 MHz at fast, 0 C (6.04 MHz before), 0.43 MHz under its limit, because the smaller capacitors raise f0 by about 1%.
-- Output noise is 131 uV (128 uV before), because kT/C grows with the smaller C1.
+- modes reads 0.93 dB (0.81 dB before), 0.07 dB under its limit. Its worst tone is band-pass at f0/4, whose gain is R times the drawn C2. Code 4 draws 4.27 pF against 4.37 pF before, because the gates' load makes up the rest of f0, and that costs the tone 0.2 dB.
+- The offset sigma reads 2.42 mV (2.16 mV before). The circuit at DC differs only by the bank switches, and the run with absorbed bases read 1.95 mV. A sigma from 100 samples has a standard error of about 7%, and the three figures lie within two of it.
+- lp_q reads 0.676 at fast, 110 C (0.680 before). At the worst code of that corner the passives put 3.5% of C1 on o and 3.2% of C2 on z, which would lower Q by about 0.15%. The rest was not traced.
+- lp_gain and func read 0.003 dB lower (-0.133 and -0.182 dB), which was not traced.
 
-modes (0.64 dB against 0.81 dB), lp_q (0.696 to 0.740 against 0.680 and up), the offset sigma (1.95 mV against 2.16 mV) and every other binding row keep or gain margin. lp_stop, already unmet, reads -22.7 dB at hot, 110 C (-23.0 dB before), because the floor rises as 1/C1.
+lp_f0 (4.00 to 6.00 MHz against 4.00 to 6.04 MHz), the noise (128 uV), the supply current (680 uA), pm_dvcc (55.2 deg) and every other binding row keep their margin. lp_stop, already unmet, reads -23.1 dB at hot, 110 C (-23.0 dB before).
 
 Model and logic
 ---------------

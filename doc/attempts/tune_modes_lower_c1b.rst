@@ -16,4 +16,4 @@ tune_modes at code 7     0.62 dB
 Notch depth, codes 0-7   16 to 27 dB
 ======================== ===========
 
-The tones met the row, but C2b/C1b sat 10% above 2, so C2 = 2 C1 no longer held at any code and the notch lost its depth. The bases were also no whole number of units, so the ratio of base to bank did not rest on unit matching. The sizes were not kept.
+The tones met the row, but C2b/C1b was 2.27 in area, so C2 = 2 C1 no longer held at any code and the notch lost its depth. The bases were also no whole number of units, so the ratio of base to bank did not rest on unit matching. The sizes were not kept.

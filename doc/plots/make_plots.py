@@ -232,6 +232,19 @@ def same_view(views):
     return views[0]
 
 
+def finish_bode_axes(gain_axes, phase_axes, lowest, legend_size, legend_columns):
+    gain_axes.set_ylabel("Gain (dB)")
+    gain_axes.set_ylim(gain_floor(lowest), 5)
+    gain_axes.legend(fontsize=legend_size, loc="lower left", ncol=legend_columns)
+    phase_axes.set_ylabel("Phase (deg)")
+    phase_axes.set_yticks([0, -45, -90, -135, -180])
+    phase_axes.set_xlabel("Frequency (MHz)")
+    phase_axes.set_xlim(0.1, 100)
+    plain_ticks(phase_axes)
+    for axes in (gain_axes, phase_axes):
+        axes.grid(True, which="both", alpha=0.3)
+
+
 def plot_lowpass(runs):
     run = runs["lowpass"]
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
@@ -249,16 +262,7 @@ def plot_lowpass(runs):
         megahertz = data["frequency"][band] / 1e6
         gain_axes.semilogx(megahertz, data["gain_db"][band], color=COLORS[corner], label=label)
         phase_axes.semilogx(megahertz, data["phase_deg"][band], color=COLORS[corner])
-    gain_axes.set_ylabel("Gain (dB)")
-    gain_axes.set_ylim(gain_floor(lowest), 5)
-    gain_axes.legend(fontsize=7, loc="lower left")
-    phase_axes.set_ylabel("Phase (deg)")
-    phase_axes.set_yticks([0, -45, -90, -135, -180])
-    phase_axes.set_xlabel("Frequency (MHz)")
-    phase_axes.set_xlim(0.1, 100)
-    plain_ticks(phase_axes)
-    for axes in (gain_axes, phase_axes):
-        axes.grid(True, which="both", alpha=0.3)
+    finish_bode_axes(gain_axes, phase_axes, lowest, 7, 1)
     gain_axes.set_title(f"Low-pass response, out against vin, at the four locked corners, {same_view(views)}", fontsize=9)
     figure.tight_layout(pad=0.4)
     save(figure, "lowpass_corners.png")
@@ -288,16 +292,7 @@ def plot_tune(runs):
         axes.axvline(TARGET_F0_MHZ, color="black", linestyle=":", linewidth=0.8)
     phase_axes.text(TARGET_F0_MHZ * 1.05, -170, f"{TARGET_F0_MHZ:g} MHz", fontsize=7)
 
-    gain_axes.set_ylabel("Gain (dB)")
-    gain_axes.set_ylim(gain_floor(lowest), 5)
-    gain_axes.legend(fontsize=6, loc="lower left", ncol=2)
-    phase_axes.set_ylabel("Phase (deg)")
-    phase_axes.set_yticks([0, -45, -90, -135, -180])
-    phase_axes.set_xlabel("Frequency (MHz)")
-    phase_axes.set_xlim(0.1, 100)
-    plain_ticks(phase_axes)
-    for axes in (gain_axes, phase_axes):
-        axes.grid(True, which="both", alpha=0.3)
+    finish_bode_axes(gain_axes, phase_axes, lowest, 6, 2)
     gain_axes.set_title(f"Low-pass response at every tuning code at {corner_label('tt')}, {same_view(views)}",
                         fontsize=9)
     figure.tight_layout(pad=0.4)

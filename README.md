@@ -1,67 +1,81 @@
 # dvcc_filter
 
-dvcc_filter is a second-order continuous-time filter IP for IHP SG13G2, built from sg13_lv devices only. One differential voltage current conveyor (DVCC), two rppd resistors and two cap_cmim capacitors form a biquad whose main mode is a 4.8 MHz Butterworth low-pass. It anti-aliases the droop and current-sense monitor of a tile. Band-pass, high-pass and notch come from the same core by input selection. The IP runs from the tile's 1.2 V rail (1.08 to 1.32 V) over 0 to 110 C, with the signal common mode at one third of the supply.
+dvcc_filter is a second-order continuous-time filter IP for IHP SG13G2, built from sg13_lv devices only. One differential voltage current conveyor (DVCC), two rppd resistors and two cap_cmim capacitors form a biquad whose main mode is a 4.8 MHz Butterworth low-pass. A 3-bit code on tune2:0 scales both capacitors, so that the best code centres f0 near 4.8 MHz at every corner. It anti-aliases the droop and current-sense monitor of a tile. Band-pass, high-pass and notch come from the same core by input selection. The IP runs from the tile's 1.2 V rail (1.08 to 1.32 V) over 0 to 110 C, with the signal common mode at one third of the supply.
 
 ```
-               clk rst_n mode[1:0]
+               clk rst_n mode[1:0] tune[2:0]
                       |
-                 [mode_ctrl]  sig_a..c, ref_a..c
+                 [mode_ctrl]  sig_a..c, ref_a..c, tune_on[2:0]
                       |
  vin --+--[sw_a]-- R2 -- x --R1--+-- o --[out_buf]-- out (2 pF)
        |                         |
        +--[sw_b]-- C1 -----------+      [core: dvcc + bias_ref, drawn]
        +--[sw_c]-- C2 -- z              y1 = o, y2 = z = Z, X = x
                                [vcm_ref] -- vcm (pin, sw_a reference), tap (vref)
+
+ C1 = 8 units + banks of 1, 2, 4 units, C2 = 16 units + banks of 2, 4, 8 units,
+ each bank behind a bank_switch on tune_on[2:0] (cells/passives.spice)
 ```
 
 The datasheet (doc/datasheet.rst) gives the ports, modes, operating conditions, electrical characteristics, typical curves and the real-number model (model/dvcc_filter.sv). The design notes (doc/design_notes.rst) keep each design failure met on the way, and the design review table (doc/design_review.rst) names the test that covers each finding.
 
 ## Results
 
-The figures below come from the CI run of commit bfd3250 (`bash .ci/run` on a clean clone with HOME unset, which runs the tests and `signoff run` on signoff/core.toml and signoff/dvcc_filter.toml, and took 162 s on eight cores). The core (dvcc and bias_ref) is simulated from its drawn layout, extracted with capacitance only. vcm_ref, out_buf and in_switch are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks, and the core's schematic carries none. Each figure is the one nearest its limit over the four locked corners (tt 1.2 V 27 C, slow ss 1.08 V 0 C with wcs passives, fast ff 1.32 V 110 C with bcs passives, hot fs 1.08 V 110 C with bcs passives), and over both temperature ends where the row asks for them.
+The figures below come from the CI run of commit 0a07e6f (`bash .ci/run` on a clean clone with HOME unset, which runs the tests and `signoff run` on signoff/core.toml and signoff/dvcc_filter.toml). It took 605 s on eight cores, with two crossing runs beside it. The core (dvcc and bias_ref) is simulated from its drawn layout, extracted with capacitance only. vcm_ref, out_buf, in_switch and the passives with their bank switches are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks, and the core's schematic carries none. Each figure is the one nearest its limit over the four locked corners (tt 1.2 V 27 C, slow ss 1.08 V 0 C with wcs passives, fast ff 1.32 V 110 C with bcs passives, hot fs 1.08 V 110 C with bcs passives), and over both temperature ends where the row asks for them. Every row of the specification runs at the reset code, code 4. The first release's figures come from its CI run of commit bfd3250.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Low-pass f0 at out | 3.5 to 6.5 MHz | 4.00 and 6.04 MHz (tt: 4.91 MHz at 0 C) | slow, 110 C and fast, 0 C | met |
-| Low-pass Q at out | 0.6 to 0.85 | 0.680 | fast, 110 C | met |
-| Low-pass gain at 100 kHz, from the vin pin | -0.5 to +0.3 dB | -0.130 dB | hot | met |
-| THD, 200 mVpp at 500 kHz | below -40 dB | -45.3 dB | hot | met |
-| Output noise, 10 kHz to 10 MHz | below 300 uV | 128 uV | tt | met |
-| f0 over 100 mismatch samples | 3.5 to 6.5 MHz | 4.01 MHz | slow | met |
-| Gain over 100 mismatch samples | -0.5 to +0.3 dB | -0.108 to -0.084 dB | slow | met |
-| Output offset sigma, 100 samples | below 4 mV | 2.16 mV | slow | met |
-| Supply current | below 750 uA | 680 uA | tt | met |
-| Switch a on-resistance against R2 | below 2% | 0.93% | slow | met |
-| Whole circuit with its logic, 500 kHz gain | -0.5 to +0.3 dB | -0.179 dB | hot | met |
-| Modes, worst tone error | below 1 dB | 0.81 dB | tt | met |
-| Phase margin, DVCC X loop | above 45 deg | 55.2 deg | tt | met |
-| Phase margin, output buffer | above 45 deg | 52.0 deg | fast | met |
-| Phase margin, vcm follower | above 45 deg | 62.4 deg | fast | met |
-| Bias settled, from the ramp start | below 10 us | 2.01 us | hot | met |
-| Start-up current left over | below 1% | 0.16% | fast | met |
-| PSRR at 1 MHz (stretch) | above 30 dB | 22.8 dB | hot | missed |
-| f0 at 1.0 V (stretch) | 3.5 to 6.5 MHz | 4.06 MHz | slow | met |
-| Whole circuit at 1.0 V (stretch) | -0.5 to +0.3 dB | -0.25 dB | hot | met |
-| Core area (reported only) | | 6072 um2 | drawn core | |
-| Model f0 against the transistors (model against extracted core) | within 3% | 0.24% | fast | met |
-| Mode logic testbench and reset test (RTL and model) | 0 failures | 0 | Icarus | met |
-| Mode logic slack, slow and fast with a 5% derate (routed netlist) | 0 ns or more | 0.11 ns | hold at fast | met |
-| Mode logic routing, DRC and antenna violations | 0 | 0 | routed layout | met |
+| Row | Limit | Worst | Where | First release | Status |
+|---|---|---|---|---|---|
+| Low-pass f0 at out | 3.5 to 6.5 MHz | 4.00 and 6.00 MHz (tt: 4.90 MHz at 0 C) | slow, 110 C and fast, 0 C | 4.00 and 6.04 MHz | met |
+| Low-pass Q at out | 0.6 to 0.85 | 0.676 | fast, 110 C | 0.680 | met |
+| Low-pass gain at 100 kHz, from the vin pin | -0.5 to +0.3 dB | -0.133 dB | hot | -0.130 dB | met |
+| THD, 200 mVpp at 500 kHz | below -40 dB | -45.4 dB | hot | -45.3 dB | met |
+| Output noise, 10 kHz to 10 MHz | below 300 uV | 128 uV | tt | 128 uV | met |
+| f0 over 100 mismatch samples | 3.5 to 6.5 MHz | 4.03 MHz | slow | 4.01 MHz | met |
+| Gain over 100 mismatch samples | -0.5 to +0.3 dB | -0.106 to -0.084 dB | slow | -0.108 to -0.084 dB | met |
+| Output offset sigma, 100 samples | below 4 mV | 2.42 mV | slow | 2.16 mV | met |
+| Supply current | below 750 uA | 680 uA | tt | 680 uA | met |
+| Switch a on-resistance against R2 | below 2% | 0.93% | slow | 0.93% | met |
+| Whole circuit with its logic, 500 kHz gain | -0.5 to +0.3 dB | -0.182 dB | hot | -0.179 dB | met |
+| Modes, worst tone error | below 1 dB | 0.93 dB | tt | 0.81 dB | met |
+| Phase margin, DVCC X loop | above 45 deg | 55.2 deg | tt | 55.2 deg | met |
+| Phase margin, output buffer | above 45 deg | 52.0 deg | fast | 52.0 deg | met |
+| Phase margin, vcm follower | above 45 deg | 62.4 deg | fast | 62.4 deg | met |
+| Bias settled, from the ramp start | below 10 us | 2.01 us | hot | 2.01 us | met |
+| Start-up current left over | below 1% | 0.16% | fast | 0.16% | met |
+| PSRR at 1 MHz (stretch) | above 30 dB | 22.8 dB | hot | 22.8 dB | missed |
+| f0 at 1.0 V (stretch) | 3.5 to 6.5 MHz | 4.06 MHz | slow | 4.06 MHz | met |
+| Whole circuit at 1.0 V (stretch) | -0.5 to +0.3 dB | -0.25 dB | hot | -0.25 dB | met |
+| Core area (reported only) | | 6072 um2 | drawn core | 6072 um2 | |
+| Model f0 against the transistors (model against extracted core) | within 3% | 0.25% | fast | 0.24% | met |
+| Mode logic testbench and reset test (RTL and model) | 0 failures | 0 | Icarus | 0 | met |
+| Mode logic slack, slow and fast with a 5% derate (routed netlist) | 0 ns or more | 0.10 ns | flow | 0.11 ns | met |
+| Mode logic routing, DRC and antenna violations | 0 | 0 | routed layout | 0 | met |
 
 The project's own rows, from the budgets of the architecture and the reviews:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Low-pass stop band, 50 MHz to 1 GHz | below -30 dB | -23.0 dB | hot, 110 C | missed, three attempts recorded |
+| Low-pass stop band, 50 MHz to 1 GHz | below -30 dB | -23.1 dB | hot, 110 C | missed, three attempts recorded |
 | DVCC i(z)/i(x) error at 10 MHz | below 2% | 0.90% | hot | met |
 | Z output conductance | below 3 uS | 2.42 uS | hot | met |
 | Z error current sigma, 100 samples | below 180 nA | 157 nA | slow | met |
 | Reference impedance seen by input a, to 10 MHz | below 5% of R2 | 3.99% | hot | met |
 | Reset overlap of an input switch, vin to vss (in_switch schematic) | below 10 fC | 1.70 fC | fast | met |
-| Model gain at f0 against the transistors (model against extracted core) | within 0.5 dB | 0.058 dB | fast | met |
+| Model gain at f0 against the transistors (model against extracted core) | within 0.5 dB | 0.063 dB | fast | met |
+| Model f0 at code 0 / code 7 against the transistors | within 3% | 0.28% / 0.22% | fast | met |
+| Largest f0 step between adjacent codes | at most 13% | 11.2% | fast, 0 C | met |
+| Smallest f0 step, f0 falling at every step | at least 3% | 6.6% | hot, 110 C | met |
+| Best code against 4.8 MHz | within 6.5% | 2.1% | tt, 0 C | met |
+| Q at every code | 0.6 to 0.85 | 0.669 to 0.734 | fast, 110 C and hot, 0 C | met |
+| Modes at codes 0 and 7 against the code's nominal f0 | below 1 dB | 1.95 dB at code 0 (0.92 dB at code 7) | tt | missed, three attempts recorded |
+| Code change, out back within 1% of its swing | within 5 us | 0.30 us | slow | met |
+| Notch depth at codes 0, 4 and 7 | at least 20 dB | 32.9 dB | tt, code 0 | met |
+| Capacitance of the passives on o / z beyond the drawn C1 / C2 | below 5% | 3.5% / 3.2% | fast | met |
+| Zero of the largest bank bit over the swing | above 200 MHz | 276 MHz | slow | met |
+| Routed mode logic netlist with the kit's cell models | 0 failures | 0 | Icarus | met |
 | Core alone: i(z)/i(x) error at 10 MHz (signoff/core.toml) | below 2% | 0.90% | hot | met |
 
-The core configuration also shows no DRC error in the kit's deck and an LVS match, and `make check` runs the project's own LU.b and wide-metal scripts on the same GDS with no violation. Every row that is not met is listed, with its reason, in signoff/pending, which CI prints. The seven planted faults (four in circuits, one in the core layout, one in the mode logic and one in the model) are all caught in the same run. The crossing runs of commit e20b690 (doc/crossings.rst) ran every testbench at eight crossing corners. They meet every locked row that the specification sets at every corner, and every own row but the stop band, which misses there as at the locked corners. The PSRR stretch row misses at every crossing, and idd and modes, which the specification sets at tt only, miss at some crossings (doc/crossings.rst gives the reasons).
+The core configuration also shows no DRC error in the kit's deck and an LVS match, and `make check` runs the project's own LU.b and wide-metal scripts on the same GDS with no violation. Every row that is not met is listed, with its reason, in signoff/pending, which CI prints. The nine planted faults (five in circuits, one in the core layout, two in the mode logic and one in the model) are all caught in the same run. The crossing runs of commit 8b217b6 (doc/crossings.rst) ran every testbench at eight crossing corners. They meet every locked row that the specification sets at every corner, and every own row but lp_stop and tune_modes, which miss there as at the locked corners. The PSRR stretch row misses at every crossing, and idd and modes, which the specification sets at tt only, miss at some crossings (doc/crossings.rst gives the reasons).
 
 ## Sign-off
 
