@@ -2,6 +2,8 @@
 .include ../cells/filter.spice
 
 Vdd vdd 0 {vdd}
+.csparam base1_units={base1_units}
+.csparam base2_units={base2_units}
 
 * passives with o and x driven together, so R1 carries no signal, z driven on its own
 * o and z sit at vcm, b and c at vss as in low-pass.
@@ -37,8 +39,8 @@ repeat 8
   let unit_c = -imag(i(Vunit))/w
   let {$store}.c_o[{$store}.code] = -imag(i(Vo))/w
   let {$store}.c_z[{$store}.code] = -imag(i(Vz))/w
-  let {$store}.c1_drawn[{$store}.code] = (8+{$store}.code)*unit_c
-  let {$store}.c2_drawn[{$store}.code] = (16+2*{$store}.code)*unit_c
+  let {$store}.c1_drawn[{$store}.code] = ($&base1_units+{$store}.code)*unit_c
+  let {$store}.c2_drawn[{$store}.code] = ($&base2_units+2*{$store}.code)*unit_c
   setplot $store
   let code = code+1
 end

@@ -76,22 +76,47 @@ def settle_times(times, values, changes, end, period):
     return [settle_time(times, values, start, stop, period) for start, stop in zip(changes, bounds)]
 
 
+# Read the change times, the end of the last settled period and the tone period that the deck wrote
+def load_times(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        key, values = words[0], words[1:]
+        if key not in ("changes", "end", "period") or key in found or not values:
+            raise MeasureError(f"{path.name}, line {number}: unread line {line!r}")
+        if key != "changes" and len(values) != 1:
+            raise MeasureError(f"{path.name}, line {number}: expected one time, found {line!r}")
+        try:
+            found[key] = [time_value(word) for word in values]
+        except ValueError as error:
+            raise MeasureError(f"{path.name}, line {number}: {error}") from error
+    missing = [key for key in ("changes", "end", "period") if key not in found]
+    if missing:
+        raise MeasureError(f"{path.name} gives no {', '.join(missing)}")
+    changes = found["changes"]
+    if sorted(changes) != changes:
+        raise MeasureError("the change times must rise")
+    return changes, found["end"][0], found["period"][0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--changes", required=True, help="change times in seconds, comma separated")
-    parser.add_argument("--end", type=float, required=True, help="end of the last settled period, in seconds")
-    parser.add_argument("--period", type=float, required=True, help="tone period in seconds")
+    parser.add_argument("--times", default=None, help="change times, end and period (default: tune_change_times.txt in SIGNOFF_DIR)")
     parser.add_argument("--data", default=None, help="waveform table (default: tune_change.txt in SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
     try:
-        changes = [time_value(word) for word in arguments.changes.split(",")]
-        if sorted(changes) != changes:
-            raise MeasureError("the change times must rise")
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        times_file = Path(arguments.times) if arguments.times else folder / "tune_change_times.txt"
+        changes, end, period = load_times(times_file)
         data = Path(arguments.data) if arguments.data else folder / "tune_change.txt"
         times, values = load_waveform(data)
-        results = settle_times(times, values, changes, arguments.end, arguments.period)
+        results = settle_times(times, values, changes, end, period)
     except (MeasureError, ValueError) as error:
         print(f"tune_settle: {error}", file=sys.stderr)
         return 1
@@ -101,7 +126,6 @@ def main(argv=None):
         print(f"change {number} at {change * 1e6:.2f} us: settled swing {swing * 1e3:.2f} mV, within 1% after {settle * 1e6:.3f} us")
     print(f"settle_us = {max(settle for settle, _ in results) * 1e6:.4f}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

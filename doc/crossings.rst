@@ -84,6 +84,6 @@ Every row that the specification sets at every corner is met at every crossing, 
 
 lp_stop misses at every crossing, as it does at the locked corners (signoff/pending), and the PSRR stretch row misses at every crossing. tune_modes misses at every crossing, as it does at tt at code 0. idd and modes miss at some crossings, where the specification does not set them. The supply current grows with the supply and the temperature, and the modes testbench compares each tone with the ideal response at the code's nominal f0, while f0 moves with the passives and the temperature.
 
-The run was made on commit 8b217b6. The commits after it outside doc change the descriptions of three own rows, name the attempts of tune_modes in its row, update signoff/pending and tidy the plotting script, and no simulated netlist.
+The run was made on commit 8b217b6. The commits after it outside doc change the descriptions of three own rows, name the attempts of tune_modes in its row, update signoff/pending, tidy the plotting script, let the tune_change deck write its own change times for the settling measure, and name the base unit counts in the passives for the bank testbench. No simulated element changed.
 
 .. include:: crossings_results.rst

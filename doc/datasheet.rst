@@ -65,7 +65,7 @@ Reset during band-pass, high-pass or notch turns the signal gates of b and c off
 Tuning
 ------
 
-The code k on tune2:0 switches binary banks of unit capacitors onto o and z. C1 is a base of 8 units and C2 one of 16, and the banks add k units to C1 and 2k to C2, so C1 = C1b (1 + k/8) and C2 = 2 C1 in drawn units at every code, and Q holds while f0 falls with the code. Code 4 is applied at reset and draws 2.14 and 4.27 pF, where the gates' load makes up the first release's f0. The capacitance on o and z that does not scale with the code (about one unit on o and two on z) compresses the range, so code 0 gives 1.44 times the f0 of code 4, not 1.5.
+The code k on tune2:0 switches binary banks of unit capacitors onto o and z. C1 is a base of 8 units and C2 one of 16, and the banks add k units to C1 and 2k to C2, so C1 = C1b (1 + k/8) and C2 = 2 C1 in drawn units at every code, and Q holds while f0 falls with the code. Code 4 is applied at reset and draws 2.14 and 4.27 pF, where the gates' load makes up the first release's f0. The capacitance on o and z that does not scale with the code (about one unit on o and two on z, estimated from f0 at code 0 against code 4) compresses the range, so code 0 gives 1.44 times the f0 of code 4, not 1.5.
 
 The figures in this section come from the CI run named in the README unless they say otherwise. Over the locked corners and both temperature ends, f0 falls at every step by 6.6 to 11.2%, Q stays between 0.669 and 0.734 at every code, and the best code brings f0 within 0.09 to 2.1% of 4.8 MHz. The modes testbench, run against the ideal response at each code's nominal f0 (4.8 MHz x 1.5/(1 + k/8)), reads a worst tone error of 0.93 dB at code 4 and 0.92 dB at code 7. At code 0 it reads 1.95 dB, with the low-pass tone at 2 f0 the worst, because f0 sits 2% under its nominal 7.2 MHz. This own row stands unmet. The notch at out is 32.9 to 55.3 dB deep at codes 0, 4 and 7.
 
@@ -101,7 +101,7 @@ A code change steps out. Every open unit is shorted to its bottom plate and hold
 Banks
 ~~~~~
 
-Each unit reaches o or z through a transmission gate on its top plate, so every tuning gate sits in series with a capacitor and none meets a resistor. At the worst code of each corner, the gates put 2.7 to 3.5% of C1 on o and 2.5 to 3.2% of C2 on z beyond the drawn capacitors. The on-resistance of the largest bit's gate sets a zero at 276 MHz or more at slow, with its node anywhere from 0.1 V below to 0.1 V above vcm, in the stop band.
+Each unit reaches o or z through a transmission gate on its top plate, so every tuning gate sits in series with a capacitor and none meets a resistor. At the worst code of each corner, the gates and their wiring put 2.7 to 3.5% of C1 on o and 2.5 to 3.2% of C2 on z beyond the drawn capacitors. The on-resistance of the largest bit's gate sets a zero at 276 MHz or more at slow, with its node anywhere from 0.1 V below to 0.1 V above vcm, in the stop band.
 
 Operating conditions
 --------------------

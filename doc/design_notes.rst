@@ -143,11 +143,16 @@ The figures in this section come from `signoff sim` runs at tt of the testbench 
 **Margins against the first release.** The CI figures of the second release are compared with those of the first release's CI run (commit bfd3250) in the README. The binding rows that lost margin are:
 
 - modes reads 0.93 dB (0.81 dB before), 0.07 dB under its limit. Its worst tone is band-pass at f0/4, whose gain is R times the drawn C2. Code 4 draws 4.27 pF against 4.37 pF before, because the gates' load makes up the rest of f0, and that costs the tone 0.2 dB.
-- The offset sigma reads 2.42 mV (2.16 mV before). The circuit at DC differs only by the bank switches, and the run with absorbed bases read 1.95 mV. A sigma from 100 samples has a standard error of about 7%, and the three figures lie within two of it.
+- The offset sigma reads 2.42 mV (2.16 mV before). The circuit at DC differs only by the bank switches, and a `signoff run` of the absorbed bases (the sizes of commit e33e607, core extracted) read 1.95 mV. A sigma from 100 samples has a standard error of about 7%, and the three figures lie within two of it.
 - lp_q reads 0.676 at fast, 110 C (0.680 before). At the worst code of that corner the passives put 3.5% of C1 on o and 3.2% of C2 on z, which would lower Q by about 0.15%. The rest was not traced.
 - lp_gain and func read 0.003 dB lower (-0.133 and -0.182 dB), which was not traced.
 
 lp_f0 (4.00 to 6.00 MHz against 4.00 to 6.04 MHz), the noise (128 uV), the supply current (680 uA), pm_dvcc (55.2 deg) and every other binding row keep their margin. lp_stop, already unmet, reads -23.1 dB at hot, 110 C (-23.0 dB before).
+
+Supply rejection
+----------------
+
+The PSRR stretch row reads 22.8 dB at hot against 30 dB in the CI run named in the README, with the core extracted, and 23.1 to 26.0 dB at the crossing run of commit 8b217b6. Supply ripple reached o through the vdd/3 tap in the first cut, and filtering the tap below 100 kHz raised the row to about 24 dB. The design review of the third-release plan puts the tap path alone at about -29.8 dB at hot and 1 MHz, so the row needs a slower tap, which lengthens the wake-up. No attempt was made in the second release, and the row stands in signoff/pending as a stretch row, which gates nothing.
 
 Model and logic
 ---------------

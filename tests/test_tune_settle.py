@@ -24,9 +24,15 @@ def write_wave(folder, steps, end=18e-6, step=2e-9):
     return path
 
 
-def run(path, changes, end=18e-6):
-    arguments = [sys.executable, str(SCRIPT), "--changes", ",".join(f"{change:g}" for change in changes),
-                 "--end", f"{end:g}", "--period", f"{PERIOD:g}", "--data", str(path)]
+def write_times(folder, changes, end):
+    path = folder / "times.txt"
+    path.write_text(f"changes {' '.join(f'{change:g}' for change in changes)}\nend {end:g}\nperiod {PERIOD:g}\n")
+    return path
+
+
+def run(path, changes, end=18e-6, times=None):
+    times = times or write_times(path.parent, changes, end)
+    arguments = [sys.executable, str(SCRIPT), "--times", str(times), "--data", str(path)]
     done = subprocess.run(arguments, capture_output=True, text=True, timeout=60)
     figures = {}
     for line in done.stdout.splitlines():
@@ -86,4 +92,21 @@ def test_settle_with_a_garbled_line_fails(tmp_path):
 def test_settle_past_the_data_fails(tmp_path):
     path = write_wave(tmp_path, {2e-6: (0.05, 0.2e-6)}, end=8e-6)
     status, figures = run(path, [2e-6], end=10e-6)
+    assert status != 0 and not figures
+
+
+def test_settle_with_a_missing_times_file_fails(tmp_path):
+    path = write_wave(tmp_path, {2e-6: (0.05, 0.2e-6)})
+    status, figures = run(path, [2e-6], end=10e-6, times=tmp_path / "none.txt")
+    assert status != 0 and not figures
+
+
+@pytest.mark.parametrize("text", ["changes 2e-06\nend 1e-05\n", "changes 2e-06\nend 1e-05 2e-05\nperiod 2e-06\n",
+                                  "changes 2e-06\nend abc\nperiod 2e-06\n", "changes 1e-05 2e-06\nend 1.8e-05\nperiod 2e-06\n",
+                                  "changes 2e-06\nfinish 1e-05\nperiod 2e-06\n"])
+def test_settle_with_a_garbled_times_file_fails(tmp_path, text):
+    path = write_wave(tmp_path, {2e-6: (0.05, 0.2e-6)})
+    times = tmp_path / "times.txt"
+    times.write_text(text)
+    status, figures = run(path, [2e-6], end=10e-6, times=times)
     assert status != 0 and not figures
