@@ -258,10 +258,17 @@ class Band:
                     pins.append((strip_x, up_y[net], net))
                     group["strips"].append((strip_x, net))
                 gate_x = x + GATE_IN + length / 2
-                pad = max(length, 0.3)
-                box("GatPoly", gate_x - pad / 2, active - 0.37, gate_x + pad / 2, active)
-                drawing.square("Cont", gate_x, active - 0.22, 0.16)
-                box("Metal1", gate_x - 0.08, down_y[finger["gate"]], gate_x + 0.08, active - 0.09)
+                contact_y, metal_top = active - 0.22, active - 0.09
+                if length >= 0.3:
+                    box("GatPoly", gate_x - length / 2, active - 0.37, gate_x + length / 2, active)
+                else:
+                    # Give a gate under 0.3 um a neck above its contact pad. A pad at the diffusion
+                    # edge breaks Gat.d and Cnt.f, and its Metal1 comes within 0.18 um of the strips.
+                    box("GatPoly", gate_x - length / 2, active - 0.23, gate_x + length / 2, active)
+                    box("GatPoly", gate_x - 0.15, active - 0.53, gate_x + 0.15, active - 0.23)
+                    contact_y, metal_top = active - 0.38, active - 0.25
+                drawing.square("Cont", gate_x, contact_y, 0.16)
+                box("Metal1", gate_x - 0.08, down_y[finger["gate"]], gate_x + 0.08, metal_top)
                 pins.append((gate_x, down_y[finger["gate"]], finger["gate"]))
                 finger["x"] = gate_x
                 previous = length
@@ -300,7 +307,7 @@ class Band:
         for net, y in list(up_y.items()) + list(down_y.items()):
             xs = [x for x, pin_y, pin_net in pins if pin_net == net and pin_y == y]
             drawing.tracks.append({"net": net, "y": y, "left": min(xs), "right": max(xs), "reach": "all"})
-        self.up_y, self.down_y = up_y, down_y
+        self.up_y, self.down_y, self.active = up_y, down_y, active
         count = sum(len(group["row"]) for group in self.groups)
         drawing.say(f"{self.name} band, {count} fingers, {len(up)} + {len(down)} tracks, "
                     f"x {self.left:.2f} to {self.right:.2f}, y {self.bottom:.2f} to {self.top:.2f}")

@@ -4,9 +4,10 @@ PYTHON_EXE ?= /opt/eda/bin/python
 
 .PHONY: layout plot-layout
 
-# core GDS from the kit's PCells, rebuilt every time since it takes seconds
+# drawn leaves from the kit's PCells, rebuilt every time since they take seconds
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+	$(PYTHON_EXE) layout/in_switch.py build/gds/in_switch.gds
 
 # layout picture for the documents
 plot-layout: layout
