@@ -1,12 +1,16 @@
 # dvcc_filter build and checks
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LEAVES := core in_switch
 
 .PHONY: all rtl test rules signoff check model-records clean
 
-# typical low-pass AC response: f0, Q, the 100 kHz gain and the stop band at out
+# typical low-pass AC response (f0, Q, the 100 kHz gain and the stop band at out), then every row
+# Ignore the status of the typical run, because signoff sim does not read signoff/pending. The
+# rows that follow judge the same figures against it.
 all: rtl layout
-	signoff sim signoff/dvcc_filter.toml ac --corner tt --samples 0
+	-signoff sim signoff/dvcc_filter.toml ac --corner tt --samples 0
+	signoff run signoff/dvcc_filter.toml --only spec
 
 include layout/layout.mk
 include crossings/crossings.mk
@@ -23,8 +27,9 @@ test:
 
 # the latch-up and wide-metal rules, measured by the project's own scripts
 rules: layout
-	python3 layout/rules/lu_b.py build/gds/core.gds
-	python3 layout/rules/wide_metal.py build/gds/core.gds
+	for gds in $(LEAVES:%=build/gds/%.gds); do \
+	  python3 layout/rules/lu_b.py $$gds && python3 layout/rules/wide_metal.py $$gds || exit 1; \
+	done
 
 # long records on the model, written to doc/model_records.rst
 model-records: rtl layout

@@ -16,12 +16,22 @@ Rrst rst_src rst_n 100
 Rmode1 mode1_src mode1 100
 Rmode0 mode0_src mode0 100
 
-* tuning pins: code from the start, then code1, code2 and code3 from tune_at1, tune_at2 and tune_at3
-.param code=4 code1=4 code2=4 code3=4 tune_at1=1 tune_at2=1 tune_at3=1
-.func tune_code(t) {(t < tune_at1) ? code : (t < tune_at2) ? code1 : (t < tune_at3) ? code2 : code3}
-Btune2 tune2_src 0 v = {vdd}*floor(tune_code(time)/4)
-Btune1 tune1_src 0 v = {vdd}*(floor(tune_code(time)/2)-2*floor(tune_code(time)/4))
-Btune0 tune0_src 0 v = {vdd}*(tune_code(time)-2*floor(tune_code(time)/2))
+* tuning pins with 0.5 ns edges: code from the start, then code1, code2 and code3 from tune_at1, tune_at2 and tune_at3
+* The default change times lie apart and beyond any run, so each PWL keeps rising time points.
+.param code=4 code1=4 code2=4 code3=4 tune_at1=1 tune_at2=2 tune_at3=3
+.func bit(value, place) {floor(value/2**place) - 2*floor(value/2**(place+1))}
+Vtune2 tune2_src 0 pwl(0 {vdd*bit(code,2)}
++ {tune_at1} {vdd*bit(code,2)} {tune_at1+0.5n} {vdd*bit(code1,2)}
++ {tune_at2} {vdd*bit(code1,2)} {tune_at2+0.5n} {vdd*bit(code2,2)}
++ {tune_at3} {vdd*bit(code2,2)} {tune_at3+0.5n} {vdd*bit(code3,2)})
+Vtune1 tune1_src 0 pwl(0 {vdd*bit(code,1)}
++ {tune_at1} {vdd*bit(code,1)} {tune_at1+0.5n} {vdd*bit(code1,1)}
++ {tune_at2} {vdd*bit(code1,1)} {tune_at2+0.5n} {vdd*bit(code2,1)}
++ {tune_at3} {vdd*bit(code2,1)} {tune_at3+0.5n} {vdd*bit(code3,1)})
+Vtune0 tune0_src 0 pwl(0 {vdd*bit(code,0)}
++ {tune_at1} {vdd*bit(code,0)} {tune_at1+0.5n} {vdd*bit(code1,0)}
++ {tune_at2} {vdd*bit(code1,0)} {tune_at2+0.5n} {vdd*bit(code2,0)}
++ {tune_at3} {vdd*bit(code2,0)} {tune_at3+0.5n} {vdd*bit(code3,0)})
 Rtune2 tune2_src tune2 100
 Rtune1 tune1_src tune1 100
 Rtune0 tune0_src tune0 100

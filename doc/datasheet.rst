@@ -96,7 +96,20 @@ where f0_4 is the f0 that you read at code 4. A part that reads 4.00 MHz, for ex
 Code changes
 ~~~~~~~~~~~~
 
-A code change steps out. Every open unit is shorted to its bottom plate and holds no charge, so a unit that the new code connects shares its zero charge with o or z. The tune_change testbench runs the whole circuit with its logic under a 200 mVpp, 500 kHz tone through codes 4, 0, 7 and back to 4, and out is back within 1% of its settled swing 0.23 to 0.30 us after each change (its row allows 5 us). Choose the code before the sampler behind the filter is in use, as you would the mode.
+A code change steps out. Every open unit is shorted to its bottom plate and holds no charge, so a unit that the new code connects shares its zero charge with o or z. The tune_change testbench runs the whole circuit with its logic under a 200 mVpp, 500 kHz tone through codes 4, 0, 7 and back to 4, and out is back within 1% of its settled swing 0.23 to 0.30 us after each change (its row allows 5 us).
+
+Before it settles, out leaves the range of the tone. In low-pass each joining unit takes the charge for the whole level of o or z above vss, so out first falls, by more the more capacitance joins and the higher vcm sits. The change from 0 to 7, which connects every bank unit at once, is the largest, and the testbench reads how far out falls below the trough of its settled tone within 1 us of it. The changes from 4 to 0 and from 7 to 4 only open units, and out stays within the tone. The last column gives the largest difference from the settled waveform in the same microsecond.
+
+====== ================= ========================= ========================
+Corner Back within 1%    Below the trough, 0 to 7  Off the settled waveform
+====== ================= ========================= ========================
+tt     0.266 us          55.3 mV                   157 mV
+slow   0.296 us          35.9 mV                   135 mV
+fast   0.246 us          78.1 mV                   183 mV
+hot    0.228 us          45.1 mV                   148 mV
+====== ================= ========================= ========================
+
+The figures in the table are provisional. They come from `signoff sim signoff/dvcc_filter.toml tune_change --corner NAME` at each locked corner, on the schematics of the leaves with the extracted core, and will be rerun on the drawn leaves. Choose the code before the sampler behind the filter is in use, as you would the mode, and if you change it under a signal, allow for the excursion within the input range of the sampler.
 
 Banks
 ~~~~~
@@ -130,6 +143,25 @@ Each figure is the least, the typical and the greatest value over the four locke
 The low-pass stop band misses the project's own -30 dB row at every corner. Above the X loop's crossing the X port no longer holds x, so input a reaches o through R2 and R1, and the response rises back to a plateau from about 40 to 150 MHz before it falls again. The characteristics table gives its highest point at code 4, which the hot corner sets (-23.1 dB at 110 C). The plateau rises as 1/C1 at the lower codes. In the runs behind the tuning plot (tt) it reads -26.6 dB at code 4 and -23.3 dB at code 0, 3.3 dB higher. You must allow for the plateau at your code when you choose the sampling rate behind the filter.
 
 The plateau stays because each way of lowering it costs a binding row (dvcc_filter architecture, section "Stop band"). A pole after o that lowers it adds phase at f0, which moves the f0 read at out down and costs lp_f0 its margin at slow. Raising the biquad to make up for it moves every fixed tone of the modes row off the ideal response by 0.16 dB per 1% of f0. A faster X loop gained only 1.4 dB for 46 uA. The attempts are recorded in "Stop band: a faster X loop", "Stop band: a small pole in the input path" and "Stop band: a large pole in the input path", and the row stands as unmet with its best figure.
+
+Offset and input range
+~~~~~~~~~~~~~~~~~~~~~~
+
+Besides the mismatch offset of the offset row (sigma 2.42 mV at slow, in the table above), out carries a systematic offset against vcm, and vcm sits a few millivolts above vdd/3. The dc testbench settles the whole filter in low-pass at code 4 after a 1 ms supply ramp. With vin at exactly vdd/3 through 100 Ohm, it reads out - vin and vcm - vdd/3. With vin at vcm it reads out - vcm, the systematic part of the offset row's figure. It then moves vin from vcm by 100 and 150 mV either way and gives the tracking error, the change of out - vin from its value at vcm, for the worse of the two signs.
+
+====== ============== ============== ============= ============== ==============
+Corner out - vcm,     out - vin,     vcm - vdd/3   Tracking error Tracking error
+       vin at vcm     vin at vdd/3                 at 100 mV      at 150 mV
+====== ============== ============== ============= ============== ==============
+tt     -0.67 mV       -0.65 mV       1.70 mV       0.99 mV        1.77 mV
+slow   0.33 mV        0.36 mV        2.51 mV       1.19 mV        2.10 mV
+fast   -3.94 mV       -3.77 mV       2.05 mV       0.84 mV        1.28 mV
+hot    -2.65 mV       -2.52 mV       3.22 mV       3.36 mV        8.73 mV
+====== ============== ============== ============= ============== ==============
+
+Most of the tracking error is the DC gain of the low-pass, about 1% under unity. At hot the error grows below vcm. It reads 1.2 mV at vcm + 100 mV and 1.8 mV at vcm + 150 mV, but 3.4 mV at vcm - 100 mV and 8.7 mV at vcm - 150 mV, where the gain over the step (-0.52 dB) falls outside the limit of the gain row. The low-pass gain therefore holds from vcm - 100 mV to vcm + 150 mV at every locked corner, which covers the 200 mVpp of the operating conditions, and from vcm - 150 mV at every corner but hot.
+
+These figures are provisional. They come from `signoff sim signoff/dvcc_filter.toml dc --corner NAME` at each locked corner, on the schematics of the leaves with the extracted core, and will be rerun on the drawn leaves. The systematic offset of out comes from the output buffer and that of vcm from the vcm follower (design notes, section "DC offset and common mode").
 
 Typical curves
 --------------

@@ -140,6 +140,12 @@ The figures in this section come from `signoff sim` runs at tt of the testbench 
 
 **The first code change came before the tap settled.** tune_change made its first change at 10 us. With wcs passives the tap settles until about 12 us, so the figure after that change held the tail of the start-up, and read 2.9 us at ff_wcs_hot in the crossing run of commit b39718a. The changes now come at 14, 22 and 30 us, and the figure reads 0.33 us there in the crossing run of commit 8b217b6.
 
+**A joining unit pulls out beyond the tone.** An open unit is shorted to its bottom plate, which sits at vss in low-pass, so a unit that a new code connects takes the charge for the whole level of o or z from that node. In tune_change only the change from 0 to 7 connects units, 7 on o and 14 on z, which nearly doubles both capacitors. Within 1 us of it out falls 35.9 mV (slow), 55.3 mV (tt), 45.1 mV (hot) and 78.1 mV (fast) below the trough of its settled tone, and 135 to 183 mV off the settled waveform. The changes from 4 to 0 and from 7 to 4 only open units and stay within the tone. The post-script of the testbench prints both figures for each change, excursion_mv and deviation_mv for the worst, against the same settled period as the settling time. The figures come from `signoff sim signoff/dvcc_filter.toml tune_change --corner NAME` at the four locked corners, schematic with the extracted core.
+
+**Parking the open units at vcm.** A joining unit takes C_u (v(o) - v(park)), where park is the node that holds its top plate while it is open. With the source of the short on vcm in place of the bottom plate, only the signal and the offsets of o and z against vcm would be left, about a quarter of today's charge at the peak of a 200 mVpp tone, and the charge would always pull the node towards vcm, into the tone. A trial on a copy of the leaves, with a vcm line to the short of each of the six bank switches and not kept, read no excursion beyond the tone at tt and fast, 16 and 18 mV off the settled waveform in place of 157 and 183 mV, and settling within 0.21 and 0.20 us (tune_change, schematic with the extracted core).
+
+The cost falls on vcm and on inputs b and c, because an open unit is then a capacitor from vcm to nb or nc in place of a shorted pair of plates. Over both banks that is 3(7 - k) units, 1.6 pF at code 4 and 3.7 pF at code 0. In low-pass, with b and c at vss, it only adds to the 1.9 pF that decouples vcm, which lowers the crossing of the follower and adds margin. Where an input carries vin, c in band-pass and both in high-pass and notch, the open units of its bank load vin with their capacitance to vcm, behind the switch and the source (a pole above 200 MHz), and drive a signal current into vcm. Through the impedance of the follower, about 0.3 kOhm (3.2 to 4.0% of R2 in the own row vcm_impedance), the 1.07 pF of open C2 units at code 4 put about 1% of vin on vcm at f0 in band-pass. Input a takes vcm as its reference in band-pass and high-pass, so that share enters through R2. In the same trial the modes row read 0.996 dB at tt against 0.933 dB, with both band-pass tones 0.063 dB lower, and at code 0, with 2.5 pF open in the C2 bank, the band-pass tone at f0/4 read 1.14 dB against 0.92 dB. The vcm_impedance row would not move, since its testbench holds no banks and the added capacitance lowers the impedance only above about 100 MHz. The cost is the signal that the banks drive into vcm, not a higher impedance. The open units therefore stay on their bottom plates, and the datasheet gives the excursion under "Code changes".
+
 **Margins against the first release.** The CI figures of the second release are compared with those of the first release's CI run (commit bfd3250) in the README. The binding rows that lost margin are:
 
 - modes reads 0.93 dB (0.81 dB before), 0.07 dB under its limit. Its worst tone is band-pass at f0/4, whose gain is R times the drawn C2. Code 4 draws 4.27 pF against 4.37 pF before, because the gates' load makes up the rest of f0, and that costs the tone 0.2 dB.
@@ -153,6 +159,17 @@ Supply rejection
 ----------------
 
 The PSRR stretch row reads 22.8 dB at hot against 30 dB in the CI run named in the README, with the core extracted, and 23.1 to 26.0 dB at the crossing run of commit 8b217b6. Supply ripple reached o through the vdd/3 tap in the first cut, and filtering the tap below 100 kHz raised the row to about 24 dB. The design review of the third-release plan puts the tap path alone at about -29.8 dB at hot and 1 MHz, so the row needs a slower tap, which lengthens the wake-up. No attempt was made in the second release, and the row stands in signoff/pending as a stretch row, which gates nothing.
+
+DC offset and common mode
+-------------------------
+
+The figures in this section come from `signoff sim signoff/dvcc_filter.toml dc --corner NAME` at the four locked corners, schematic with the extracted core, low-pass at code 4 with vin at exactly vdd/3 unless they say otherwise. The operating points of the devices come from the same deck with the schematic core (--schematic), outside CI. They are provisional until the leaves are drawn.
+
+**out below vin, from the output buffer.** out reads -0.65 mV (tt), +0.36 mV (slow), -3.77 mV (fast) and -2.52 mV (hot) against vin, and -0.56, +0.43, -3.48 and -2.26 mV of it lies between o and out. The second stage of the buffer holds n1 at the gate voltage of the 24 by 0.25 um output NMOS at its quiescent current (124 uA at slow to 316 uA at fast), while the mirror diode d1 of the first stage sits at that of a 3 by 1.5 um device at half the tail. n1 lies 22 mV (tt), -18 mV (slow), 112 mV (fast) and 77 mV (hot) below d1, so the output device of the mirror and the inp device of the pair work at other drain voltages than their partners. Their output conductances (3.4 to 8.2 uS and 2.3 to 4.3 uS) turn the step into 0.10 to 1.4 uA of imbalance, which the gm of the pair (0.24 to 0.38 mS) cancels with 0.43 to 3.7 mV at its inputs, within 6% of the offsets read. Most of the rest is leakage on o at 110 C. The pass NMOS of the open bits (13.5 um at code 4, gates at 0 V) conduct 15 nA at hot and 34 nA at fast from o to their shorted plates, which holds o 0.13 and 0.30 mV below x through R1. x sits within 0.14 mV of vin at every corner, which bounds what the Z error current puts into R2.
+
+**vcm above vdd/3, from the vcm follower.** vcm reads 1.70 mV (tt), 2.51 mV (slow), 2.05 mV (fast) and 3.22 mV (hot) above vdd/3. The ladder node is within 0.03 mV of vdd/3, and the gate leakage of the tap device of the follower and of the vref device of the x pair (0.47 and 0.05 nA at fast) raises the tap by 0.01 to 0.18 mV (fast) through the 0.4 MOhm filter. The rest, 1.66 to 3.19 mV, is the systematic offset of the 1:4 follower. Its mirror diode XM3 sits 78 mV (tt), 122 mV (slow), 75 mV (fast) and 128 mV (hot) above vcm, which is the drain of the mirror output XM4, and the fb device XM2 has that much more drain voltage than the tap device XM1. With 47 to 78 uS on XM4 and 16 to 43 uS on XM2, the pair unbalances by 6.6 to 13 uA against the gm of the fb device (3.0 to 4.8 mS), which gives 1.7 to 3.5 mV, within 10% of the offsets read.
+
+**Tracking below vcm when hot.** Over 100 mV either side of vcm the tracking error is mostly the low-pass DC gain, about 1% under unity, and reads 0.84 to 1.19 mV at tt, slow and fast. At hot it reads 1.2 and 1.8 mV at vcm + 100 and + 150 mV, but 3.4 and 8.7 mV at vcm - 100 and - 150 mV. At vcm - 150 mV, x sits at 0.22 V, the X cascode keeps 27 mV against a saturation voltage of 0.17 V, and the sink below it falls into triode too (nx at 0.20 V against 0.24 V, schematic core). The X stage then carries 1.1 uA less than its Z copy, and that current flows in R2 (8.8 kOhm at hot) as about 9 mV. This is the headroom of "Cascode squeezed hot at the low supply", run out 50 mV beyond the 200 mVpp swing of the THD row.
 
 Model and logic
 ---------------

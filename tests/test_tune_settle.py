@@ -1,4 +1,4 @@
-"""Known-answer tests of the settling measure of the tune_change testbench."""
+"""Known-answer tests of the settling and excursion measures of the tune_change testbench."""
 
 import math
 import subprocess
@@ -36,8 +36,9 @@ def run(path, changes, end=18e-6, times=None):
     done = subprocess.run(arguments, capture_output=True, text=True, timeout=60)
     figures = {}
     for line in done.stdout.splitlines():
-        if line.startswith("settle_us = "):
-            figures["settle_us"] = float(line.split("=")[1])
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
     return done.returncode, figures
 
 
@@ -109,4 +110,54 @@ def test_settle_with_a_garbled_times_file_fails(tmp_path, text):
     times = tmp_path / "times.txt"
     times.write_text(text)
     status, figures = run(path, [2e-6], end=10e-6, times=times)
+    assert status != 0 and not figures
+
+
+# The tone's trough falls at 1.5 us and its crest at 0.5 us in every 2 us period.
+def test_excursion_below_the_trough(tmp_path):
+    path = write_wave(tmp_path, {3.5e-6: (-0.05, 0.05e-6)})
+    status, figures = run(path, [3.5e-6], end=10e-6)
+    assert status == 0
+    assert figures["excursion_1_mv"] == pytest.approx(-50, abs=0.5)
+    assert figures["excursion_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["deviation_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_excursion_above_the_crest(tmp_path):
+    path = write_wave(tmp_path, {2.5e-6: (0.03, 0.05e-6)})
+    status, figures = run(path, [2.5e-6], end=10e-6)
+    assert status == 0
+    assert figures["excursion_1_mv"] == pytest.approx(30, abs=0.5)
+    assert figures["excursion_mv"] == pytest.approx(30, abs=0.5)
+
+
+def test_excursion_inside_the_tone_reads_zero(tmp_path):
+    path = write_wave(tmp_path, {3.5e-6: (0.05, 0.05e-6)})
+    status, figures = run(path, [3.5e-6], end=10e-6)
+    assert status == 0
+    assert figures["excursion_1_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["deviation_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_excursion_after_the_span_is_left_out(tmp_path):
+    path = write_wave(tmp_path, {3.5e-6: (-0.01, 0.05e-6), 5.5e-6: (-0.05, 0.05e-6)})
+    status, figures = run(path, [3.5e-6], end=10e-6)
+    assert status == 0
+    assert figures["excursion_mv"] == pytest.approx(10, abs=0.5)
+
+
+@pytest.mark.parametrize("first, second", [(-0.03, -0.06), (-0.06, -0.03)])
+def test_excursion_picks_the_larger_change_in_either_order(tmp_path, first, second):
+    path = write_wave(tmp_path, {3.5e-6: (first, 0.05e-6), 11.5e-6: (second, 0.05e-6)})
+    status, figures = run(path, [3.5e-6, 11.5e-6])
+    assert status == 0
+    assert figures["excursion_1_mv"] == pytest.approx(first * 1e3, abs=0.5)
+    assert figures["excursion_2_mv"] == pytest.approx(second * 1e3, abs=0.5)
+    assert figures["excursion_mv"] == pytest.approx(60, abs=0.5)
+    assert figures["deviation_mv"] == pytest.approx(60, abs=0.5)
+
+
+def test_excursion_into_the_settled_period_fails(tmp_path):
+    path = write_wave(tmp_path, {7.5e-6: (-0.05, 0.05e-6)})
+    status, figures = run(path, [7.5e-6], end=10e-6)
     assert status != 0 and not figures
