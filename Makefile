@@ -1,7 +1,7 @@
 # dvcc_filter build and checks
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LEAVES := core in_switch
+LEAVES := core in_switch passives
 
 .PHONY: all rtl test rules signoff check model-records clean
 

@@ -2,8 +2,8 @@
 .subckt bank_switch vdd vss node plate bottom en units=1
 
 * Drains (the shared middle diffusions) face node, so o and z see the least junction.
-* A bit of n units has 2n fingers of each device. Junction areas are Wf*0.34u per outer
-* and Wf*0.38u per shared diffusion.
+* A bit of n units has 2n fingers of XMN1 and n of XMP1. Junction areas are Wf*0.34u per
+* outer and Wf*0.38u per shared diffusion.
 
 * pass the bank
 * 2.25u fingers, 4.5u a unit: the largest bit's zero reads 276 MHz at ss, 1.08 V, 0 C with
@@ -13,9 +13,14 @@ XMN1 node on plate vss sg13_lv_nmos w={4.5u*units} l=0.13u ng={2*units}
 + ad={units*2.25u*0.38u} pd={units*2*(2.25u+0.38u)}
 + as={2*2.25u*0.34u+(units-1)*2.25u*0.38u} ps={4*(2.25u+0.34u)+(units-1)*2*(2.25u+0.38u)}
 * small PMOS, it only helps at the high supply
-XMP1 node off plate vdd sg13_lv_pmos w={0.5u*units} l=0.13u ng={2*units}
-+ ad={units*0.25u*0.38u} pd={units*2*(0.25u+0.38u)}
-+ as={2*0.25u*0.34u+(units-1)*0.25u*0.38u} ps={4*(0.25u+0.34u)+(units-1)*2*(0.25u+0.38u)}
+* One 0.5u finger a unit, so the drawn fingers get full contacts (0.25u fingers need a
+* dogbone that the gate pads of a shared row cannot clear). W is kept, and so is the
+* drain area of the bits of 2 units or more.
+XMP1 node off plate vdd sg13_lv_pmos w={0.5u*units} l=0.13u ng={units}
++ ad={floor(units/2)*0.5u*0.38u+(units-2*floor(units/2))*0.5u*0.34u}
++ pd={floor(units/2)*2*(0.5u+0.38u)+(units-2*floor(units/2))*2*(0.5u+0.34u)}
++ as={min(units,2)*0.5u*0.34u+max(floor(units/2)-1,0)*0.5u*0.38u}
++ ps={min(units,2)*2*(0.5u+0.34u)+max(floor(units/2)-1,0)*2*(0.5u+0.38u)}
 
 * short the open units
 * An open top plate would float on leakage, and the operating point would not solve. The

@@ -74,16 +74,6 @@ XC225 t22 nc cap_cmim w={unit_side} l={unit_side}
 XC226 t22 nc cap_cmim w={unit_side} l={unit_side}
 XC227 t22 nc cap_cmim w={unit_side} l={unit_side}
 
-* bottom plates, about 10% of each capacitor
-XCB_b nb vss cparasitic c=267f
-XCB_c nc vss cparasitic c=534f
-
-* top-plate wiring, about 1 fF a unit
-XCW_t10 t10 vss cparasitic c=1f
-XCW_t11 t11 vss cparasitic c=2f
-XCW_t12 t12 vss cparasitic c=4f
-XCW_t20 t20 vss cparasitic c=2f
-XCW_t21 t21 vss cparasitic c=4f
-XCW_t22 t22 vss cparasitic c=8f
+* The plates' parasitics and the wiring come from the extraction of the drawn block.
 
 .ends passives

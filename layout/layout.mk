@@ -8,6 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds
 	$(PYTHON_EXE) layout/in_switch.py build/gds/in_switch.gds
+	$(PYTHON_EXE) layout/passives.py build/gds/passives.gds
 
 # layout picture for the documents
 plot-layout: layout
