@@ -196,8 +196,9 @@ def strips(drawing, tokens, quiet, rail):
 class Band:
     """Rows of fingers with dummies between their gate tracks (below) and strip tracks (above), on Metal2."""
 
-    def __init__(self, drawing, name, bottom, substrate_tap=None):
+    def __init__(self, drawing, name, bottom, substrate_tap=None, pitch=TRACK_PITCH):
         self.drawing = drawing
+        self.pitch = pitch
         self.name = name
         self.bottom = bottom
         self.substrate_tap = substrate_tap
@@ -233,7 +234,7 @@ class Band:
         down_y = {net: y + TRACK_WIDTH / 2 + step * TRACK_PITCH for step, net in enumerate(down)}
         active = max(down_y.values()) + 0.7
         height = max(finger_size(finger["device"])[0] for group in self.groups for finger in group["row"])
-        up_y = {net: active + height + 0.6 + step * TRACK_PITCH for step, net in enumerate(up)}
+        up_y = {net: active + height + 0.6 + step * self.pitch for step, net in enumerate(up)}
         self.top = max(up_y.values()) + TRACK_WIDTH / 2
         tap_bottom = self.top + 0.5
         if wells:

@@ -20,6 +20,9 @@ C1_SIDE = {"o", "t10", "t11", "t12"}
 # side of each core column's top-plate tab, so that two columns share a routing channel
 SIDES = ["right", "left", "left", "right", "right", "right", "left"]
 
+# o is bridged over the centre unit (t10), so its two halves leave the array by one channel wire
+BRIDGES = [("o", 4, 3, 5)]
+
 # switch of each bank bit: plate, node, bottom, enable, units
 BITS = [
     ("t10", "o", "nb", "tune_on0", 1), ("t11", "o", "nb", "tune_on1", 2), ("t12", "o", "nb", "tune_on2", 4),
@@ -27,7 +30,8 @@ BITS = [
 ]
 
 # switches from the left along the row
-ORDER = ["t22", "t21", "t12", "t11", "t10", "t20"]
+ORDER = ["t10", "t11", "t12", "t20", "t21", "t22"]
+LAST_C1 = "t12"
 
 # unit cap_cmim side, plate gaps between columns (routing channel) and rows (bottom-plate wires)
 SIDE = 10.84
@@ -42,7 +46,7 @@ PITCH_Y = SIDE + 2 * RIM + ROW_GAP
 GAP_WIRE = {"nb": 0.9, "nc": 1.5, "vss": 2.1}
 
 # resistors: width, length in um
-R_WIDTH, R_LENGTH = 1.0, 37.0
+R_WIDTH, R_LENGTH = 1.0, 36.2
 RESISTORS = [("D", "vss", "vss"), ("XR1", "x", "o"), ("XR2", "x", "na"), ("D", "vss", "vss")]
 
 PORTS = ["vdd", "vss", "x", "na", "tune_on2", "tune_on1", "tune_on0"]
@@ -132,8 +136,56 @@ class Array:
                 top_plate(drawing, centre, y + VMIM_IN, "up")
                 drawing.square("TopVia1", centre, y - 0.9, 0.42)
                 box("TopMetal1", centre - 0.82, y - 1.53, centre + 0.82, y + VMIM_IN)
+        self.join_plates()
+
+    def pad(self, column, row):
+        """Centre of a unit's top-plate pad, on the side of its column's tab."""
+        x, y = self.corner(column, row)
+        if SIDES[column - 1] == "right":
+            return x + SIDE - VMIM_IN - 0.63, y + SIDE / 2 + 2.5
+        return x + VMIM_IN + 0.63, y + SIDE / 2 - 2.5
+
+    def join_plates(self):
+        """Strap the top plates of a net on TopMetal1 and take each joined group out once, from its top unit."""
+        drawing, box = self.drawing, self.drawing.box
+        group = {}
+        for column in range(1, self.columns - 1):
+            for row in range(1, self.rows - 1):
+                net = self.grid[(column, row)]
+                if net == "D":
+                    continue
+                x, y = self.corner(column, row)
+                if SIDES[column - 1] == "right":
+                    top_plate(drawing, x + SIDE - VMIM_IN, y + SIDE / 2 + 2.5, "left")
+                else:
+                    top_plate(drawing, x + VMIM_IN, y + SIDE / 2 - 2.5, "right")
+                group[(column, row)] = (column, row)
+
+                # Strap a unit to the one below on the same net. The strap lies over the two plates
+                # and crosses only the row gap, so it adds far less than a channel wire.
+                if self.grid[(column, row - 1)] == net:
+                    pad_x, low = self.pad(column, row - 1)
+                    _, high = self.pad(column, row)
+                    box("TopMetal1", pad_x - 0.82, low - 0.82, pad_x + 0.82, high + 0.82)
+                    group[(column, row)] = group[(column, row - 1)]
+
+        # bridge the two halves of a node across the array centre
+        for net, row, first, second in BRIDGES:
+            if self.grid.get((first, row)) != net or self.grid.get((second, row)) != net:
                 continue
-            self.island(column, row, net)
+            (start_x, start_y), (end_x, end_y) = self.pad(first, row), self.pad(second, row)
+            box("TopMetal1", start_x - 0.82, start_y - 0.82, end_x + 0.82, start_y + 0.82)
+            box("TopMetal1", end_x - 0.82, min(start_y, end_y) - 0.82, end_x + 0.82, max(start_y, end_y) + 0.82)
+            old, new = group[(second, row)], group[(first, row)]
+            group = {place: new if root == old else root for place, root in group.items()}
+
+        # one exit for each group, at its highest unit
+        exits = {}
+        for place, root in group.items():
+            if root not in exits or place[1] > exits[root][1]:
+                exits[root] = place
+        for column, row in sorted(exits.values()):
+            self.island(column, row, self.grid[(column, row)])
 
     def island(self, column, row, net):
         """Take the top plate out of the unit's side onto a Metal5 island in the channel."""
@@ -142,12 +194,10 @@ class Array:
         side = SIDES[column - 1]
         if side == "right":
             via_x, island_y = x + SIDE + RIM + 1.1, y + SIDE / 2 + 2.5
-            top_plate(drawing, x + SIDE - VMIM_IN, island_y, "left")
             box("TopMetal1", x + SIDE - VMIM_IN, island_y - 0.82, via_x + 0.63, island_y + 0.82)
             channel = column
         else:
             via_x, island_y = x - RIM - 1.1, y + SIDE / 2 - 2.5
-            top_plate(drawing, x + VMIM_IN, island_y, "right")
             box("TopMetal1", via_x - 0.63, island_y - 0.82, x + VMIM_IN, island_y + 0.82)
             channel = column - 1
         drawing.square("Metal5", via_x, island_y, 1.0)
@@ -247,12 +297,14 @@ def main():
     spine_x = {"vss": array.x0 - RIM - 1.0, "nc": array.x0 - RIM - 2.0, "nb": array.x0 - RIM - 3.0}
     low = array.draw_gaps(spine_x)
 
-    # lay the bus tracks above the array, the nodes and bank plates spaced apart
-    bus_nets = ["vss", "nb", "nc", "t22", "t21", "t20", "t12", "t11", "t10", "z", "o"]
+    # lay the bus tracks above the array, with o and z three pitches clear of their neighbours
+    bus_nets = ["vss", "nb", "nc", "t22", "t21", "t20", "z", "t12", "t11", "t10", "o"]
     bus_y, y = {}, array.top() + 1.2
     for net in bus_nets:
+        if net in ("o", "z"):
+            y += TRACK_PITCH
         bus_y[net] = y
-        y += TRACK_PITCH if net in ("vss", "nb", "nc") else 2 * TRACK_PITCH
+        y += TRACK_PITCH if net in ("vss", "nb", "nc") else 3 * TRACK_PITCH if net in ("o", "z") else 2 * TRACK_PITCH
     reach = array.draw_channels(bus_y)
     for net, x in spine_x.items():
         drawing.box("Metal3", x - TRACK_WIDTH / 2, low[net] - 0.15, x + TRACK_WIDTH / 2, bus_y[net] + 0.15)
@@ -262,8 +314,8 @@ def main():
         drawing.tracks.append({"net": net, "y": bus_y[net], "left": min(xs), "right": max(xs), "reach": "all"})
     avoid = [x for xs in reach.values() for x in xs]
 
-    # place the switches in one row above the bus, those of C1 between the two o channels, and leave
-    # room after t10 for the spines of o and na
+    # place the switches in one row above the bus, those of C1 first and nearest the o channel, and
+    # leave room after them for the spines of o and na
     row_y = max(bus_y.values()) + 1.5
     columns_of = {}
     x = array.x0 - 6.0
@@ -276,7 +328,9 @@ def main():
         parts = (("pass", ("MN1", "MN4", "MP1")), ("drive", ("MN2", "MN3", "MN5", "MN6", "MP2", "MP3", "MP5", "MP6")))
         for part, devices in parts:
             first = len(drawing.tracks)
-            band = Band(drawing, f"switch {plate} {part}", row_y, "vss")
+            # Space the pass band's strip tracks twice as far apart, because their sidewalls load o and z.
+            pitch = 2 * TRACK_PITCH if part == "pass" else TRACK_PITCH
+            band = Band(drawing, f"switch {plate} {part}", row_y, "vss", pitch)
             nmos = [f"{plate}.{name}" for name in devices if name.startswith("MN")]
             pmos = [f"{plate}.{name}" for name in devices if name.startswith("MP")]
             band.add("nmos", [finger for name in nmos for finger in drawing.fingers(name)], {"vss"}, "vss", x=x)
@@ -314,7 +368,7 @@ def main():
                 if track["net"] in joined:
                     track["reach"] = (band.left - 0.7, band.right + 0.7)
         bands[plate] = (built[-1][0], placed)
-        x += 2.0 if plate == "t10" else 1.0
+        x += 2.0 if plate == LAST_C1 else 1.0
     top = max(band.top for band, _ in bands.values())
 
     # join each switch's drive band to its pass band, then run the supply and enable rails over the row
@@ -332,7 +386,7 @@ def main():
                                "right": max(xs), "reach": "all"})
 
     # lay the resistors over the rails, R1's o end above the gap after the C1 switches
-    gap = round(bands["t10"][0].right + 1.5, 3)
+    gap = round(bands[LAST_C1][0].right + 1.5, 3)
     columns_of["o"].append(gap)
     start = round(gap - 1.0 - (R_LENGTH + 1.22), 3)
     _, resistor_top = resistors(drawing, start, top + 1.0 + (len(links) + len(rails)) * TRACK_PITCH + 0.5)

@@ -263,8 +263,11 @@ def prepare(folder):
             shutil.copy(source, folder / target)
 
     # The blocks come from the sign-off netlist, so the filter and fixture drop their own includes.
-    for source, target in (("cells/filter.spice", "filter_body.spice"), ("benches/lowpass.inc", "lowpass_fixture.inc")):
-        lines = (ROOT / source).read_text().splitlines()
+    # A drawn passives block leaves its sizes out of that netlist, so the filter takes them from the schematic.
+    sizes = [line for line in (ROOT / "cells/passives.spice").read_text().splitlines() if line.lower().startswith(".param")]
+    for source, target, head in (("cells/filter.spice", "filter_body.spice", sizes),
+                                 ("benches/lowpass.inc", "lowpass_fixture.inc", [])):
+        lines = head + (ROOT / source).read_text().splitlines()
         (folder / target).write_text("\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n")
     for deck in BLOCKS.iterdir():
         shutil.copy(deck, folder / deck.name)
