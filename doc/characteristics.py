@@ -12,23 +12,24 @@ CONFIGS = ("signoff/dvcc_filter.limits.toml", "signoff/dvcc_filter.toml", "signo
 
 # What each row's testbench simulates
 SOURCES = {
-    "model_f0": "model against extracted core",
-    "model_gain": "model against extracted core",
-    "model_f0_code0": "model against extracted core",
-    "model_f0_code7": "model against extracted core",
-    "switch_ron": "in_switch schematic",
-    "overlap": "in_switch schematic",
+    "model_f0": "model against extracted leaves",
+    "model_gain": "model against extracted leaves",
+    "model_f0_code0": "model against extracted leaves",
+    "model_f0_code7": "model against extracted leaves",
+    "switch_ron": "extracted in_switch",
+    "overlap": "extracted in_switch",
     "logic_bench": "RTL and model in Icarus",
     "logic_gates": "routed netlist in Icarus",
-    "bank_o_load": "passives schematic",
-    "bank_z_load": "passives schematic",
-    "bank_zero": "passives schematic",
+    "bank_o_load": "extracted passives",
+    "bank_z_load": "extracted passives",
+    "bank_zero": "extracted passives",
+    "passives_ratio": "extracted passives",
     "flow_slack": "routed netlist",
     "flow_drc": "routed layout",
     "core_transfer": "extracted core",
     "core_area": "core layout",
 }
-DEFAULT_SOURCE = "extracted core"
+DEFAULT_SOURCE = "extracted leaves"
 
 
 class TableError(Exception):

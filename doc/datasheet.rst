@@ -136,7 +136,7 @@ Every row is held at four locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 
 Electrical characteristics
 --------------------------
 
-Each figure is the least, the typical and the greatest value over the four locked corners: tt (1.2 V, 27 C, typical passives), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 110 C, bcs passives) and hot (fs, 1.08 V, 110 C, bcs passives), at both temperature ends where the row asks for them, and over 100 fixed-seed mismatch samples at slow for the statistical rows. "Extracted core" means that the DVCC and its bias are simulated from their drawn layout with capacitance only, and vcm_ref, out_buf, in_switch and the passives with their bank switches from their schematics with junction areas and estimated wire loads. A row runs at code 4 unless it names its codes. The stretch rows (PSRR and the two rows at 1.0 V) come last. A row whose Min and Max are equal is measured at one corner or as one statistic.
+Each figure is the least, the typical and the greatest value over the four locked corners: tt (1.2 V, 27 C, typical passives), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 110 C, bcs passives) and hot (fs, 1.08 V, 110 C, bcs passives), at both temperature ends where the row asks for them, and over 100 fixed-seed mismatch samples at slow for the statistical rows. "Extracted leaves" means that the core (the DVCC and its bias), the input switches and the passives with their bank switches are simulated from their drawn layouts, extracted with capacitance only, and vcm_ref and out_buf from their schematics with junction areas and estimated wire loads. A row runs at code 4 unless it names its codes. The stretch rows (PSRR and the two rows at 1.0 V) come last. A row whose Min and Max are equal is measured at one corner or as one statistic.
 
 .. include:: characteristics.rst
 
@@ -291,12 +291,28 @@ Layout
 
 .. image:: core_layout.png
 
-The core (dvcc and bias_ref) is drawn by layout/core.py in 6072 um2 (`make plot-layout` draws the image). The two input pairs are common-centroid with dummies, the X and Z stages and the mirror are interdigitated, and the PMOS sources form a common-centroid quad. The rest of the IP is not drawn. The passives with their banks and bank switches, the input switches, vcm_ref and out_buf are simulated from their schematics, and mode_ctrl is placed and routed on its own by the flow.
+Three leaves are drawn, each by its own short script in layout/ that places the kit's PCells, and each is judged on its own in a configuration of kind analog (DRC in the kit's deck, LVS and one row on the extraction). `make layout` draws them and `make plot-layout` draws the images.
+
+========= ===================== ========== ==============================================================
+Leaf      Script                Area       Matching
+========= ===================== ========== ==============================================================
+core      layout/core.py        6072 um2   input pairs common-centroid with dummies, X and Z stages and
+                                           mirror interdigitated, PMOS sources a common-centroid quad
+in_switch layout/in_switch.py   924 um2    pass devices above the drivers that close them, the interlock
+                                           stages between the drivers of the two gates
+passives  layout/passives.py    PASSIVES_A R1 and R2 side by side between dummies in one orientation, 45
+                                           unit capacitors common-centroid in a 9 x 9 array with a ring
+                                           of dummies, bank switches along the array's edge
+========= ===================== ========== ==============================================================
+
+.. image:: passives_layout.png
+
+The passives' array places the 1-unit bit of C1 at the centre and every other group of units in pairs about it, so a gradient across the array moves C1 and C2 alike and leaves C2 = 2 C1. Units of one net above each other in a column are joined on TopMetal1 and leave the array once. The filter places in_switch three times. vcm_ref and out_buf are simulated from their schematics, and mode_ctrl is placed and routed on its own by the flow.
 
 What was not run
 ----------------
 
-- A layout of the whole IP, and its DRC, LVS and extraction. Only the core is drawn. The passives, with their banks and bank switches, are simulated from their schematics.
+- A layout of the whole IP, and its DRC, LVS and extraction. The core, the input switches and the passives are drawn as leaves. vcm_ref and out_buf are simulated from their schematics, and the wiring between the blocks from the estimated loads in cells/filter.spice.
 - An equivalence check of the routed mode_ctrl netlist against its RTL, and LVS of its layout. The logic_gates testbench runs the self-checking testbenches on the routed netlist instead, and the whole-circuit testbenches run the RTL, not the routed netlist in the kit's standard-cell SPICE.
 - Most rows at codes other than 4. Only the tune rows, tune_change, the modes row at codes 0 and 7, the bank rows and the model's f0 at codes 0 and 7 leave code 4, so THD, noise, PSRR, the offset and the stop band are judged at code 4 alone.
 - A limit on band-pass, high-pass and notch away from tt. The modes row and its runs at codes 0 and 7 are judged at tt, as the specification asks. The crossing runs (doc/crossings.rst) record the modes testbench at eight crossing corners and the AC responses of the three modes at slow and fast.

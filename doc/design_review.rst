@@ -158,6 +158,44 @@ The built passives were reviewed twice against the specification and the plan, f
     on input b and 1.2 dB                                         beyond the 8 and 16 units                                    whole units"
 === ==================================================== ======== ============================================================ ==============================================
 
+Review of the third-release plan
+--------------------------------
+
+The plan of the third release (every analog block drawn, the assembled IP and its views, supply current, PSRR and power-down) was reviewed before it was built. The passives and the input switches are drawn so far, so only the finding on the listing of the drawn leaves is answered here. Findings 31 to 34 concern power-down, the assembled IP and its views, and stand open with those parts.
+
+=== ==================================================== ======== ============================================================ ==============================================
+#   Failing case                                         Severity Fix                                                          Covered by
+=== ==================================================== ======== ============================================================ ==============================================
+35  With filter listed in place of its leaves, the       Medium   dvcc_filter.toml lists core, in_switch and passives by their every block row (stab, dvcc, vcmz, switch,
+    testbenches that instantiate core, vcm_ref,                   layout keys and never a level above them, and bank_switch    overlap, passives), the model's block runs,
+    out_buf and in_switch directly would simulate                 no longer, since it is drawn inside the passives leaf. Each  and the passives and in_switch
+    wire-free schematics, and pm_dvcc would lose its              drawn leaf has its own configuration of kind analog with one configurations
+    layout                                                        row on the block alone
+=== ==================================================== ======== ============================================================ ==============================================
+
+Review of the hot-corner and tuned-f0 releases
+----------------------------------------------
+
+These cases came from runs of the released circuit outside CI. They changed testbenches, the default target and the datasheet, not the architecture.
+
+=== ==================================================== ======== ============================================================ ==============================================
+#   Failing case                                         Severity Fix                                                          Covered by
+=== ==================================================== ======== ============================================================ ==============================================
+48  `make` on a clean clone exited non-zero on lp_stop,  Low      `make` judges every row through `signoff run --only spec`,   a clean-clone run of `make`
+    a row that stands in signoff/pending                          which exits 0 when every miss stands in signoff/pending and
+                                                                  prints each with its reason
+49  The datasheet gave the mismatch sigma of the output  Low      The dc testbench reads out - vcm, out - vin and vcm - vdd/3  dc (figures only, every corner)
+    offset but not its systematic part, nor how far vcm           at every corner, and the tracking error over 100 and 150 mV
+    sits from vdd/3, nor the input range of the gain              either side of vcm
+50  The tune pins were driven from B-sources on          Low      PWL sources with 0.5 ns edges through 100 Ohm, as the mode   tune_change, modes, func
+    floor(time), so every code change was a zero-time             pins
+    step
+51  A code change under a tone moved out up to 77 mV     Medium   tune_change prints the excursion beyond the settled tone     tune_change (figures), datasheet "Code
+    below the tone's trough at fast, which no figure              within 1 us of each change. Parking the open units at vcm    changes"
+    showed                                                        removes it but loads vcm with the open units in band-pass
+                                                                  and costs the modes row 0.06 dB, so it was not taken
+=== ==================================================== ======== ============================================================ ==============================================
+
 Model and logic
 ---------------
 

@@ -25,7 +25,7 @@ def test_rows_take_least_typical_and_greatest_in_either_order(tmp_path, order):
     values = characteristics.collect([write(tmp_path / "values.csv", lines)])
     (row, low, typ, high, source), = characteristics.characteristics([ROW], values)
     assert (low, typ, high) == ("4", "4.8 to 4.9", "6")
-    assert source == "extracted core"
+    assert source == "extracted leaves"
 
 
 def test_a_row_without_values_is_written_as_not_measured(tmp_path):
