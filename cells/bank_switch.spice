@@ -6,12 +6,13 @@
 * outer and Wf*0.38u per shared diffusion.
 
 * pass the bank
-* 2.25u fingers, 4.5u a unit: the largest bit's zero reads 276 MHz at ss, 1.08 V, 0 C with
-* the node 0.1 V above vcm, at the top of the swing. Wider gates load o and z with
-* their channels and cost band-pass gain.
-XMN1 node on plate vss sg13_lv_nmos w={4.5u*units} l=0.13u ng={2*units}
-+ ad={units*2.25u*0.38u} pd={units*2*(2.25u+0.38u)}
-+ as={2*2.25u*0.34u+(units-1)*2.25u*0.38u} ps={4*(2.25u+0.34u)+(units-1)*2*(2.25u+0.38u)}
+* 2u fingers, 4u a unit: the largest bit's zero reads about 230 MHz at ss, 1.08 V, 0 C on the
+* drawn block with the node 0.1 V above vcm, at the top of the swing. Each finger's channel and
+* drain load o and z whenever the bit is on or off and cost band-pass gain, so the width is held
+* near the zero's limit rather than at 2.25u fingers (267 MHz).
+XMN1 node on plate vss sg13_lv_nmos w={4u*units} l=0.13u ng={2*units}
++ ad={units*2u*0.38u} pd={units*2*(2u+0.38u)}
++ as={2*2u*0.34u+(units-1)*2u*0.38u} ps={4*(2u+0.34u)+(units-1)*2*(2u+0.38u)}
 * small PMOS, it only helps at the high supply
 * One 0.5u finger a unit, so the drawn fingers get full contacts (0.25u fingers need a
 * dogbone that the gate pads of a shared row cannot clear). W is kept, and so is the

@@ -4,8 +4,8 @@
 * sizes, also used by the testbenches that load a block as the filter does
 * C1b is 8 units and C2b 16, so C2 = 2 C1 in units at every code and C1 = C1b (1 + k/8).
 * Code 4 draws 2.14 and 4.27 pF, and the gates' load makes up the first release's f0.
-* R1 and R2 are 36.2u, not 37u, to lift f0 back against the drawn wiring on o, z and the bank plates.
-.param r_length=36.2u unit_side=10.84u
+* R1 and R2 are 36.5u, not 37u, to lift f0 back against the drawn wiring on o, z and the bank plates.
+.param r_length=36.5u unit_side=10.84u
 * unit counts of the base instances XC1b and XC2b below, for the bank testbench
 .param base1_units=8 base2_units=16
 

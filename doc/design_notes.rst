@@ -112,6 +112,16 @@ The core is drawn by layout/core.py from the kit's PCells (5710 um2, core config
 - The deck does not know that the n-wells of the two pairs and the PMOS sources sit on different nets (NBL.b), so the wells are 2.6 um apart.
 - A resistor stub that ran to the nearest vss spine shorted sr to vss across its own stripe. Stubs keep off the far end.
 
+The input switch and the passives are drawn by layout/in_switch.py and layout/passives.py with the same helpers (layout/draw.py), and each is judged on its own by `signoff run signoff/in_switch.toml` and `signoff run signoff/passives.toml`. These traps were met there.
+
+- Gates of 0.13 um with a contact pad at the diffusion edge broke Gat.d and Cnt.f, and the pad's Metal1 came within 0.18 um of the strips (M1.b). A gate under 0.3 um now runs a 0.16 um neck out of the diffusion before its pad. Every gate of the core is 0.3 um or longer, so its drawing is unchanged.
+- The bank switch's small PMOS had 2n fingers of 0.25 um. Such a finger needs a widened contact that the gate pads of a shared row cannot clear, so it is drawn as n fingers of 0.5 um, with the same W and with junction areas to match.
+- The 20 um fingers of the input switch made its pass band too tall for the band's own taps, so the leaf adds vertical n-taps beside its PMOS pair (LU.a) and a row of substrate ties above the pass band (LU.b).
+- The kit's PCell library writes a scratch file of fixed name in the temporary folder and removes it after loading. Two drawings that run at once, as the planted faults' builds do, removed each other's file and stopped. `make layout` keeps that folder in build/tmp.
+- With the passives drawn, the extracted netlist no longer carries the sizes that cells/passives.spice sets (r_length, unit_side), and the model's block runs, which read R2's size from them, stopped. The model now takes those lines from the schematic.
+
+**The overlap figure grew on the drawn switch.** The overlap testbench read 0.88 to 1.74 fC on the schematic and reads 2.9 to 4.0 fC on the drawn switch (`signoff run signoff/in_switch.toml`). The Metal1 strips inside the 20 um pass fingers put 6.3 fF between node and sig and 6.5 fF between node and ref, and the swap drives a capacitive current through both that the figure counts as charge through the two gates at once. With both couplings removed from the extracted netlist the figure returned to 1.0 fC at tt, so the interlock works as before. The row allows 10 fC.
+
 Crossings
 ---------
 

@@ -20,6 +20,10 @@ C1_SIDE = {"o", "t10", "t11", "t12"}
 # side of each core column's top-plate tab, so that two columns share a routing channel
 SIDES = ["right", "left", "left", "right", "right", "right", "left"]
 
+# wire order across a channel: z apart from the long wire of t22, and t11, which differs from t10 and
+# t12 at the worst codes, apart from t12
+CHANNEL_ORDER = {1: ["z", "t21", "t22"], 4: ["t11", "t10", "t12"], 6: ["t21", "z", "t22"]}
+
 # o is bridged over the centre unit (t10), so its two halves leave the array by one channel wire
 BRIDGES = [("o", 4, 3, 5)]
 
@@ -29,9 +33,12 @@ BITS = [
     ("t20", "z", "nc", "tune_on0", 2), ("t21", "z", "nc", "tune_on1", 4), ("t22", "z", "nc", "tune_on2", 8),
 ]
 
-# switches from the left along the row
-ORDER = ["t10", "t11", "t12", "t20", "t21", "t22"]
+# pass bands from the left along the row, and the drive bands left and right of them
+PASS_ORDER = ["t22", "t10", "t11", "t12", "t20", "t21"]
 LAST_C1 = "t12"
+PASS_START = 31.0
+LEFT_DRIVES = ["t22", "t10", "t11"]
+RIGHT_DRIVES = ["t12", "t20", "t21"]
 
 # unit cap_cmim side, plate gaps between columns (routing channel) and rows (bottom-plate wires)
 SIDE = 10.84
@@ -42,12 +49,19 @@ ROW_GAP = 2.6
 PITCH_X = SIDE + 2 * RIM + CHANNEL
 PITCH_Y = SIDE + 2 * RIM + ROW_GAP
 
+# extra width of the channel that carries the three long wires of the C1 bank side by side
+WIDER = {4: 2.0}
+
 # bottom-plate wires in each row gap, centre above the lower plate's edge
 GAP_WIRE = {"nb": 0.9, "nc": 1.5, "vss": 2.1}
 
 # resistors: width, length in um
-R_WIDTH, R_LENGTH = 1.0, 36.2
+R_WIDTH, R_LENGTH = 1.0, 36.5
 RESISTORS = [("D", "vss", "vss"), ("XR1", "x", "o"), ("XR2", "x", "na"), ("D", "vss", "vss")]
+
+# bus tracks from the array up, with the track pitches before each
+BUS = [("vss", 0), ("nb", 1), ("nc", 1), ("t22", 5), ("t21", 3), ("t20", 3), ("z", 4), ("t12", 4), ("t11", 3),
+       ("t10", 3), ("o", 4)]
 
 PORTS = ["vdd", "vss", "x", "na", "tune_on2", "tune_on1", "tune_on0"]
 POWER = {"vdd", "vss"}
@@ -56,7 +70,7 @@ POWER = {"vdd", "vss"}
 def switch_devices(plate, node, bottom, enable, units):
     """Sizes and nets of one bank_switch, as in its schematic."""
     sizes = {
-        "MN1": (4.5 * units, 0.13, 2 * units), "MP1": (0.5 * units, 0.13, units),
+        "MN1": (4.0 * units, 0.13, 2 * units), "MP1": (0.5 * units, 0.13, units),
         "MN4": (0.5, 0.13, 1), "MN2": (1, 0.13, 1), "MP2": (2, 0.13, 1), "MN3": (2, 0.13, 1), "MP3": (4, 0.13, 1),
         "MN5": (0.5, 0.13, 1), "MN6": (0.5, 0.13, 1), "MP5": (1, 0.13, 1), "MP6": (1, 0.13, 1),
     }
@@ -71,6 +85,26 @@ def switch_devices(plate, node, bottom, enable, units):
     }
     return ({f"{plate}.{name}": size for name, size in sizes.items()},
             {f"{plate}.{name}": net for name, net in nets.items()})
+
+
+def switch_band(drawing, plate, part, row_y, x):
+    """The pass or drive band of one bank switch at x, with the tracks it adds."""
+    devices = {"pass": ("MN1", "MN4", "MP1"), "drive": ("MN2", "MN3", "MN5", "MN6", "MP2", "MP3", "MP5", "MP6")}[part]
+    first = len(drawing.tracks)
+
+    # Space the pass band's strip tracks twice as far apart, because their sidewalls load o and z.
+    pitch = 2 * TRACK_PITCH if part == "pass" else TRACK_PITCH
+    band = Band(drawing, f"switch {plate} {part}", row_y, "vss", pitch)
+    nmos = [f"{plate}.{name}" for name in devices if name.startswith("MN")]
+    pmos = [f"{plate}.{name}" for name in devices if name.startswith("MP")]
+    band.add("nmos", [finger for name in nmos for finger in drawing.fingers(name)], {"vss"}, "vss", x=x)
+
+    # give the pass band's well tap a dummy strip on vdd to land on
+    tail = ["D"] if part == "pass" else []
+    fingers = [finger for name in pmos for finger in drawing.fingers(name)] + tail
+    band.add("pmos", fingers, {"vdd"}, "vdd", "vdd")
+    band.build()
+    return band, drawing.tracks[first:]
 
 
 def unit(drawing, x, y):
@@ -108,7 +142,8 @@ class Array:
         self.gap_wires = {}
 
     def corner(self, column, row):
-        return self.x0 + column * PITCH_X, self.y0 + row * PITCH_Y
+        extra = sum(width for channel, width in WIDER.items() if channel < column)
+        return self.x0 + column * PITCH_X + extra, self.y0 + row * PITCH_Y
 
     def bottom_net(self, net):
         if net == "D":
@@ -212,7 +247,9 @@ class Array:
         for channel, nets in sorted(self.wires.items()):
             left = self.corner(channel, 0)[0] + SIDE + RIM
             order = sorted(nets, key=lambda net: min(y for _, y in nets[net]))
-            places = self.places(order, left, nets)
+            if channel in CHANNEL_ORDER:
+                order = [net for net in CHANNEL_ORDER[channel] if net in nets]
+            places = self.places(order, left, nets, channel)
             for net in order:
                 wire_x = places[net]
                 low = min(y for _, y in nets[net])
@@ -226,9 +263,9 @@ class Array:
                     drawing.via("Metal3", "Via3", "Metal4", wire_x, island_y)
         return reach
 
-    def places(self, order, left, nets):
+    def places(self, order, left, nets, channel):
         """Wire positions spread over the channel, since any two bank plates differ at some code."""
-        pitch = (CHANNEL - 1.0) / max(len(order) - 1, 1)
+        pitch = (CHANNEL + WIDER.get(channel, 0.0) - 1.0) / max(len(order) - 1, 1)
         return {net: left + 0.5 + step * pitch for step, net in enumerate(order)}
 
     def draw_gaps(self, spine_x):
@@ -297,14 +334,11 @@ def main():
     spine_x = {"vss": array.x0 - RIM - 1.0, "nc": array.x0 - RIM - 2.0, "nb": array.x0 - RIM - 3.0}
     low = array.draw_gaps(spine_x)
 
-    # lay the bus tracks above the array, with o and z three pitches clear of their neighbours
-    bus_nets = ["vss", "nb", "nc", "t22", "t21", "t20", "z", "t12", "t11", "t10", "o"]
+    # lay the bus tracks above the array, the plates and o and z spaced by the pitches before each
     bus_y, y = {}, array.top() + 1.2
-    for net in bus_nets:
-        if net in ("o", "z"):
-            y += TRACK_PITCH
+    for net, pitches in BUS:
+        y += pitches * TRACK_PITCH
         bus_y[net] = y
-        y += TRACK_PITCH if net in ("vss", "nb", "nc") else 3 * TRACK_PITCH if net in ("o", "z") else 2 * TRACK_PITCH
     reach = array.draw_channels(bus_y)
     for net, x in spine_x.items():
         drawing.box("Metal3", x - TRACK_WIDTH / 2, low[net] - 0.15, x + TRACK_WIDTH / 2, bus_y[net] + 0.15)
@@ -314,42 +348,39 @@ def main():
         drawing.tracks.append({"net": net, "y": bus_y[net], "left": min(xs), "right": max(xs), "reach": "all"})
     avoid = [x for xs in reach.values() for x in xs]
 
-    # place the switches in one row above the bus, those of C1 first and nearest the o channel, and
-    # leave room after them for the spines of o and na
+    # place the pass bands over the channels between the z wires, those of C1 nearest the o and t1x
+    # channels with room after them for the spines of o and na, and the drive bands at both ends
     row_y = max(bus_y.values()) + 1.5
     columns_of = {}
-    x = array.x0 - 6.0
+    built = {plate: [] for plate in PASS_ORDER}
+    x = PASS_START
+    for plate in PASS_ORDER:
+        band, tracks = switch_band(drawing, plate, "pass", row_y, x)
+        built[plate].append((band, tracks))
+        x = band.right + (4.5 if plate == LAST_C1 else 3.0)
+    pass_right = band.right
+    for plate in RIGHT_DRIVES:
+        band, tracks = switch_band(drawing, plate, "drive", row_y, x)
+        built[plate].append((band, tracks))
+        x = band.right + 3.0
+    width = band.right - band.left
+    x = PASS_START - len(LEFT_DRIVES) * (width + 3.0)
+    for plate in LEFT_DRIVES:
+        band, tracks = switch_band(drawing, plate, "drive", row_y, x)
+        built[plate].insert(0, (band, tracks))
+        x = band.right + 3.0
+    drawing.say(f"pass bands, x {PASS_START:.2f} to {pass_right:.2f}")
+
+    # one spine a net within each band for the nets that leave it or join two tracks
     bands = {}
-    for plate in ORDER:
+    for plate in PASS_ORDER:
         plate, node, bottom, enable, units = next(bit for bit in BITS if bit[0] == plate)
-
-        # pass devices in a low band of their own, so node and plate strips stay short, drivers beside them
-        built = []
-        parts = (("pass", ("MN1", "MN4", "MP1")), ("drive", ("MN2", "MN3", "MN5", "MN6", "MP2", "MP3", "MP5", "MP6")))
-        for part, devices in parts:
-            first = len(drawing.tracks)
-            # Space the pass band's strip tracks twice as far apart, because their sidewalls load o and z.
-            pitch = 2 * TRACK_PITCH if part == "pass" else TRACK_PITCH
-            band = Band(drawing, f"switch {plate} {part}", row_y, "vss", pitch)
-            nmos = [f"{plate}.{name}" for name in devices if name.startswith("MN")]
-            pmos = [f"{plate}.{name}" for name in devices if name.startswith("MP")]
-            band.add("nmos", [finger for name in nmos for finger in drawing.fingers(name)], {"vss"}, "vss", x=x)
-
-            # give the pass band's well tap a dummy strip on vdd to land on
-            tail = ["D"] if part == "pass" else []
-            fingers = [finger for name in pmos for finger in drawing.fingers(name)] + tail
-            band.add("pmos", fingers, {"vdd"}, "vdd", "vdd")
-            band.build()
-            built.append((band, drawing.tracks[first:]))
-            x = band.right + 3.0
-
-        # one spine a net within each band for the nets that leave it or join two tracks
         counts = {}
-        for band, tracks in built:
+        for band, tracks in built[plate]:
             for track in tracks:
                 counts[track["net"]] = counts.get(track["net"], 0) + 1
         placed = {}
-        for band, tracks in built:
+        for band, tracks in built[plate]:
             joined = list(dict.fromkeys(track["net"] for track in tracks if counts[track["net"]] > 1
                                         or track["net"] in (node, plate, bottom, enable, "vdd", "vss")))
 
@@ -367,15 +398,17 @@ def main():
             for track in tracks:
                 if track["net"] in joined:
                     track["reach"] = (band.left - 0.7, band.right + 0.7)
-        bands[plate] = (built[-1][0], placed)
-        x += 2.0 if plate == LAST_C1 else 1.0
-    top = max(band.top for band, _ in bands.values())
+        bands[plate] = ([band for band, _ in built[plate] if band.name.endswith("pass")][0], placed)
+    top = max(band.top for pieces in built.values() for band, _ in pieces)
 
-    # join each switch's drive band to its pass band, then run the supply and enable rails over the row
-    links = ["on", "off", "short"]
-    for step, name in enumerate(links):
-        for plate in ORDER:
-            net = f"{name}_{plate}"
+    # join each switch's drive band to its pass band, one level for each switch of a side, then run
+    # the supply and enable rails over the row
+    links = []
+    for level in range(len(LEFT_DRIVES)):
+        for name in ("on", "off", "short"):
+            links.append([f"{name}_{side[level]}" for side in (LEFT_DRIVES, RIGHT_DRIVES)])
+    for step, nets in enumerate(links):
+        for net in nets:
             xs = columns_of[net]
             drawing.tracks.append({"net": net, "y": top + 1.0 + step * TRACK_PITCH, "left": min(xs), "right": max(xs),
                                    "reach": "all"})
@@ -385,8 +418,8 @@ def main():
         drawing.tracks.append({"net": net, "y": top + 1.0 + (len(links) + step) * TRACK_PITCH, "left": min(xs),
                                "right": max(xs), "reach": "all"})
 
-    # lay the resistors over the rails, R1's o end above the gap after the C1 switches
-    gap = round(bands[LAST_C1][0].right + 1.5, 3)
+    # lay the resistors over the rails, R1's o end above the gap after the C1 pass bands
+    gap = round(bands[LAST_C1][0].right + 1.6, 3)
     columns_of["o"].append(gap)
     start = round(gap - 1.0 - (R_LENGTH + 1.22), 3)
     _, resistor_top = resistors(drawing, start, top + 1.0 + (len(links) + len(rails)) * TRACK_PITCH + 0.5)
@@ -401,7 +434,7 @@ def main():
     spines(drawing, columns_of, PORTS, POWER, top_edge)
 
     # carry o, z, nb and nc up to pins on the top edge
-    for net, plate in (("o", None), ("z", "t20"), ("nb", "t10"), ("nc", "t20")):
+    for net, plate in (("o", None), ("z", "t21"), ("nb", "t10"), ("nc", "t20")):
         column = gap if plate is None else bands[plate][1][net]
         drawing.pin(net, "Metal3", column - TRACK_WIDTH / 2, top_edge - 2.0, column + TRACK_WIDTH / 2, top_edge)
         drawing.box("Metal3", column - TRACK_WIDTH / 2, bus_y[net], column + TRACK_WIDTH / 2, top_edge)
