@@ -67,7 +67,7 @@ Tuning
 
 The code k on tune2:0 switches binary banks of unit capacitors onto o and z. C1 is a base of 8 units and C2 one of 16, and the banks add k units to C1 and 2k to C2, so C1 = C1b (1 + k/8) and C2 = 2 C1 in drawn units at every code, and Q holds while f0 falls with the code. Code 4 is applied at reset and draws 2.14 and 4.27 pF, where the gates' load makes up the first release's f0. The capacitance on o and z that does not scale with the code (about one unit on o and two on z, estimated from f0 at code 0 against code 4) compresses the range, so code 0 gives 1.44 times the f0 of code 4, not 1.5.
 
-The figures in this section come from the CI run named in the README unless they say otherwise. Over the locked corners and both temperature ends, f0 falls at every step by 6.6 to 11.2%, Q stays between 0.669 and 0.734 at every code, and the best code brings f0 within 0.09 to 2.1% of 4.8 MHz. The modes testbench, run against the ideal response at each code's nominal f0 (4.8 MHz x 1.5/(1 + k/8)), reads a worst tone error of 0.93 dB at code 4 and 0.92 dB at code 7. At code 0 it reads 1.95 dB, with the low-pass tone at 2 f0 the worst, because f0 sits 2% under its nominal 7.2 MHz. This own row stands unmet. The notch at out is 32.9 to 55.3 dB deep at codes 0, 4 and 7.
+The figures in this section come from the CI run named in the README unless they say otherwise. Over the locked corners and both temperature ends, f0 falls at every step by 6.5 to 11.3%, Q stays between 0.668 and 0.731 at every code, and the best code brings f0 within 0.24 to 2.3% of 4.8 MHz. The modes testbench, run against the ideal response at each code's nominal f0 (4.8 MHz x 1.5/(1 + k/8)), reads a worst tone error of 0.98 dB at code 4 and 0.998 dB at code 7. At code 0 it reads 2.20 dB, with the low-pass tone at 2 f0 the worst, because the fixed capacitance on o and z holds f0 under its nominal 7.2 MHz. This own row stands unmet. The notch at out is 33.0 to 53.8 dB deep at codes 0, 4 and 7.
 
 .. image:: tune_tt.png
 
@@ -103,18 +103,18 @@ Before it settles, out leaves the range of the tone. In low-pass each joining un
 ====== ================= ========================= ========================
 Corner Back within 1%    Below the trough, 0 to 7  Off the settled waveform
 ====== ================= ========================= ========================
-tt     0.266 us          55.3 mV                   157 mV
-slow   0.296 us          35.9 mV                   135 mV
-fast   0.246 us          78.1 mV                   183 mV
-hot    0.228 us          45.1 mV                   148 mV
+tt     0.266 us          55.2 mV                   157 mV
+slow   0.298 us          37.0 mV                   136 mV
+fast   0.248 us          82.8 mV                   188 mV
+hot    0.230 us          44.4 mV                   147 mV
 ====== ================= ========================= ========================
 
-The figures in the table are provisional. They come from `signoff sim signoff/dvcc_filter.toml tune_change --corner NAME` at each locked corner, on the schematics of the leaves with the extracted core, and will be rerun on the drawn leaves. Choose the code before the sampler behind the filter is in use, as you would the mode, and if you change it under a signal, allow for the excursion within the input range of the sampler.
+The figures come from the tune_change testbench in `signoff run signoff/dvcc_filter.toml` on the circuit of commit c46de3a, with the core, the input switches and the passives extracted from their drawn layouts. Choose the code before the sampler behind the filter is in use, as you would the mode, and if you change it under a signal, allow for the excursion within the input range of the sampler.
 
 Banks
 ~~~~~
 
-Each unit reaches o or z through a transmission gate on its top plate, so every tuning gate sits in series with a capacitor and none meets a resistor. At the worst code of each corner, the gates and their wiring put 2.7 to 3.5% of C1 on o and 2.5 to 3.2% of C2 on z beyond the drawn capacitors. The on-resistance of the largest bit's gate sets a zero at 276 MHz or more at slow, with its node anywhere from 0.1 V below to 0.1 V above vcm, in the stop band.
+Each unit reaches o or z through a transmission gate on its top plate, so every tuning gate sits in series with a capacitor and none meets a resistor. At the worst code of each corner, the gates and the drawn wiring put 4.4 to 5.3% of C1 on o and 4.0 to 4.9% of C2 on z beyond the drawn capacitors (bank testbench, extracted passives, slow to fast). The share on o misses the project's own 5% row at fast and hot (5.34% at code 6), because every closed unit brings the channel of its gate and the wiring of its plate, about 9 fF a unit of 160 to 178 fF; the row stands in signoff/pending. The on-resistance of the largest bit's gate sets a zero at 231 MHz or more at slow, with its node anywhere from 0.1 V below to 0.1 V above vcm, in the stop band.
 
 Operating conditions
 --------------------
@@ -153,15 +153,15 @@ Besides the mismatch offset of the offset row (sigma 2.42 mV at slow, in the tab
 Corner out - vcm,     out - vin,     vcm - vdd/3   Tracking error Tracking error
        vin at vcm     vin at vdd/3                 at 100 mV      at 150 mV
 ====== ============== ============== ============= ============== ==============
-tt     -0.67 mV       -0.65 mV       1.70 mV       0.99 mV        1.77 mV
-slow   0.33 mV        0.36 mV        2.51 mV       1.19 mV        2.10 mV
-fast   -3.94 mV       -3.77 mV       2.05 mV       0.84 mV        1.28 mV
-hot    -2.65 mV       -2.52 mV       3.22 mV       3.36 mV        8.73 mV
+tt     -0.67 mV       -0.65 mV       1.70 mV       0.98 mV        1.74 mV
+slow   0.33 mV        0.36 mV        2.51 mV       1.18 mV        2.07 mV
+fast   -3.93 mV       -3.76 mV       2.05 mV       0.80 mV        1.24 mV
+hot    -2.64 mV       -2.52 mV       3.22 mV       3.31 mV        8.61 mV
 ====== ============== ============== ============= ============== ==============
 
-Most of the tracking error is the DC gain of the low-pass, about 1% under unity. At hot the error grows below vcm. It reads 1.2 mV at vcm + 100 mV and 1.8 mV at vcm + 150 mV, but 3.4 mV at vcm - 100 mV and 8.7 mV at vcm - 150 mV, where the gain over the step (-0.52 dB) falls outside the limit of the gain row. The low-pass gain therefore holds from vcm - 100 mV to vcm + 150 mV at every locked corner, which covers the 200 mVpp of the operating conditions, and from vcm - 150 mV at every corner but hot.
+Most of the tracking error is the DC gain of the low-pass, about 1% under unity. At hot the error grows below vcm. It reads 1.2 mV at vcm + 100 mV and 1.7 mV at vcm + 150 mV, but 3.3 mV at vcm - 100 mV and 8.6 mV at vcm - 150 mV, where the gain over the step (-0.51 dB) falls outside the limit of the gain row. The low-pass gain therefore holds from vcm - 100 mV to vcm + 150 mV at every locked corner, which covers the 200 mVpp of the operating conditions, and from vcm - 150 mV at every corner but hot.
 
-These figures are provisional. They come from `signoff sim signoff/dvcc_filter.toml dc --corner NAME` at each locked corner, on the schematics of the leaves with the extracted core, and will be rerun on the drawn leaves. The systematic offset of out comes from the output buffer and that of vcm from the vcm follower (design notes, section "DC offset and common mode").
+The figures come from `signoff sim signoff/dvcc_filter.toml dc --corner tt,slow,fast,hot` on the circuit of commit c46de3a, with the core, the input switches and the passives extracted from their drawn layouts and vcm_ref and out_buf from their schematics. No row judges them, and CI does not run the dc testbench. The systematic offset of out comes from the output buffer and that of vcm from the vcm follower (design notes, section "DC offset and common mode").
 
 Typical curves
 --------------
@@ -300,10 +300,13 @@ core      layout/core.py        6072 um2   input pairs common-centroid with dumm
                                            mirror interdigitated, PMOS sources a common-centroid quad
 in_switch layout/in_switch.py   924 um2    pass devices above the drivers that close them, the interlock
                                            stages between the drivers of the two gates
-passives  layout/passives.py    PASSIVES_A R1 and R2 side by side between dummies in one orientation, 45
-                                           unit capacitors common-centroid in a 9 x 9 array with a ring
-                                           of dummies, bank switches along the array's edge
+passives  layout/passives.py    31119 um2  R1 and R2 side by side between dummies in one orientation, 45
+                                           unit capacitors common-centroid in the 7 x 7 core of a 9 x 9
+                                           array with a ring of dummies, the bank switches' pass devices
+                                           in a row above the array over the channels of their plates
 ========= ===================== ========== ==============================================================
+
+Each area is the bounding box that `signoff run` reports for the leaf's own configuration (signoff/core.toml, signoff/in_switch.toml, signoff/passives.toml) on commit c46de3a.
 
 .. image:: passives_layout.png
 

@@ -150,7 +150,7 @@ The figures in this section come from `signoff sim` runs at tt of the testbench 
 
 **The first code change came before the tap settled.** tune_change made its first change at 10 us. With wcs passives the tap settles until about 12 us, so the figure after that change held the tail of the start-up, and read 2.9 us at ff_wcs_hot in the crossing run of commit b39718a. The changes now come at 14, 22 and 30 us, and the figure reads 0.33 us there in the crossing run of commit 8b217b6.
 
-**A joining unit pulls out beyond the tone.** An open unit is shorted to its bottom plate, which sits at vss in low-pass, so a unit that a new code connects takes the charge for the whole level of o or z from that node. In tune_change only the change from 0 to 7 connects units, 7 on o and 14 on z, which nearly doubles both capacitors. Within 1 us of it out falls 35.9 mV (slow), 55.3 mV (tt), 45.1 mV (hot) and 78.1 mV (fast) below the trough of its settled tone, and 135 to 183 mV off the settled waveform. The changes from 4 to 0 and from 7 to 4 only open units and stay within the tone. The post-script of the testbench prints both figures for each change, excursion_mv and deviation_mv for the worst, against the same settled period as the settling time. The figures come from `signoff sim signoff/dvcc_filter.toml tune_change --corner NAME` at the four locked corners, schematic with the extracted core.
+**A joining unit pulls out beyond the tone.** An open unit is shorted to its bottom plate, which sits at vss in low-pass, so a unit that a new code connects takes the charge for the whole level of o or z from that node. In tune_change only the change from 0 to 7 connects units, 7 on o and 14 on z, which nearly doubles both capacitors. Within 1 us of it out falls 37.0 mV (slow), 55.2 mV (tt), 44.4 mV (hot) and 82.8 mV (fast) below the trough of its settled tone, and 136 to 188 mV off the settled waveform. The changes from 4 to 0 and from 7 to 4 only open units and stay within the tone. The post-script of the testbench prints both figures for each change, excursion_mv and deviation_mv for the worst, against the same settled period as the settling time. The figures come from the tune_change testbench in `signoff run signoff/dvcc_filter.toml` on commit c46de3a, with the core, the input switches and the passives extracted from their drawn layouts. On the schematic leaves before, the same change read 35.9, 55.3, 45.1 and 78.1 mV below the trough: the larger change at fast was not traced, though the drawn bank plates now carry 13 to 45 fF of wiring each, which joins o and z with their units.
 
 **Parking the open units at vcm.** A joining unit takes C_u (v(o) - v(park)), where park is the node that holds its top plate while it is open. With the source of the short on vcm in place of the bottom plate, only the signal and the offsets of o and z against vcm would be left, about a quarter of today's charge at the peak of a 200 mVpp tone, and the charge would always pull the node towards vcm, into the tone. A trial on a copy of the leaves, with a vcm line to the short of each of the six bank switches and not kept, read no excursion beyond the tone at tt and fast, 16 and 18 mV off the settled waveform in place of 157 and 183 mV, and settling within 0.21 and 0.20 us (tune_change, schematic with the extracted core).
 
@@ -165,6 +165,56 @@ The cost falls on vcm and on inputs b and c, because an open unit is then a capa
 
 lp_f0 (4.00 to 6.00 MHz against 4.00 to 6.04 MHz), the noise (128 uV), the supply current (680 uA), pm_dvcc (55.2 deg) and every other binding row keep their margin. lp_stop, already unmet, reads -23.1 dB at hot, 110 C (-23.0 dB before).
 
+Drawn passives and input switches
+---------------------------------
+
+The passives with their bank switches and the input switch are drawn as leaves (layout/passives.py, layout/in_switch.py), and every testbench of the filter simulates their extraction by Magic, capacitance only. The extracted figures below come from the netlists that `signoff run signoff/passives.toml` and `signoff run signoff/in_switch.toml` wrote on commit c46de3a, summed per net from the netlist's capacitors outside CI. The loads by code come from the bank testbench at tt with the load on o and z printed by code, on a copy of the testbench outside CI, for the schematic passives of commit edbb7b1 and the drawn passives of commit c46de3a.
+
+**Extracted capacitance against the estimates it replaces.** The schematic passives carried typed loads to vss on the bottom plates and the bank plates, and none on o, x, z or na. The input switch carried none.
+
+============== =============== ================================================================
+Net            Typed estimate  Extracted (coupling to the largest neighbours)
+============== =============== ================================================================
+o              none            39.8 fF: vss 17.9, nb 7.0, the C1 bank plates 10.0, vdd 1.6
+z              none            67.0 fF: vss 26.1, nc 13.4, the C2 bank plates 22.8, vdd 1.9
+x              none            1.1 fF (the ends of R1 and R2)
+na             none            1.0 fF in the passives, 15.5 fF in its input switch
+nb             267 fF to vss   228.5 fF: nc 124.2, vss 87.9, o 7.0; 15.5 fF in its input switch
+nc             534 fF to vss   400.9 fF: vss 244.9, nb 124.2, z 13.4; 15.5 fF in its input switch
+t10, t11, t12  1, 2, 4 fF      13.5, 16.9, 23.6 fF
+t20, t21, t22  2, 4, 8 fF      26.2, 33.5, 44.7 fF
+============== =============== ================================================================
+
+What moved: o and z had no estimate inside the leaf (the 20 fF of wire_o and wire_z in cells/filter.spice stand for the wiring between the blocks and stay), and now carry the channel wires, the bus tracks and the spines that join the array to the pass bands and to their pins. The bank plates carry 3 to 13 times their estimate, because each runs from its island up a channel, along a bus track and into its pass band. The bottom plates came out below their estimates, but nb and nc now couple to each other by 124 fF, since their Metal4 wires run side by side in every row gap. Both sit at vss in low-pass and both carry vin in high-pass and notch. In band-pass nc carries vin and nb sits at vss, so the coupling loads the source of vin behind switch c, a pole far above 1 GHz with the 100 Ohm source. Each input switch adds 15.5 fF to its node, mostly its pass strips against the sig and ref strips, which also raised the overlap figure (section "Layout").
+
+The extraction puts 0.020 fF per um of MIM edge between each top plate and its own bottom plate (7.0 fF between o and nb for 347 um of edge, 13.4 fF between z and nc for 694 um), beside the sidewall term of 0.04 fF per um in the kit's cap_cmim model. If the two count the same field, the load rows read about 0.3% of C1 high. That was not settled, and the rows are judged on the extraction as it stands.
+
+**Load on o and z by code.** The load beyond the drawn C1 and C2 at codes 0, 4 and 7, at tt:
+
+====== =============================== ===============================
+Code   On o: schematic / drawn         On z: schematic / drawn
+====== =============================== ===============================
+0      23.9 / 62.5 fF                  41.1 / 107.1 fF
+4      55.7 / 97.8 fF                  102.8 / 171.2 fF
+7      81.6 / 124.5 fF                 151.2 / 224.7 fF
+====== =============================== ===============================
+
+The part that grows with the code stayed: each closed unit adds 8.9 fF on o and 8.4 fF on z on the drawn passives, against 8.2 and 7.9 fF with the schematic's 4.5 um gates and typed plate loads. The fixed part grew by 39 fF on o and 66 fF on z, the wiring of the two nodes in the table above.
+
+**Load on o over its row.** At code 6 the load reads 5.34% of C1 at fast and 5.32% at hot, against the own row's 5% (bank testbench in `signoff run signoff/dvcc_filter.toml`, commit c46de3a). The first drawing read 6.33% at fast. Three attempts are recorded under doc/attempts: the top plates of a column strapped on TopMetal1 with one exit a group (6.21%), a wider strip pitch in the pass bands (6.10%), and the pass bands placed over the channels with 4 um gates a unit (5.34%). z met its row on the third (4.86%). Meeting 5% at code 6 and fast needs about 8 fF, a fifth of o's wiring, off o. The row stands in signoff/pending with its best figure.
+
+**Code 0 on the drawn passives.** tune_modes reads 2.20 dB at code 0 and 0.998 dB at code 7 at tt on the drawn passives (1.95 and 0.92 dB on the schematic passives), as the fixed capacitance on o and z grew. The row stays in signoff/pending with the drawn figure. No new attempt was made on it.
+
+**Margins against the second release.** The figures of `signoff run signoff/dvcc_filter.toml` on commit c46de3a, with the three leaves extracted, are compared here with the second release's CI figures in its README (run of commit 0a07e6f, every leaf but the core from its schematic).
+
+- modes reads 0.980 dB (0.933 dB before), 0.02 dB under its limit, and stays the row of least margin. Its worst tones are band-pass at f0/4 (0.980 dB) and low-pass at 2 f0 (0.975 dB). The band-pass tone reads R times the drawn C2, and the drawn wiring on z, 68 fF more at code 4, is not driven from input c. The resistors went from 37 to 36.5 um to hold f0 (4.89 MHz at tt, 0 C, against 4.90 MHz before).
+- lp_f0 reads 3.99 MHz at slow, 110 C (4.00 MHz) and 5.97 MHz at fast, 0 C (6.00 MHz), 14% from its lower limit as before.
+- tune_q_low reads 0.668 (0.669), idd 680 uA (680 uA) and z_error 157 nA (157 nA), with the same margins. thd reads -45.5 dB at hot (-45.4 dB).
+- switch_ron reads 0.945% at slow (0.93%) on the drawn input switch, and vcm_impedance 4.05% at hot (3.99%). The latter was not traced.
+- overlap reads 3.98 fC at fast (1.70 fC on the schematic switch), explained in section "Layout".
+- bank_z_load reads 4.86% (3.2%) and bank_zero 231 MHz at slow (276 MHz), from the drawn wiring and the narrower gates.
+- mc_offset reads 2.07 mV (2.42 mV), within the standard error of a sigma from 100 samples.
+
 Supply rejection
 ----------------
 
@@ -173,13 +223,13 @@ The PSRR stretch row reads 22.8 dB at hot against 30 dB in the CI run named in t
 DC offset and common mode
 -------------------------
 
-The figures in this section come from `signoff sim signoff/dvcc_filter.toml dc --corner NAME` at the four locked corners, schematic with the extracted core, low-pass at code 4 with vin at exactly vdd/3 unless they say otherwise. The operating points of the devices come from the same deck with the schematic core (--schematic), outside CI. They are provisional until the leaves are drawn.
+The figures at out and vcm and the tracking errors in this section come from `signoff sim signoff/dvcc_filter.toml dc --corner tt,slow,fast,hot` on commit c46de3a, with the core, the input switches and the passives extracted from their drawn layouts, low-pass at code 4 with vin at exactly vdd/3 unless they say otherwise. They differ from the runs on the schematic leaves before by 0.05 mV or less. The operating points of the devices and the leakage of the bank gates come from the same deck on the schematics of every block (--schematic), outside CI, before the leaves were drawn, when the bank's pass NMOS were 4.5 um a unit; they were not run again on the drawn leaves.
 
-**out below vin, from the output buffer.** out reads -0.65 mV (tt), +0.36 mV (slow), -3.77 mV (fast) and -2.52 mV (hot) against vin, and -0.56, +0.43, -3.48 and -2.26 mV of it lies between o and out. The second stage of the buffer holds n1 at the gate voltage of the 24 by 0.25 um output NMOS at its quiescent current (124 uA at slow to 316 uA at fast), while the mirror diode d1 of the first stage sits at that of a 3 by 1.5 um device at half the tail. n1 lies 22 mV (tt), -18 mV (slow), 112 mV (fast) and 77 mV (hot) below d1, so the output device of the mirror and the inp device of the pair work at other drain voltages than their partners. Their output conductances (3.4 to 8.2 uS and 2.3 to 4.3 uS) turn the step into 0.10 to 1.4 uA of imbalance, which the gm of the pair (0.24 to 0.38 mS) cancels with 0.43 to 3.7 mV at its inputs, within 6% of the offsets read. Most of the rest is leakage on o at 110 C. The pass NMOS of the open bits (13.5 um at code 4, gates at 0 V) conduct 15 nA at hot and 34 nA at fast from o to their shorted plates, which holds o 0.13 and 0.30 mV below x through R1. x sits within 0.14 mV of vin at every corner, which bounds what the Z error current puts into R2.
+**out below vin, from the output buffer.** out reads -0.65 mV (tt), +0.36 mV (slow), -3.76 mV (fast) and -2.52 mV (hot) against vin, and -0.56, +0.43, -3.48 and -2.26 mV of it lies between o and out. The second stage of the buffer holds n1 at the gate voltage of the 24 by 0.25 um output NMOS at its quiescent current (124 uA at slow to 316 uA at fast), while the mirror diode d1 of the first stage sits at that of a 3 by 1.5 um device at half the tail. n1 lies 22 mV (tt), -18 mV (slow), 112 mV (fast) and 77 mV (hot) below d1, so the output device of the mirror and the inp device of the pair work at other drain voltages than their partners. Their output conductances (3.4 to 8.2 uS and 2.3 to 4.3 uS) turn the step into 0.10 to 1.4 uA of imbalance, which the gm of the pair (0.24 to 0.38 mS) cancels with 0.43 to 3.7 mV at its inputs, within 6% of the offsets read. Most of the rest is leakage on o at 110 C. The pass NMOS of the open bits (13.5 um at code 4, gates at 0 V) conduct 15 nA at hot and 34 nA at fast from o to their shorted plates, which holds o 0.13 and 0.30 mV below x through R1. x sits within 0.14 mV of vin at every corner, which bounds what the Z error current puts into R2.
 
 **vcm above vdd/3, from the vcm follower.** vcm reads 1.70 mV (tt), 2.51 mV (slow), 2.05 mV (fast) and 3.22 mV (hot) above vdd/3. The ladder node is within 0.03 mV of vdd/3, and the gate leakage of the tap device of the follower and of the vref device of the x pair (0.47 and 0.05 nA at fast) raises the tap by 0.01 to 0.18 mV (fast) through the 0.4 MOhm filter. The rest, 1.66 to 3.19 mV, is the systematic offset of the 1:4 follower. Its mirror diode XM3 sits 78 mV (tt), 122 mV (slow), 75 mV (fast) and 128 mV (hot) above vcm, which is the drain of the mirror output XM4, and the fb device XM2 has that much more drain voltage than the tap device XM1. With 47 to 78 uS on XM4 and 16 to 43 uS on XM2, the pair unbalances by 6.6 to 13 uA against the gm of the fb device (3.0 to 4.8 mS), which gives 1.7 to 3.5 mV, within 10% of the offsets read.
 
-**Tracking below vcm when hot.** Over 100 mV either side of vcm the tracking error is mostly the low-pass DC gain, about 1% under unity, and reads 0.84 to 1.19 mV at tt, slow and fast. At hot it reads 1.2 and 1.8 mV at vcm + 100 and + 150 mV, but 3.4 and 8.7 mV at vcm - 100 and - 150 mV. At vcm - 150 mV, x sits at 0.22 V, the X cascode keeps 27 mV against a saturation voltage of 0.17 V, and the sink below it falls into triode too (nx at 0.20 V against 0.24 V, schematic core). The X stage then carries 1.1 uA less than its Z copy, and that current flows in R2 (8.8 kOhm at hot) as about 9 mV. This is the headroom of "Cascode squeezed hot at the low supply", run out 50 mV beyond the 200 mVpp swing of the THD row.
+**Tracking below vcm when hot.** Over 100 mV either side of vcm the tracking error is mostly the low-pass DC gain, about 1% under unity, and reads 0.80 to 1.18 mV at tt, slow and fast. At hot it reads 1.2 and 1.7 mV at vcm + 100 and + 150 mV, but 3.3 and 8.6 mV at vcm - 100 and - 150 mV. At vcm - 150 mV, x sits at 0.22 V, the X cascode keeps 27 mV against a saturation voltage of 0.17 V, and the sink below it falls into triode too (nx at 0.20 V against 0.24 V, schematic core). The X stage then carries 1.1 uA less than its Z copy, and that current flows in R2 (8.8 kOhm at hot) as about 9 mV. This is the headroom of "Cascode squeezed hot at the low supply", run out 50 mV beyond the 200 mVpp swing of the THD row.
 
 Model and logic
 ---------------

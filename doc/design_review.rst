@@ -216,19 +216,24 @@ These cases were met while the model, the logic testbench and the flow were buil
 Planted faults
 --------------
 
-Each fault is a patch that signoff applies to a copy of the project. All nine are caught in CI.
+Each fault is a patch that signoff applies to a copy of the project. Six change a schematic and the drawing script of its leaf alike, so LVS still matches and a row of the filter or of the leaf must catch the change. One changes a drawing script alone, which LVS must catch, and three change the mode logic or the model. All ten are caught in CI (the last CI run named in the README).
 
 =========================== ============================================================ ==========================
 Fault                       Slip                                                         Caught by
 =========================== ============================================================ ==========================
-swapped_capacitors          the base capacitors C1b and C2b swapped in the passives      lp_q
-narrow_input_switch         the pass NMOS of every input switch is one 2 um finger       model_f0
+swapped_capacitors          the base capacitors C1b and C2b swapped in the passives'     lp_q
+                            schematic and drawing alike
+narrow_input_switch         the pass NMOS of every input switch is one 2 um finger,      model_f0
+                            in the schematic and the drawn switch alike
 narrow_z_cascode            the Z cascode left at 12 um, drawn and in the schematic,     z_conductance at hot
                             when the X cascode was widened to 24 um
 switch_no_interlock         the reference gate's interlock taken from the input          overlap
-                            driver's first stage in place of its last
+                            driver's first stage in place of its last, in the
+                            schematic and the drawn switch alike
 bank_bit_wrong_line         the 4-unit bit of the C2 bank on tune_on2 in place of        tune_step_max
-                            tune_on1
+                            tune_on1, in the schematic and the drawing alike
+c2_unit_on_c1               one unit of C2 moved to the C1 side in the passives'         passives_ratio (passives
+                            schematic and drawing alike                                  configuration)
 layout_swapped_x_pair       gates of MB1 and MB2 swapped in layout/core.py               lvs (core configuration)
 mode_ctrl_single_cycle      mode_last loaded from the first synchroniser stage           logic_bench
 mode_ctrl_tune_edges        tune bit 2 applied one clk cycle after bits 1 and 0          logic_bench
