@@ -27,9 +27,9 @@ ff_low_hot, tt_low_hot and ff_bcs_low_hot surround the locked hot corner (fs tra
 Running
 -------
 
-You start every case with ``make crossings``. It rebuilds the core's GDS (``make layout``), because signoff extracts the core from it, and the mode logic (``make rtl``), which the whole-circuit testbenches run. It then runs ``python3 crossings/run_crossings.py --workers 2``. The script reads the testbenches from crossings/crossings.toml and the files it includes, and it runs every one that has corners (all but logic and flow, which set no_corners) at every crossing corner. A testbench added to signoff/dvcc_filter.toml is therefore run without a change to the script. mode_ac and startup_ramp run at slow and fast only.
+You start every case with ``make crossings``. It rebuilds the GDS of the three drawn leaves (``make layout``), because signoff extracts the core, the input switch and the passives from them, and the mode logic (``make rtl``), which the whole-circuit testbenches run. It then runs ``python3 crossings/run_crossings.py --workers 2``. The script reads the testbenches from crossings/crossings.toml and the files it includes, and it runs every one that has corners (all but logic and flow, which set no_corners) at every crossing corner. A testbench added to signoff/dvcc_filter.toml is therefore run without a change to the script. mode_ac and startup_ramp run at slow and fast only.
 
-The 158 cases (19 testbenches at 8 corners, 2 mode_ac runs and 4 startup_ramp runs) take about 93 minutes of CPU time, 48 minutes with two workers. The modes testbench (codes 4, 0 and 7) takes about 6 minutes a case, tune_change about 2.5 minutes and func about a minute. Each worker runs one ``signoff sim`` with ``-j 1``, so the run keeps to two cores. You set another count with ``make crossings CROSSING_WORKERS=4``. The cases finish out of order when more than one worker runs, but the summary always lists them in the order of the case list.
+The 174 cases (21 testbenches at 8 corners, 2 mode_ac runs and 4 startup_ramp runs) take about 130 minutes of CPU time, 23 minutes with seven workers on eight cores. The modes testbench (codes 4, 0 and 7) takes about 9 minutes a case, tune_change about 3.5 minutes and func about a minute. Each worker runs one ``signoff sim`` with ``-j 1``, so the default of two workers keeps to two cores. You set another count with ``make crossings CROSSING_WORKERS=4``. The cases finish out of order when more than one worker runs, but the summary always lists them in the order of the case list.
 
 Each case is one ``signoff sim`` call with ``--samples 0``, and its temperature and supply are pinned to the corner's with ``--at``, because lp_f0 and lp_q would otherwise add runs at 0 and 110 C, and lowvdd_f0 and lowvdd_func a run at 1.0 V. Rows over mismatch samples (mc_f0, mc_gain, mc_offset and z_error) are left out, so offset prints its nominal offset with no row, and the Z error current of dvcc is a single nominal run. For example, you repeat one case by hand with::
 
@@ -63,7 +63,10 @@ vcmz         vcm_ref            impedance that input a sees through its switch t
 tune         filter, low-pass   f0 and Q at every tuning code, steps between codes, reach of the best code
 tune_change  whole IP and logic settling of out under a tone after each of the codes 4, 0, 7 and 4
 notch        filter, notch      notch depth at out at codes 0, 4 and 7
+overlap      in_switch          charge from vin to vss through both gates when the enables swap
 bank         passives           load on o and z beyond the drawn capacitors, zero of the largest bank bit
+dc           filter, low-pass   systematic offsets of out and vcm, tracking error 100 and 150 mV from vcm
+passives     passives           C2/(2 C1) at codes 0, 4 and 7 and R1/R2 from AC currents between plates
 model        model and blocks   f0 and gain at f0 of the real-number model against the transistors, f0 at
                                 codes 0 and 7
 mode_ac      filter, 3 modes    band-pass peak, high-pass gain and 3 dB edge, notch depth
@@ -71,7 +74,7 @@ startup_ramp core (bias)        settling after the end of a 50 ns or 1 ms ramp, 
                                 over
 ============ ================== ========================================================================
 
-The first 19 testbenches run at the eight crossing corners. mode_ac and startup_ramp run at slow and fast. The specification sets noise, idd and modes at tt only, and tune_modes and notch_depth extend modes at tt, so the noise, supply, modes and notch testbenches are judged against those limits at each crossing for information. A miss of these rows at a crossing is not a miss of the specification.
+The first 21 testbenches run at the eight crossing corners. mode_ac and startup_ramp run at slow and fast. The specification sets noise, idd and modes at tt only, and tune_modes and notch_depth extend modes at tt, so the noise, supply, modes and notch testbenches are judged against those limits at each crossing for information. A miss of these rows at a crossing is not a miss of the specification.
 
 mode_ac sets the mode pins of the low-pass fixture to band-pass (a at vcm, b at vss, c at vin), then high-pass (b and c at vin) and then notch (a, b and c at vin), with an AC sweep from 100 kHz to 100 MHz at 1000 points a decade in each. Every figure is read from v(out)/v(vin) at the vin pin. The band-pass peak is the highest point of the sweep. The high-pass gain is read at 4 times the band-pass peak frequency, and its 3 dB edge is the first frequency where the high-pass rises through 3 dB below that gain. The notch depth is the 100 kHz gain less the lowest point of the sweep. For an ideal Butterworth biquad the band-pass peaks at 0 dB at f0, the high-pass is -0.02 dB at 4 f0 and 3 dB down at f0, and the notch lies at f0. The specification sets no limit on these figures, so no row judges them.
 
@@ -80,10 +83,10 @@ startup_ramp uses the low-pass fixture with ramp_time set through ``--at``. The 
 Results
 -------
 
-Every row that the specification sets at every corner is met at every crossing, and so are the project's own rows except lp_stop and tune_modes. THD is -49.6 dB or lower at the three low-supply hot crossings, and the Z output conductance is 2.54 uS at ff_bcs_low_hot, its worst crossing, against its 3 uS budget. The tuning rows hold at every crossing. The largest step between codes reads 11.26% at ff_wcs_hot against 13%, Q stays between 0.667 and 0.739 at every code, and the settling after a code change reads 0.33 us at ff_wcs_hot against 5 us. The notch is 24.0 dB deep or more at every crossing, against the 20 dB that its row sets at tt.
+The run of commit 5a0b4d7 simulates the core, the input switches and the passives from their drawn layouts. Every row that the specification sets at every corner is met at every crossing, and so are the project's own rows except lp_stop, tune_modes and bank_o_load. THD is -49.7 dB or lower at the three low-supply hot crossings, and the Z output conductance is 2.55 uS at ff_bcs_low_hot, its worst crossing, against its 3 uS budget. The tuning rows hold at every crossing. The largest step between codes reads 11.34% at ff_wcs_hot against 13%, Q stays between 0.666 and 0.737 at every code, and the settling after a code change reads 0.33 us at ff_wcs_hot against 5 us. The notch is 24.0 dB deep or more at every crossing, against the 20 dB that its row sets at tt. On the drawn leaves, the reset overlap reads 3.97 fC or less, C2/(2 C1) and R1/R2 hold within 0.09%, and the zero of the largest bank bit stays at 279 MHz or more.
 
-lp_stop misses at every crossing, as it does at the locked corners (signoff/pending), and the PSRR stretch row misses at every crossing. tune_modes misses at every crossing, as it does at tt at code 0. idd and modes miss at some crossings, where the specification does not set them. The supply current grows with the supply and the temperature, and the modes testbench compares each tone with the ideal response at the code's nominal f0, while f0 moves with the passives and the temperature.
+lp_stop misses at every crossing, as it does at the locked corners (signoff/pending), and the PSRR stretch row misses at every crossing. tune_modes misses at every crossing, as it does at tt at code 0. bank_o_load misses at ss_bcs_cold (5.32%) and ff_bcs_low_hot (5.32%), the crossings with bcs passives, as it does at fast and hot. idd and modes miss at some crossings, where the specification does not set them. The supply current grows with the supply and the temperature, and the modes testbench compares each tone with the ideal response at the code's nominal f0, while f0 moves with the passives and the temperature. modes is met at fs_typ (0.98 dB) and sf_typ (0.98 dB).
 
-The run was made on commit 8b217b6. The commits after it outside doc change the descriptions of three own rows, name the attempts of tune_modes in its row, update signoff/pending, tidy the plotting script, let the tune_change deck write its own change times for the settling measure, and name the base unit counts in the passives for the bank testbench. No simulated element changed.
+The commits after the run outside doc change only README.md, so no simulated element changed.
 
 .. include:: crossings_results.rst

@@ -1,8 +1,8 @@
 .. Written by ``make crossings-table`` (crossings/crossings_table.py) from build/crossings/summary.json. Edit the generator, not this file.
 
-The run below was made with ``make crossings`` on commit 8b217b6, with 2 workers, in 48 min (93 min of CPU time). All 158 cases ran.
+The run below was made with ``make crossings`` on commit 5a0b4d7, with 7 workers, in 23 min (130 min of CPU time). All 174 cases ran.
 
-signoff simulated bank_switch, in_switch, out_buf, passives and vcm_ref from their schematics wherever a testbench holds them, and every other block from its extracted layout.
+signoff simulated out_buf and vcm_ref from their schematics wherever a testbench holds them, and every other block from its extracted layout. Its other netlist notes were: Configured netlists.
 
 The worst case of a row is the one nearest its limit, or furthest past it. A row marked tt only is bound by the specification at tt alone, so its miss at a crossing is for information. A missed value is marked missed.
 
@@ -24,31 +24,31 @@ Rows
    * - lp_f0
      - locked
      - at least 3.5, at most 6.5 MHz
-     - 4.001 MHz
+     - 3.993 MHz
      - ac at ss_wcs_hot
      - none of 8
    * - lp_q
      - locked
      - at least 0.6, at most 0.85
-     - 0.6721
+     - 0.6705
      - ac at ff_wcs_hot
      - none of 8
    * - lp_gain
      - locked
      - at least -0.5, at most 0.3 dB
-     - -0.1243 dB
-     - ac at ss_wcs_hot
+     - -0.07694 dB
+     - ac at ff_wcs_hot
      - none of 8
    * - thd
      - locked
      - at most -40 dB
-     - -49.57 dB
+     - -49.73 dB
      - thd at tt_low_hot
      - none of 8
    * - noise
      - locked, tt only
      - at most 300 uV
-     - 145.3 uV
+     - 144 uV
      - noise at tt_low_hot
      - none of 8
    * - idd
@@ -60,25 +60,25 @@ Rows
    * - switch_ron
      - locked
      - at most 2 %
-     - 1.138 %
+     - 1.154 %
      - switch at ss_bcs_cold
      - none of 8
    * - func
      - locked
      - at least -0.5, at most 0.3 dB
-     - -0.1532 dB
+     - -0.1514 dB
      - func at ss_wcs_hot
      - none of 8
    * - modes
      - locked, tt only
      - at most 1 dB
-     - 5.78 dB
+     - 5.891 dB
      - modes at ss_wcs_hot
      - 6 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot
    * - pm_dvcc
      - locked
      - at least 45 deg
-     - 55.05 deg
+     - 55.59 deg
      - stab at sf_typ
      - none of 8
    * - pm_buf
@@ -90,7 +90,7 @@ Rows
    * - pm_vcm
      - locked
      - at least 45 deg
-     - 63.77 deg
+     - 63.6 deg
      - stab at ff_wcs_hot
      - none of 8
    * - startup
@@ -108,19 +108,19 @@ Rows
    * - model_f0
      - locked
      - at most 3 %
-     - 0.2308 %
-     - model at ss_bcs_cold
+     - 0.2317 %
+     - model at ff_bcs_low_hot
      - none of 8
    * - psrr
      - stretch
      - at least 30 dB
-     - 23.11 dB
+     - 23.1 dB
      - psrr at ff_bcs_low_hot
      - 8 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot, fs_typ, sf_typ
    * - lp_stop
      - project
      - at most -30 dB
-     - -23.65 dB
+     - -23.67 dB
      - ac at ss_bcs_cold
      - 8 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot, fs_typ, sf_typ
    * - z_transfer
@@ -132,73 +132,73 @@ Rows
    * - z_conductance
      - project
      - at most 3 uS
-     - 2.541 uS
+     - 2.545 uS
      - dvcc at ff_bcs_low_hot
      - none of 8
    * - vcm_impedance
      - project
      - at most 5 %
-     - 4.375 %
+     - 4.435 %
      - vcmz at ss_bcs_cold
      - none of 8
    * - overlap
      - project
      - at most 10 fC
-     - 1.631 fC
+     - 3.969 fC
      - overlap at ff_wcs_hot
      - none of 8
    * - model_gain
      - project
      - at most 0.5 dB
-     - 0.0583 dB
+     - 0.057 dB
      - model at ff_bcs_low_hot
      - none of 8
    * - model_f0_code0
      - project
      - at most 3 %
-     - 0.2576 %
+     - 0.2364 %
      - model at ss_bcs_cold
      - none of 8
    * - model_f0_code7
      - project
      - at most 3 %
-     - 0.2438 %
+     - 0.2403 %
      - model at ss_bcs_cold
      - none of 8
    * - tune_step_max
      - project
      - at most 13 %
-     - 11.26 %
+     - 11.34 %
      - tune at ff_wcs_hot
      - none of 8
    * - tune_step_min
      - project
      - at least 3 %
-     - 6.557 %
+     - 6.51 %
      - tune at ss_bcs_cold
      - none of 8
    * - tune_reach
      - project
      - at most 6.5 %
-     - 1.715 %
-     - tune at fs_typ
+     - 2.277 %
+     - tune at ss_wcs_hot
      - none of 8
    * - tune_q_low
      - project
      - at least 0.6
-     - 0.6674
+     - 0.6661
      - tune at ff_wcs_hot
      - none of 8
    * - tune_q_high
      - project
      - at most 0.85
-     - 0.739
+     - 0.7368
      - tune at ss_bcs_cold
      - none of 8
    * - tune_modes
      - project, tt only
      - at most 1 dB
-     - 8.335 dB
+     - 8.662 dB
      - modes at ss_wcs_hot
      - 8 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot, fs_typ, sf_typ
    * - tune_change
@@ -216,25 +216,31 @@ Rows
    * - bank_o_load
      - project
      - at most 5 %
-     - 3.384 %
+     - 5.321 %
      - bank at ff_bcs_low_hot
-     - none of 8
+     - 2 of 8: ss_bcs_cold, ff_bcs_low_hot
    * - bank_z_load
      - project
      - at most 5 %
-     - 3.137 %
+     - 4.845 %
      - bank at ff_bcs_low_hot
+     - none of 8
+   * - passives_ratio
+     - project
+     - at most 1 %
+     - 0.08914 %
+     - passives at ss_bcs_cold
      - none of 8
    * - bank_zero
      - project
      - at least 200 MHz
-     - 335.5 MHz
+     - 279.1 MHz
      - bank at ss_bcs_cold
      - none of 8
    * - ramp_startup
      - crossing
      - at most 10 us
-     - 0.7857 us
+     - 0.7864 us
      - startup_ramp at fast, ramp_time=50n
      - none of 4
    * - ramp_startup_off
@@ -256,45 +262,45 @@ ac (rows)
      - lp_gain (dB)
      - lp_stop (dB)
    * - ss_bcs_cold
-     - 5.926
-     - 0.719
-     - -0.09855
-     - -23.65 missed
+     - 5.894
+     - 0.7169
+     - -0.09738
+     - -23.67 missed
    * - ff_wcs_hot
-     - 4.037
-     - 0.6721
-     - -0.07948
-     - -28.46 missed
+     - 4.032
+     - 0.6705
+     - -0.07694
+     - -28.49 missed
    * - ff_low_hot
-     - 4.812
-     - 0.686
-     - -0.1041
-     - -26.07 missed
+     - 4.797
+     - 0.6841
+     - -0.1011
+     - -26.08 missed
    * - tt_low_hot
-     - 4.796
-     - 0.7063
-     - -0.1146
-     - -25.18 missed
+     - 4.779
+     - 0.7044
+     - -0.1124
+     - -25.19 missed
    * - ff_bcs_low_hot
-     - 5.849
-     - 0.6926
-     - -0.09903
-     - -24.21 missed
+     - 5.821
+     - 0.6905
+     - -0.09608
+     - -24.24 missed
    * - ss_wcs_hot
-     - 4.001
-     - 0.7111
-     - -0.1243
-     - -26.07 missed
+     - 3.993
+     - 0.7094
+     - -0.1224
+     - -26.06 missed
    * - fs_typ
-     - 4.882
-     - 0.7081
-     - -0.07889
-     - -26.52 missed
+     - 4.867
+     - 0.7065
+     - -0.07785
+     - -26.54 missed
    * - sf_typ
-     - 4.878
-     - 0.7078
-     - -0.08114
-     - -26.59 missed
+     - 4.862
+     - 0.7061
+     - -0.08011
+     - -26.63 missed
 
 offset (figures, no row)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -306,29 +312,29 @@ offset (figures, no row)
      - vos_avg
      - vos_mv
    * - ss_bcs_cold
-     - 0.00020681
-     - 0.20681
+     - 0.00020825
+     - 0.20825
    * - ff_wcs_hot
-     - -0.0033728
-     - -3.3728
+     - -0.0033655
+     - -3.3655
    * - ff_low_hot
-     - -0.0034159
-     - -3.4159
+     - -0.0034062
+     - -3.4062
    * - tt_low_hot
-     - -0.0024493
-     - -2.4493
+     - -0.0024442
+     - -2.4442
    * - ff_bcs_low_hot
-     - -0.0037558
-     - -3.7558
+     - -0.0037457
+     - -3.7457
    * - ss_wcs_hot
-     - -0.0015632
-     - -1.5632
+     - -0.0015597
+     - -1.5597
    * - fs_typ
-     - -0.00073497
-     - -0.73497
+     - -0.00073365
+     - -0.73365
    * - sf_typ
-     - -0.00060775
-     - -0.60775
+     - -0.00060623
+     - -0.60623
 
 thd (rows)
 ~~~~~~~~~~
@@ -339,21 +345,21 @@ thd (rows)
    * - Case
      - thd (dB)
    * - ss_bcs_cold
-     - -59.07
+     - -58.84
    * - ff_wcs_hot
-     - -52.85
+     - -52.84
    * - ff_low_hot
-     - -51
+     - -51.17
    * - tt_low_hot
-     - -49.57
+     - -49.73
    * - ff_bcs_low_hot
-     - -52.74
+     - -52.93
    * - ss_wcs_hot
-     - -51.71
+     - -51.81
    * - fs_typ
-     - -58.47
+     - -58.37
    * - sf_typ
-     - -57.2
+     - -57.12
 
 noise (rows)
 ~~~~~~~~~~~~
@@ -364,21 +370,21 @@ noise (rows)
    * - Case
      - noise (uV)
    * - ss_bcs_cold
-     - 124.2
+     - 123.1
    * - ff_wcs_hot
-     - 139.2
+     - 138
    * - ff_low_hot
-     - 142.9
+     - 141.6
    * - tt_low_hot
-     - 145.3
+     - 144
    * - ff_bcs_low_hot
-     - 145.1
+     - 143.8
    * - ss_wcs_hot
-     - 144.6
+     - 143.5
    * - fs_typ
-     - 127.8
+     - 126.7
    * - sf_typ
-     - 127.4
+     - 126.3
 
 supply (rows)
 ~~~~~~~~~~~~~
@@ -395,7 +401,7 @@ supply (rows)
    * - ff_low_hot
      - 846.4 missed
    * - tt_low_hot
-     - 771.7 missed
+     - 771.6 missed
    * - ff_bcs_low_hot
      - 927.7 missed
    * - ss_wcs_hot
@@ -414,21 +420,21 @@ psrr (rows)
    * - Case
      - psrr (dB)
    * - ss_bcs_cold
-     - 23.31 missed
+     - 23.3 missed
    * - ff_wcs_hot
-     - 25.95 missed
+     - 25.93 missed
    * - ff_low_hot
-     - 24.19 missed
+     - 24.18 missed
    * - tt_low_hot
-     - 24.02 missed
+     - 24.01 missed
    * - ff_bcs_low_hot
-     - 23.11 missed
+     - 23.1 missed
    * - ss_wcs_hot
      - 24.79 missed
    * - fs_typ
      - 25.01 missed
    * - sf_typ
-     - 25.23 missed
+     - 25.22 missed
 
 switch (rows)
 ~~~~~~~~~~~~~
@@ -439,21 +445,21 @@ switch (rows)
    * - Case
      - switch_ron (%)
    * - ss_bcs_cold
-     - 1.138
+     - 1.154
    * - ff_wcs_hot
-     - 0.3676
+     - 0.3726
    * - ff_low_hot
-     - 0.6017
+     - 0.6099
    * - tt_low_hot
-     - 0.7766
+     - 0.7872
    * - ff_bcs_low_hot
-     - 0.6681
+     - 0.6771
    * - ss_wcs_hot
-     - 0.9119
+     - 0.9243
    * - fs_typ
-     - 0.4944
+     - 0.5011
    * - sf_typ
-     - 0.5969
+     - 0.605
 
 stab (rows)
 ~~~~~~~~~~~
@@ -466,37 +472,37 @@ stab (rows)
      - pm_buf (deg)
      - pm_vcm (deg)
    * - ss_bcs_cold
-     - 59.64
+     - 60.09
      - 60.37
-     - 66.4
+     - 66.28
    * - ff_wcs_hot
-     - 58.27
+     - 58.87
      - 50.89
-     - 63.77
+     - 63.6
    * - ff_low_hot
-     - 62.12
+     - 62.66
      - 60.72
-     - 65.39
+     - 65.24
    * - tt_low_hot
-     - 60.39
+     - 60.89
      - 62.94
-     - 66.04
+     - 65.91
    * - ff_bcs_low_hot
-     - 63.58
-     - 58.25
-     - 64.94
+     - 64.1
+     - 58.26
+     - 64.79
    * - ss_wcs_hot
-     - 59.45
+     - 59.94
      - 68.24
-     - 67.45
+     - 67.34
    * - fs_typ
-     - 55.31
-     - 58.34
-     - 64.78
+     - 55.84
+     - 58.35
+     - 64.63
    * - sf_typ
-     - 55.05
+     - 55.59
      - 57.83
-     - 64.92
+     - 64.78
 
 startup (rows)
 ~~~~~~~~~~~~~~
@@ -541,21 +547,21 @@ func (rows)
    * - Case
      - func (dB)
    * - ss_bcs_cold
-     - -0.1006
+     - -0.09969
    * - ff_wcs_hot
-     - -0.08846
+     - -0.0861
    * - ff_low_hot
-     - -0.1288
+     - -0.1255
    * - tt_low_hot
-     - -0.1471
+     - -0.1446
    * - ff_bcs_low_hot
-     - -0.1167
+     - -0.1132
    * - ss_wcs_hot
-     - -0.1532
+     - -0.1514
    * - fs_typ
-     - -0.08224
+     - -0.08148
    * - sf_typ
-     - -0.0844
+     - -0.08364
 
 modes (rows)
 ~~~~~~~~~~~~
@@ -567,29 +573,29 @@ modes (rows)
      - modes (dB)
      - tune_modes (dB)
    * - ss_bcs_cold
-     - 4.083 missed
-     - 4.197 missed
+     - 4.073 missed
+     - 4.23 missed
    * - ff_wcs_hot
-     - 5.212 missed
-     - 6.728 missed
+     - 5.28 missed
+     - 6.947 missed
    * - ff_low_hot
-     - 2.071 missed
-     - 3.531 missed
+     - 2.175 missed
+     - 3.794 missed
    * - tt_low_hot
-     - 1.921 missed
-     - 3.538 missed
+     - 2.039 missed
+     - 3.832 missed
    * - ff_bcs_low_hot
-     - 2.968 missed
-     - 3.082 missed
+     - 2.953 missed
+     - 3.111 missed
    * - ss_wcs_hot
-     - 5.78 missed
-     - 8.335 missed
+     - 5.891 missed
+     - 8.662 missed
    * - fs_typ
-     - 0.9349
-     - 1.971 missed
+     - 0.984
+     - 2.223 missed
    * - sf_typ
-     - 0.9293
-     - 1.941 missed
+     - 0.9765
+     - 2.191 missed
 
 dvcc (rows)
 ~~~~~~~~~~~
@@ -601,29 +607,29 @@ dvcc (rows)
      - z_transfer (%)
      - z_conductance (uS)
    * - ss_bcs_cold
-     - 0.6881
-     - 1.339
+     - 0.6878
+     - 1.341
    * - ff_wcs_hot
-     - 0.6401
-     - 1.096
+     - 0.6396
+     - 1.097
    * - ff_low_hot
-     - 0.8175
-     - 2.049
+     - 0.8173
+     - 2.051
    * - tt_low_hot
-     - 0.9313
-     - 2.031
+     - 0.931
+     - 2.034
    * - ff_bcs_low_hot
-     - 0.8092
-     - 2.541
+     - 0.8091
+     - 2.545
    * - ss_wcs_hot
      - 1.101
-     - 1.735
+     - 1.737
    * - fs_typ
-     - 0.5649
-     - 0.9735
+     - 0.5646
+     - 0.9742
    * - sf_typ
-     - 0.5599
-     - 1.014
+     - 0.5596
+     - 1.015
 
 vcmz (rows)
 ~~~~~~~~~~~
@@ -634,21 +640,21 @@ vcmz (rows)
    * - Case
      - vcm_impedance (%)
    * - ss_bcs_cold
-     - 4.375
+     - 4.435
    * - ff_wcs_hot
-     - 2.831
+     - 2.869
    * - ff_low_hot
-     - 3.513
+     - 3.56
    * - tt_low_hot
-     - 3.808
+     - 3.86
    * - ff_bcs_low_hot
-     - 3.727
+     - 3.777
    * - ss_wcs_hot
-     - 3.972
+     - 4.027
    * - fs_typ
-     - 3.331
+     - 3.376
    * - sf_typ
-     - 3.387
+     - 3.433
 
 overlap (rows)
 ~~~~~~~~~~~~~~
@@ -659,21 +665,21 @@ overlap (rows)
    * - Case
      - overlap (fC)
    * - ss_bcs_cold
-     - 0.8767
+     - 2.907
    * - ff_wcs_hot
-     - 1.631
+     - 3.969
    * - ff_low_hot
-     - 1.593
+     - 3.391
    * - tt_low_hot
-     - 0.9603
+     - 2.957
    * - ff_bcs_low_hot
-     - 1.624
+     - 3.398
    * - ss_wcs_hot
-     - 0.8042
+     - 2.88
    * - fs_typ
-     - 0.9512
+     - 3.176
    * - sf_typ
-     - 0.8651
+     - 2.972
 
 tune (rows)
 ~~~~~~~~~~~
@@ -688,53 +694,53 @@ tune (rows)
      - tune_q_low
      - tune_q_high
    * - ss_bcs_cold
-     - 10.81
-     - 6.557
-     - 0.7177
-     - 0.711
-     - 0.739
+     - 10.93
+     - 6.51
+     - 0.3759
+     - 0.7094
+     - 0.7368
    * - ff_wcs_hot
-     - 11.26
-     - 6.733
-     - 0.5181
-     - 0.6674
-     - 0.684
+     - 11.34
+     - 6.681
+     - 1.047
+     - 0.6661
+     - 0.6823
    * - ff_low_hot
-     - 10.99
-     - 6.633
-     - 0.2437
-     - 0.6797
-     - 0.7017
-   * - tt_low_hot
-     - 10.96
-     - 6.611
-     - 0.08837
-     - 0.6993
-     - 0.7231
-   * - ff_bcs_low_hot
-     - 10.85
+     - 11.1
      - 6.582
-     - 0.6522
-     - 0.6854
-     - 0.7106
+     - 0.07025
+     - 0.6783
+     - 0.6997
+   * - tt_low_hot
+     - 11.06
+     - 6.568
+     - 0.4303
+     - 0.698
+     - 0.7211
+   * - ff_bcs_low_hot
+     - 10.96
+     - 6.529
+     - 0.9265
+     - 0.6838
+     - 0.7083
    * - ss_wcs_hot
-     - 11
-     - 6.628
-     - 1.71
-     - 0.7043
-     - 0.7276
+     - 11.1
+     - 6.585
+     - 2.277
+     - 0.7031
+     - 0.7259
    * - fs_typ
-     - 11.14
-     - 6.68
-     - 1.715
-     - 0.7023
-     - 0.722
+     - 11.24
+     - 6.632
+     - 1.397
+     - 0.7012
+     - 0.7202
    * - sf_typ
-     - 11.12
-     - 6.676
-     - 1.635
-     - 0.702
-     - 0.7218
+     - 11.22
+     - 6.63
+     - 1.302
+     - 0.7008
+     - 0.72
 
 tune_change (rows)
 ~~~~~~~~~~~~~~~~~~
@@ -745,17 +751,17 @@ tune_change (rows)
    * - Case
      - tune_change (us)
    * - ss_bcs_cold
-     - 0.218
+     - 0.22
    * - ff_wcs_hot
      - 0.334
    * - ff_low_hot
-     - 0.278
+     - 0.28
    * - tt_low_hot
      - 0.268
    * - ff_bcs_low_hot
      - 0.238
    * - ss_wcs_hot
-     - 0.302
+     - 0.304
    * - fs_typ
      - 0.264
    * - sf_typ
@@ -770,21 +776,21 @@ notch (rows)
    * - Case
      - notch_depth (dB)
    * - ss_bcs_cold
-     - 25.94
+     - 26.03
    * - ff_wcs_hot
-     - 24.1
+     - 24.07
    * - ff_low_hot
      - 24.02
    * - tt_low_hot
-     - 29.52
+     - 29.57
    * - ff_bcs_low_hot
      - 24.87
    * - ss_wcs_hot
-     - 31.97
+     - 32.06
    * - fs_typ
-     - 32.57
+     - 32.66
    * - sf_typ
-     - 33.24
+     - 33.34
 
 bank (rows)
 ~~~~~~~~~~~
@@ -797,37 +803,195 @@ bank (rows)
      - bank_z_load (%)
      - bank_zero (MHz)
    * - ss_bcs_cold
-     - 3.274
-     - 3.021
-     - 335.5
+     - 5.316 missed
+     - 4.835
+     - 279.1
    * - ff_wcs_hot
-     - 2.885
-     - 2.683
-     - 1989
+     - 4.38
+     - 3.983
+     - 1714
    * - ff_low_hot
-     - 3.075
-     - 2.852
-     - 1152
+     - 4.794
+     - 4.365
+     - 985.8
    * - tt_low_hot
-     - 3.013
-     - 2.786
-     - 790.6
+     - 4.794
+     - 4.361
+     - 673.3
    * - ff_bcs_low_hot
-     - 3.384
-     - 3.137
-     - 1275
+     - 5.321 missed
+     - 4.845
+     - 1088
    * - ss_wcs_hot
-     - 2.726
-     - 2.515
-     - 458.4
+     - 4.366
+     - 3.969
+     - 388.1
    * - fs_typ
-     - 3.079
-     - 2.856
-     - 1347
+     - 4.796
+     - 4.367
+     - 1150
    * - sf_typ
-     - 3.041
-     - 2.815
-     - 959.1
+     - 4.796
+     - 4.365
+     - 814.3
+
+dc (figures, no row)
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - out_vin_v
+     - vcm_err_v
+     - offset_v
+     - at_zero
+     - at_up100
+     - at_down100
+     - at_up150
+     - at_down150
+     - offset_sys_mv
+     - out_vin_mv
+     - vcm_err_mv
+     - track_100_mv
+     - track_150_mv
+   * - ss_bcs_cold
+     - 0.00024185
+     - 0.002891
+     - 0.00020825
+     - 0.00020953
+     - -0.00081045
+     - 0.0014778
+     - -0.0012362
+     - 0.0025059
+     - 0.20825
+     - 0.24185
+     - 2.891
+     - 1.2682
+     - 2.2964
+   * - ff_wcs_hot
+     - -0.0032041
+     - 0.0012404
+     - -0.0033655
+     - -0.003215
+     - -0.0041229
+     - -0.0021686
+     - -0.0046088
+     - -0.0012303
+     - -3.3655
+     - -3.2041
+     - 1.2404
+     - 1.0464
+     - 1.9847
+   * - ff_low_hot
+     - -0.0032314
+     - 0.0030506
+     - -0.0034062
+     - -0.0032672
+     - -0.0043092
+     - -0.0012743
+     - -0.0048439
+     - -0.00038222
+     - -3.4062
+     - -3.2314
+     - 3.0506
+     - 1.9929
+     - 2.885
+   * - tt_low_hot
+     - -0.0023574
+     - 0.0035114
+     - -0.0024442
+     - -0.0024032
+     - -0.0035429
+     - 3.5231e-05
+     - -0.0040859
+     - 0.0030959
+     - -2.4442
+     - -2.3574
+     - 3.5114
+     - 2.4384
+     - 5.4991
+   * - ff_bcs_low_hot
+     - -0.0035658
+     - 0.0035535
+     - -0.0037457
+     - -0.0036055
+     - -0.0046061
+     - -0.0018771
+     - -0.0051302
+     - -0.0023229
+     - -3.7457
+     - -3.5658
+     - 3.5535
+     - 1.7284
+     - 1.5247
+   * - ss_wcs_hot
+     - -0.0014976
+     - 0.0036923
+     - -0.0015597
+     - -0.00155
+     - -0.0028041
+     - 0.00087356
+     - -0.0033655
+     - 0.0046008
+     - -1.5597
+     - -1.4976
+     - 3.6923
+     - 2.4236
+     - 6.1508
+   * - fs_typ
+     - -0.00071953
+     - 0.0011643
+     - -0.00073365
+     - -0.00072987
+     - -0.0015905
+     - 0.00023059
+     - -0.0020042
+     - 0.0010027
+     - -0.73365
+     - -0.71953
+     - 1.1643
+     - 0.96046
+     - 1.7326
+   * - sf_typ
+     - -0.00058369
+     - 0.002292
+     - -0.00060623
+     - -0.00060462
+     - -0.0014974
+     - 0.00036472
+     - -0.0019356
+     - 0.0010892
+     - -0.60623
+     - -0.58369
+     - 2.292
+     - 0.96935
+     - 1.6939
+
+passives (rows)
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - passives_ratio (%)
+   * - ss_bcs_cold
+     - 0.08914
+   * - ff_wcs_hot
+     - 0.06878
+   * - ff_low_hot
+     - 0.0749
+   * - tt_low_hot
+     - 0.07889
+   * - ff_bcs_low_hot
+     - 0.08297
+   * - ss_wcs_hot
+     - 0.07303
+   * - fs_typ
+     - 0.08032
+   * - sf_typ
+     - 0.0804
 
 model (rows)
 ~~~~~~~~~~~~
@@ -841,44 +1005,44 @@ model (rows)
      - model_f0_code0 (%)
      - model_f0_code7 (%)
    * - ss_bcs_cold
-     - 0.2308
-     - 0.0274
-     - 0.2576
-     - 0.2438
+     - 0.2249
+     - 0.0348
+     - 0.2364
+     - 0.2403
    * - ff_wcs_hot
-     - 0.1553
-     - 0.0465
-     - 0.1514
-     - 0.1465
+     - 0.1558
+     - 0.0464
+     - 0.1518
+     - 0.1501
    * - ff_low_hot
-     - 0.1684
-     - 0.0279
-     - 0.1797
-     - 0.1785
+     - 0.1692
+     - 0.0338
+     - 0.1725
+     - 0.1771
    * - tt_low_hot
-     - 0.1722
-     - 0.0185
-     - 0.1766
-     - 0.1893
+     - 0.1703
+     - 0.0229
+     - 0.1802
+     - 0.1869
    * - ff_bcs_low_hot
-     - 0.2269
-     - 0.0583
-     - 0.222
-     - 0.2205
+     - 0.2317
+     - 0.057
+     - 0.2204
+     - 0.2213
    * - ss_wcs_hot
-     - 0.1564
-     - 0.0255
-     - 0.1019
-     - 0.1651
+     - 0.1575
+     - 0.0244
+     - 0.1032
+     - 0.1655
    * - fs_typ
-     - 0.1717
-     - 0.0022
-     - 0.1775
-     - 0.1646
+     - 0.1684
+     - 0.0009
+     - 0.1842
+     - 0.1653
    * - sf_typ
-     - 0.1979
-     - 0.0041
-     - 0.2104
+     - 0.1929
+     - 0.0003
+     - 0.2122
      - 0.1906
 
 mode_ac (figures, no row)
@@ -897,23 +1061,23 @@ mode_ac (figures, no row)
      - notch_depth_db
      - notch_mhz
    * - slow
-     - -0.4245
-     - 4.1687
-     - -0.19487
-     - 4.0679e+06
-     - 4.0679
-     - -0.09791
-     - 48.242
-     - 4.1305
+     - -0.5095
+     - 4.1591
+     - -0.27079
+     - 4.062e+06
+     - 4.062
+     - -0.096815
+     - 48.449
+     - 4.14
    * - fast
-     - -0.90608
-     - 5.7412
-     - -0.092296
-     - 5.6095e+06
-     - 5.6095
-     - -0.062737
-     - 26.311
-     - 5.6624
+     - -1.0068
+     - 5.7016
+     - -0.1782
+     - 5.5835e+06
+     - 5.5835
+     - -0.061343
+     - 26.19
+     - 5.6494
 
 startup_ramp (rows)
 ~~~~~~~~~~~~~~~~~~~
@@ -925,13 +1089,13 @@ startup_ramp (rows)
      - ramp_startup (us)
      - ramp_startup_off (%)
    * - slow, ramp_time=50n
-     - 0.3788
+     - 0.3767
      - 0.0001444
    * - slow, ramp_time=1m
      - 0
      - 0.0001444
    * - fast, ramp_time=50n
-     - 0.7857
+     - 0.7864
      - 0.1612
    * - fast, ramp_time=1m
      - 0

@@ -60,7 +60,7 @@ mode_ctrl samples mode[1:0] through two flip-flops and acts only on a code that 
 
 A change of b or c between vss and vin steps o and z by about vcm, and out shows a spike of up to 0.3 V that settles within a few microseconds (mode-change plot). Do not change the mode while the sampler behind the filter is in use.
 
-Reset during band-pass, high-pass or notch turns the signal gates of b and c off and their reference gates on in the same event. Each input switch interlocks its two gates, so the gate that closes waits until both devices of the other gate are off, and vin never meets vss or vcm through a switch. The overlap testbench swaps the enables of switch b on one edge and reads 0.8 to 1.7 fC flowing from vin to vss through both gates at once over the locked corners, against 25 to 33 fC without the interlock.
+Reset during band-pass, high-pass or notch turns the signal gates of b and c off and their reference gates on in the same event. Each input switch interlocks its two gates, so the gate that closes waits until both devices of the other gate are off, and vin never meets vss or vcm through a switch. The overlap testbench swaps the enables of switch b on one edge and reads 2.9 to 4.0 fC flowing from vin to vss over the locked corners on the drawn switch, most of it the current through the coupling of the pass strips to node rather than through both gates at once (0.9 to 1.7 fC on the schematic switch), against 25 to 33 fC without the interlock on the schematic switch.
 
 Tuning
 ------
