@@ -216,15 +216,15 @@ VDD_MIN/MAX    supply range; outside it the model prints a warning
 
 A new code changes the rates of the two capacitor voltages on the step where mode_ctrl applies it, and the voltages carry on from their last values, so out does not step by itself. The charge that a joining bank unit shares with o or z is not modelled. The per-code values are ratios, so if you override F0_HZ alone, every code moves with it. The input noise is set at the reset code and held, so the output noise grows with f0 at the lower codes as kT/C does.
 
-The model testbench (model/model_f0.py) derives the parameters at each corner from block runs: the passives block with its bank switches as admittances between o, x, a and z at each of the eight codes, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0, with codes 4, 0 and 7 on its tune pins, and compares its f0 at out, and at code 4 its gain at that f0, with those of the whole transistor filter at the same code, each read at its own -90 degree crossing. The parameters below come from the CI run of commit 0a07e6f, with the core extracted. At codes 0 and 7 the model's f0 lies within 0.11 to 0.28% of the transistors' at every corner.
+The model testbench (model/model_f0.py) derives the parameters at each corner from block runs: the passives block with its bank switches as admittances between o, x, a and z at each of the eight codes, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0, with codes 4, 0 and 7 on its tune pins, and compares its f0 at out, and at code 4 its gain at that f0, with those of the whole transistor filter at the same code, each read at its own -90 degree crossing. The parameters below come from the CI run of commit b4a4a51, with the core, the input switches and the passives extracted. At codes 0 and 7 the model's f0 lies within 0.11 to 0.28% of the transistors' at every corner.
 
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
 Corner F0_HZ    Q      GAIN   F_BUF_HZ OFFSET_V  FLOOR  f0 model/filter    model_f0 model_gain
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
-tt     5.017e6  0.701  0.991  118.6e6  -0.67 mV  0.047  4.890 / 4.881 MHz  0.18%    0.003 dB
-slow   4.213e6  0.697  0.989  83.7e6   0.33 mV   0.044  4.080 / 4.074 MHz  0.15%    0.037 dB
-fast   6.026e6  0.668  0.992  154.1e6  -3.79 mV  0.054  5.889 / 5.875 MHz  0.25%    0.063 dB
-hot    6.000e6  0.706  0.985  122.3e6  -2.57 mV  0.071  5.840 / 5.829 MHz  0.19%    0.043 dB
+tt     5.000e6  0.699  0.991  118.6e6  -0.66 mV  0.047  4.874 / 4.865 MHz  0.18%    0.001 dB
+slow   4.204e6  0.695  0.990  83.7e6   0.33 mV   0.044  4.072 / 4.066 MHz  0.15%    0.035 dB
+fast   5.999e6  0.666  0.993  154.1e6  -3.78 mV  0.054  5.862 / 5.847 MHz  0.25%    0.064 dB
+hot    5.969e6  0.704  0.985  122.3e6  -2.57 mV  0.071  5.810 / 5.799 MHz  0.20%    0.043 dB
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
 
 Four rows hold the model to the transistors at every corner: model_f0, model_f0_code0 and model_f0_code7 on f0 at codes 4, 0 and 7 (within 3%), and model_gain on the gain at f0 at code 4, each side read at its own f0 (within 0.5 dB), which holds Q. `make model-records` runs the model for records too long for CI, low-pass linearity from 10 mVpp to 0.9 Vpp, a spectrum of 2^20 samples with noise, and every ordered mode change under a tone. doc/model_records.rst gives the results and the command.

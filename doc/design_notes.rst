@@ -218,7 +218,7 @@ The part that grows with the code stayed: each closed unit adds 8.9 fF on o and 
 Supply rejection
 ----------------
 
-The PSRR stretch row reads 22.8 dB at hot against 30 dB in the CI run named in the README, with the core extracted, and 23.1 to 26.0 dB at the crossing run of commit 8b217b6. Supply ripple reached o through the vdd/3 tap in the first cut, and filtering the tap below 100 kHz raised the row to about 24 dB. The design review of the third-release plan puts the tap path alone at about -29.8 dB at hot and 1 MHz, so the row needs a slower tap, which lengthens the wake-up. No attempt was made in the second release, and the row stands in signoff/pending as a stretch row, which gates nothing.
+The PSRR stretch row reads 22.8 dB at hot against 30 dB in the CI run named in the README, with the core, the input switches and the passives extracted, and 23.1 to 25.9 dB at the crossing run of commit 5a0b4d7 (23.1 to 26.0 dB at that of commit 8b217b6, on the schematic leaves). Supply ripple reached o through the vdd/3 tap in the first cut, and filtering the tap below 100 kHz raised the row to about 24 dB. The design review of the third-release plan puts the tap path alone at about -29.8 dB at hot and 1 MHz, so the row needs a slower tap, which lengthens the wake-up. No attempt was made in the second release, and the row stands in signoff/pending as a stretch row, which gates nothing.
 
 DC offset and common mode
 -------------------------
