@@ -114,21 +114,15 @@ def test_settle_with_a_garbled_times_file_fails(tmp_path, text):
 
 
 # The tone's trough falls at 1.5 us and its crest at 0.5 us in every 2 us period.
-def test_excursion_below_the_trough(tmp_path):
-    path = write_wave(tmp_path, {3.5e-6: (-0.05, 0.05e-6)})
-    status, figures = run(path, [3.5e-6], end=10e-6)
+@pytest.mark.parametrize("change, step", [(3.5e-6, -0.05), (2.5e-6, 0.03)])
+def test_excursion_beyond_the_trough_or_crest(tmp_path, change, step):
+    # a step at the trough (3.5 us) falls below it, one at the crest (2.5 us) rises above it
+    path = write_wave(tmp_path, {change: (step, 0.05e-6)})
+    status, figures = run(path, [change], end=10e-6)
     assert status == 0
-    assert figures["excursion_1_mv"] == pytest.approx(-50, abs=0.5)
-    assert figures["excursion_mv"] == pytest.approx(50, abs=0.5)
-    assert figures["deviation_mv"] == pytest.approx(50, abs=0.5)
-
-
-def test_excursion_above_the_crest(tmp_path):
-    path = write_wave(tmp_path, {2.5e-6: (0.03, 0.05e-6)})
-    status, figures = run(path, [2.5e-6], end=10e-6)
-    assert status == 0
-    assert figures["excursion_1_mv"] == pytest.approx(30, abs=0.5)
-    assert figures["excursion_mv"] == pytest.approx(30, abs=0.5)
+    assert figures["excursion_1_mv"] == pytest.approx(step * 1e3, abs=0.5)
+    assert figures["excursion_mv"] == pytest.approx(abs(step) * 1e3, abs=0.5)
+    assert figures["deviation_mv"] == pytest.approx(abs(step) * 1e3, abs=0.5)
 
 
 def test_excursion_inside_the_tone_reads_zero(tmp_path):

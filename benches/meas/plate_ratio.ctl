@@ -3,4 +3,4 @@ let c_ratios = c2s/(2*c1s)
 let r_ratio = r1/r2
 let c_worst = vecmax(abs(c_ratios-1))
 let r_worst = abs(r_ratio-1)
-let ratio_err_pct = 50*(c_worst+r_worst+abs(c_worst-r_worst))
+let ratio_err_pct = 100*max(c_worst, r_worst)
