@@ -87,6 +87,6 @@ The run of commit 5a0b4d7 simulates the core, the input switches and the passive
 
 lp_stop misses at every crossing, as it does at the locked corners (signoff/pending), and the PSRR stretch row misses at every crossing. tune_modes misses at every crossing, as it does at tt at code 0. bank_o_load misses at ss_bcs_cold (5.32%) and ff_bcs_low_hot (5.32%), the crossings with bcs passives, as it does at fast and hot. idd and modes miss at some crossings, where the specification does not set them. The supply current grows with the supply and the temperature, and the modes testbench compares each tone with the ideal response at the code's nominal f0, while f0 moves with the passives and the temperature. modes is met at fs_typ (0.98 dB) and sf_typ (0.98 dB).
 
-The commits after the run outside doc change only README.md and the reasons in signoff/pending, so no simulated element changed.
+The commits after the run outside doc change README.md, the rows and reasons in signoff/pending, two tests and the form of the plate-ratio measure, whose figure is unchanged, so no simulated element changed.
 
 .. include:: crossings_results.rst

@@ -60,7 +60,7 @@ mode_ctrl samples mode[1:0] through two flip-flops and acts only on a code that 
 
 A change of b or c between vss and vin steps o and z by about vcm, and out shows a spike of up to 0.3 V that settles within a few microseconds (mode-change plot). Do not change the mode while the sampler behind the filter is in use.
 
-Reset during band-pass, high-pass or notch turns the signal gates of b and c off and their reference gates on in the same event. Each input switch interlocks its two gates, so the gate that closes waits until both devices of the other gate are off, and vin never meets vss or vcm through a switch. The overlap testbench swaps the enables of switch b on one edge and reads 2.9 to 4.0 fC flowing from vin to vss over the locked corners on the drawn switch, most of it the current through the coupling of the pass strips to node rather than through both gates at once (0.9 to 1.7 fC on the schematic switch), against 25 to 33 fC without the interlock on the schematic switch.
+Reset during band-pass, high-pass or notch turns the signal gates of b and c off and their reference gates on in the same event. Each input switch interlocks its two gates, so the gate that closes waits until both devices of the other gate are off, and vin never meets vss or vcm through a switch. The overlap testbench swaps the enables of switch b on one edge and reads 2.9 to 4.0 fC flowing from vin to vss over the locked corners on the extracted switch (CI run named in the README), most of it the current through the coupling of the pass strips to node rather than through both gates at once (0.88 to 1.74 fC on the schematic switch in the second release's CI), against 25 to 33 fC on the first release's schematic switch, which had no interlock (design notes, "Both gates closed on a reset swap").
 
 Tuning
 ------
@@ -114,7 +114,7 @@ The figures come from the tune_change testbench in `signoff run signoff/dvcc_fil
 Banks
 ~~~~~
 
-Each unit reaches o or z through a transmission gate on its top plate, so every tuning gate sits in series with a capacitor and none meets a resistor. At the worst code of each corner, the gates and the drawn wiring put 4.4 to 5.3% of C1 on o and 4.0 to 4.9% of C2 on z beyond the drawn capacitors (bank testbench, extracted passives, slow to fast). The share on o misses the project's own 5% row at fast and hot (5.34% at code 6), because every closed unit brings the channel of its gate and the wiring of its plate, about 9 fF a unit of 160 to 178 fF; the row stands in signoff/pending. The on-resistance of the largest bit's gate sets a zero at 231 MHz or more at slow, with its node anywhere from 0.1 V below to 0.1 V above vcm, in the stop band.
+Each unit reaches o or z through a transmission gate on its top plate, so every tuning gate sits in series with a capacitor and none meets a resistor. At the worst code of each corner, the gates and the drawn wiring put 4.4 to 5.3% of C1 on o and 4.0 to 4.9% of C2 on z beyond the drawn capacitors (bank testbench on the extracted passives, slow to fast, in the CI run named in the README). The share on o misses the project's own 5% row at fast and hot (5.34% at code 6), because every closed unit brings the channel of its gate and the wiring of its plate, about 9 fF a unit of 160 to 178 fF; the row stands in signoff/pending. The on-resistance of the largest bit's gate sets a zero at 231 MHz or more at slow, with its node anywhere from 0.1 V below to 0.1 V above vcm, in the stop band.
 
 Operating conditions
 --------------------

@@ -203,7 +203,7 @@ The part that grows with the code stayed: each closed unit adds 8.9 fF on o and 
 
 **Load on o over its row.** At code 6 the load reads 5.34% of C1 at fast and 5.32% at hot, against the own row's 5% (bank testbench in `signoff run signoff/dvcc_filter.toml`, commit c46de3a). The first drawing read 6.33% at fast. Three attempts are recorded under doc/attempts: the top plates of a column strapped on TopMetal1 with one exit a group (6.21%), a wider strip pitch in the pass bands (6.10%), and the pass bands placed over the channels with 4 um gates a unit (5.34%). z met its row on the third (4.86%). Meeting 5% at code 6 and fast needs about 8 fF, a fifth of o's wiring, off o. The row stands in signoff/pending with its best figure.
 
-**Code 0 on the drawn passives.** tune_modes reads 2.20 dB at code 0 and 0.998 dB at code 7 at tt on the drawn passives (1.95 and 0.92 dB on the schematic passives), as the fixed capacitance on o and z grew. The row stays in signoff/pending with the drawn figure. No new attempt was made on it.
+**Code 0 on the drawn passives.** tune_modes reads 2.20 dB at code 0 and 0.998 dB at code 7 at tt on the extracted passives in `signoff run signoff/dvcc_filter.toml` on commit c46de3a (1.95 and 0.92 dB on the schematic passives in the second release's CI), as the fixed capacitance on o and z grew. The row stays in signoff/pending with the drawn figure. No new attempt was made on it.
 
 **Margins against the second release.** The figures of `signoff run signoff/dvcc_filter.toml` on commit c46de3a, with the three leaves extracted, are compared here with the second release's CI figures in its README (run of commit 0a07e6f, every leaf but the core from its schematic).
 
