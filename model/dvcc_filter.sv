@@ -30,8 +30,10 @@ module dvcc_filter #(
     output real        out,
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic [1:0] mode,
-    input  logic [2:0] tune
+    input  logic [2:0] tune,
+    output logic       ready
 );
 
     localparam real PI = 3.14159265358979;
@@ -40,6 +42,7 @@ module dvcc_filter #(
     logic [2:0] sig;
     logic [2:0] ref_en;
     logic [2:0] tune_on;
+    logic       tap_short;
     logic       supply_ok;
 
     real a, b, c;
@@ -61,14 +64,18 @@ module dvcc_filter #(
     // Buffer pole, bilinear
     real wb, kb, bb0, bd1;
 
+    // The vcm source is ideal here, so tap_short drives nothing
     mode_ctrl control (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .mode  (mode),
-        .tune  (tune),
-        .sig   (sig),
-        .ref_en(ref_en),
-        .tune_on(tune_on)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .pd       (pd),
+        .mode     (mode),
+        .tune     (tune),
+        .sig      (sig),
+        .ref_en   (ref_en),
+        .tune_on  (tune_on),
+        .tap_short(tap_short),
+        .ready    (ready)
     );
 
     // Derive the discrete filters from the parameters
@@ -122,8 +129,12 @@ module dvcc_filter #(
         supply_ok = 1'b0;
     end
 
+    // Hold every state and both outputs in power-down, and carry on from them when pd falls
+    // The model has no high impedance, so out and vcm keep their last values.
+    always #(STEP_NS) if (pd !== 1'b1) advance();
+
     // Advance one step
-    always #(STEP_NS) begin
+    task advance;
         vcm = vss + VCM_RATIO * (vdd - vss);
 
         if (vdd - vss < VDD_MIN || vdd - vss > VDD_MAX) begin
@@ -172,6 +183,6 @@ module dvcc_filter #(
         out = vcm + OFFSET_V + GAIN * buf_y;
         if (out > vdd) out = vdd;
         if (out < vss) out = vss;
-    end
+    endtask
 
 endmodule
