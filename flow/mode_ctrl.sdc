@@ -13,9 +13,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Bound the asynchronous inputs
-# mode, tune and the release of rst_n pass through two-stage synchronisers,
+# mode, tune and the release of rst_n and pd pass through two-stage synchronisers,
 # so they get a one-period bound and no hold check.
-set asynchronous_inputs [get_ports {mode[*] tune[*] rst_n}]
+set asynchronous_inputs [get_ports {mode[*] tune[*] rst_n pd}]
 set_input_delay 0.0 -clock clk $asynchronous_inputs
 set_max_delay $clk_period -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs

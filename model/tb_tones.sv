@@ -12,7 +12,8 @@ module tb_tones #(
     localparam real AMPLITUDE = 0.01;
 
     real vdd, vss, vin, vcm, out;
-    logic clk, rst_n;
+    logic clk, rst_n, ready;
+    logic pd = 1'b0;
     logic [1:0] mode;
     logic [2:0] tune;
 
@@ -22,7 +23,7 @@ module tb_tones #(
 
     dvcc_filter #(`MODEL_PARAMETERS, .STEP_NS(STEP_NS)) dut (
         .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
-        .clk(clk), .rst_n(rst_n), .mode(mode), .tune(tune)
+        .clk(clk), .rst_n(rst_n), .pd(pd), .mode(mode), .tune(tune), .ready(ready)
     );
 
     // Run the 50 MHz mode clock
@@ -37,10 +38,15 @@ module tb_tones #(
         tune = TUNE;
         rst_n = 1'b0;
 
-        // Release reset in low-pass, and let the code through the synchroniser
+        // Release reset in low-pass, and wait for ready, after which the code on the pins has been applied
         #(STEP_NS / 2.0);
         #100 rst_n = 1'b1;
-        #400;
+        repeat (660) @(posedge clk);
+        if (ready !== 1'b1 || dut.tune_on !== TUNE) begin
+            $display("error: ready %b and tune_on %0d 660 clk cycles after the reset release", ready, dut.tune_on);
+            $fatal(1);
+        end
+        #(STEP_NS / 2.0);
 
         tones = $fopen("tones.txt", "r");
         if (tones == 0) begin

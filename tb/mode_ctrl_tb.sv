@@ -112,6 +112,13 @@ module mode_ctrl_tb;
         endcase
     endfunction
 
+    function automatic string cause_name(input bit by_pd);
+        if (by_pd)
+            cause_name = "power-down";
+        else
+            cause_name = "reset";
+    endfunction
+
     function automatic bit is_mode_set(input logic [5:0] value);
         is_mode_set = value === gates(LOW_PASS) || value === gates(BAND_PASS)
                    || value === gates(HIGH_PASS) || value === gates(NOTCH);
@@ -455,7 +462,7 @@ module mode_ctrl_tb;
         logic [5:0] expected;
         int cycles;
         label = $sformatf("%s to %s, %s in phase %0d, released in %s", mode_name(from), mode_name(to),
-                          by_pd ? "power-down" : "reset", phase, mode_name(released_in));
+                          cause_name(by_pd), phase, mode_name(released_in));
         go_to(from);
         @(posedge clk);
         #5;
@@ -588,7 +595,7 @@ module mode_ctrl_tb;
         string label;
         logic [2:0] expected;
         label = $sformatf("code %0d to %0d, %s in phase %0d, released at code %0d", from, to,
-                          by_pd ? "power-down" : "reset", phase, released_at);
+                          cause_name(by_pd), phase, released_at);
         go_to_code(from);
         @(posedge clk);
         #5;
@@ -628,8 +635,8 @@ module mode_ctrl_tb;
     task automatic wake_up(input bit by_pd, input logic [1:0] target, input logic [2:0] code, input bit pins_in_count);
         realtime start;
         string label;
-        label = $sformatf("%s released in %s at code %0d, pins set %s", by_pd ? "power-down" : "reset",
-                          mode_name(target), code, pins_in_count ? "in the first count" : "before the release");
+        label = $sformatf("%s released in %s at code %0d, pins set %s", cause_name(by_pd), mode_name(target), code,
+                          pins_in_count ? "in the first count" : "before the release");
         @(posedge clk);
         #5;
         enter_reset(by_pd, label);
@@ -667,8 +674,8 @@ module mode_ctrl_tb;
     task automatic reset_and_power_down(input bit pd_first, input logic [1:0] target, input logic [2:0] code);
         realtime start;
         string label;
-        label = pd_first ? "power-down, then reset, power-down released first"
-                         : "reset, then power-down, reset released first";
+        label = $sformatf("%s, then %s, %s released first", cause_name(pd_first), cause_name(!pd_first),
+                          cause_name(pd_first));
         @(posedge clk);
         #5;
         enter_reset(pd_first, label);
@@ -685,7 +692,7 @@ module mode_ctrl_tb;
         repeat (2 * SETTLE_CYCLES) @(posedge clk);
         #5;
         check(tap_rises == 0 && history_count == 0 && code_moves == 0,
-              $sformatf("%s: the logic woke with %s still asserted", label, pd_first ? "reset" : "power-down"));
+              $sformatf("%s: the logic woke with %s still asserted", label, cause_name(!pd_first)));
         check({dut.ref_en, dut.sig} === gates(LOW_PASS) && dut.tune_on === RESET_CODE,
               $sformatf("%s: low-pass and code 4 not held", label));
 
@@ -708,7 +715,7 @@ module mode_ctrl_tb;
                                   input logic [1:0] target, input logic [2:0] code);
         realtime start;
         string label;
-        label = $sformatf("%s for %0d cycles, %0d cycles after a release", by_pd ? "power-down" : "reset",
+        label = $sformatf("%s for %0d cycles, %0d cycles after a release", cause_name(by_pd),
                           pulse_cycles, after_cycles);
         @(posedge clk);
         #5;

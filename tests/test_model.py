@@ -450,21 +450,22 @@ CODE_CHANGE_BENCH = """`timescale 1ns / 1ps
 `include "model_parameters.svh"
 module code_change_tb;
     real vdd = 1.2, vss = 0.0, vin, vcm, out;
-    logic clk = 1'b0, rst_n = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0, ready;
     logic [1:0] mode = 2'b00;
     logic [2:0] tune = 3'd4;
     integer n;
     dvcc_filter #(`MODEL_PARAMETERS) dut (.vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .out(out),
-                                          .clk(clk), .rst_n(rst_n), .mode(mode), .tune(tune));
+                                          .clk(clk), .rst_n(rst_n), .pd(pd), .mode(mode), .tune(tune),
+                                          .ready(ready));
     always #10 clk = ~clk;
     initial begin
         vin = 0.4;
         #100.5 rst_n = 1'b1;
-        for (n = 0; n < 12000; n = n + 1) begin
+        for (n = 0; n < 20000; n = n + 1) begin
             vin = 0.4 + 0.05 * $sin(2.0 * 3.14159265358979 * 4.0e6 * n * 1.0e-9);
-            if (n == 6000) tune = 3'd0;
+            if (n == 14000) tune = 3'd0;
             #1;
-            if (n >= 5000) $display("step %0d %0d %.9e", n, dut.tune_on, out - vcm);
+            if (n >= 13000) $display("step %0d %0d %0d %.9e", n, ready, dut.tune_on, out - vcm);
         end
         $finish;
     end
@@ -484,10 +485,11 @@ def test_model_code_change_keeps_the_state(tmp_path):
     lines = [line.split()[1:] for line in model_f0.run(["vvp", "-n", "change.vvp"], tmp_path, "run.log").splitlines()
              if line.startswith("step ")]
     steps = np.array([int(line[0]) for line in lines])
-    codes = np.array([int(line[1]) for line in lines])
-    out = np.array([float(line[2]) for line in lines])
+    ready = np.array([int(line[1]) for line in lines])
+    codes = np.array([int(line[2]) for line in lines])
+    out = np.array([float(line[3]) for line in lines])
     change = int(np.argmax(codes == 0))
-    assert codes[0] == 4 and codes[change] == 0 and change > 500
+    assert ready.all() and codes[0] == 4 and codes[change] == 0 and change > 500
 
     # The faster C1 rate can raise the slope by its ratio of 1.5, and no more
     slope_before = np.max(np.abs(np.diff(out[change - 500:change])))

@@ -32,7 +32,8 @@ module mode_change_tb;
         vdd = VDD; vss = 0.0; vin = VDD / 3.0; mode = sequence_codes[0];
 
         rst_n = 1'b0;
-        #100 rst_n = 1'b1;
+        #100;
+        wake_up();
         #(SETTLE);
 
         // Change the mode, keep the peak of the change, then read the settled tone
