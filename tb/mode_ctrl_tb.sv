@@ -72,8 +72,6 @@ module mode_ctrl_tb;
     realtime stop_time = 0.0;
     int      tap_rises = 0, tap_falls = 0, ready_rises = 0, ready_falls = 0;
     realtime tap_rise_time = 0.0, tap_fall_time = 0.0, ready_rise_time = 0.0;
-    realtime first_move_time = 0.0;
-    int      first_moves = 0;
 
     real tone_amplitude = 0.0;
     real tone_hz = 0.0;
