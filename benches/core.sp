@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 
 * common-mode reference at one third of the supply, y1 and y2 held there
 Vref vref 0 {vdd/3}
-Xcore vdd 0 vref vref x x z vref ib_vcm ib_buf core
+Xcore vdd 0 vref vref x x z vref ib_vcm ib_buf 0 core
 
 * z held at vref through an ammeter
 Vz vref z dc 0 ac 0

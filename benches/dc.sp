@@ -25,7 +25,7 @@ Vdelta delta 0 pwl(0 0 1.07m 0 1.071m 0.1 1.09m 0.1 1.091m -0.1 1.11m -0.1 1.111
 Bvin vin2 0 v = v(vdd)/3 + v(follow)*(v(vcm) + v(delta) - v(vdd)/3)
 Rsrc vin2 vin 100
 
-Xdut vdd 0 vin vcm out sig_a sig_b sig_c ref_a ref_b ref_c tune_on2 tune_on1 tune_on0 filter
+Xdut vdd 0 vin vcm out sig_a sig_b sig_c ref_a ref_b ref_c tune_on2 tune_on1 tune_on0 0 0 filter
 Cload out 0 2p
 
 .control

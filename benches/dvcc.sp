@@ -4,9 +4,9 @@
 Vdd vdd 0 {vdd}
 
 * y1 and y2 held at the tap, z held at the tap through an ammeter
-Xcore vdd 0 tap tap x x z tap ib_vcm ib_buf core
-Xvcm vdd 0 vcm tap vcm ib_vcm vcm_ref
-Xbuf vdd 0 vcm out out ib_buf out_buf
+Xcore vdd 0 tap tap x x z tap ib_vcm ib_buf 0 core
+Xvcm vdd 0 vcm tap vcm ib_vcm 0 0 vcm_ref
+Xbuf vdd 0 vcm out out ib_buf 0 out_buf
 Cload out 0 2p
 Ez zset 0 tap 0 1
 Vz zset z dc 0 ac 0
@@ -19,7 +19,7 @@ XCW_x x 0 cparasitic c={wire_x}
 XCW_z z 0 cparasitic c={wire_z}
 
 * Z error: the filter's DC connection with z free on C2, the x current read through R2
-Xcore_dc vdd 0 o_dc z_dc x_dc x_dc z_dc tap ib_vcm_dc ib_buf_dc core
+Xcore_dc vdd 0 o_dc z_dc x_dc x_dc z_dc tap ib_vcm_dc ib_buf_dc 0 core
 Xpassives_dc vdd 0 o_dc x_dc z_dc a_dc 0 0 vdd 0 0 passives
 Ea_dc a_set 0 tap 0 1
 Va_dc a_set a_dc dc 0

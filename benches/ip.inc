@@ -13,6 +13,10 @@ Vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 9.5n 20n)
 Rclk clk_src clk 100
 Vrst rst_src 0 pwl(0 0 1.5u 0 1.5005u {vdd})
 Rrst rst_src rst_n 100
+* power-down pin, high from the start when pd_high=1 and low from pd_fall
+.param pd_high=0 pd_fall=1
+Vpd pd_src 0 pwl(0 {vdd*pd_high} {pd_fall} {vdd*pd_high} {pd_fall+0.5n} 0)
+Rpd pd_src pd 100
 Rmode1 mode1_src mode1 100
 Rmode0 mode0_src mode0 100
 
@@ -40,5 +44,6 @@ Rtune0 tune0_src tune0 100
 Evin vin1 0 vcm 0 1
 Rsrc vin2 vin 100
 
-Xdut vdd 0 vin vcm out clk rst_n mode1 mode0 tune2 tune1 tune0 dvcc_filter
+Xdut vdd 0 vin vcm out clk rst_n pd mode1 mode0 tune2 tune1 tune0 ready dvcc_filter
 Cload out 0 2p
+Cready ready 0 1p

@@ -24,5 +24,6 @@ Vtune2 tune_on2 0 {vdd*floor(code/4)}
 Vtune1 tune_on1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vtune0 tune_on0 0 {vdd*(code-2*floor(code/2))}
 
-Xdut vdd 0 vin vcm out sig_a sig_b sig_c ref_a ref_b ref_c tune_on2 tune_on1 tune_on0 filter
+* powered up, tap filter not shorted
+Xdut vdd 0 vin vcm out sig_a sig_b sig_c ref_a ref_b ref_c tune_on2 tune_on1 tune_on0 0 0 filter
 Cload out 0 2p

@@ -8,7 +8,7 @@
 * wire loads, also used by the testbenches that load a block as the filter does
 .param wire_o=20f wire_x=15f wire_z=20f
 
-.subckt filter vdd vss vin vcm out sig_a sig_b sig_c ref_a ref_b ref_c tune_on2 tune_on1 tune_on0
+.subckt filter vdd vss vin vcm out sig_a sig_b sig_c ref_a ref_b ref_c tune_on2 tune_on1 tune_on0 pd tap_short
 
 * input switches
 Xsw_a vdd vss vin vcm na sig_a ref_a in_switch
@@ -20,11 +20,11 @@ Xsw_c vdd vss vin vss nc sig_c ref_c in_switch
 Xpassives vdd vss o x z na nb nc tune_on2 tune_on1 tune_on0 passives
 
 * DVCC and bias, x sensed at the resistor junction
-Xcore vdd vss o z x x z tap ib_vcm ib_buf core
+Xcore vdd vss o z x x z tap ib_vcm ib_buf pd core
 
 * common-mode reference and output buffer
-Xvcm vdd vss vcm tap vcm ib_vcm vcm_ref
-Xbuf vdd vss o out out ib_buf out_buf
+Xvcm vdd vss vcm tap vcm ib_vcm pd tap_short vcm_ref
+Xbuf vdd vss o out out ib_buf pd out_buf
 
 * estimated wire loads
 XCW_o o vss cparasitic c={wire_o}

@@ -1,12 +1,12 @@
 * dvcc_filter output buffer
-.subckt out_buf vdd vss inp inn out ib
-* Junction areas follow the kit finger rule: 0.34 um end strips, 0.38 um shared strips.
+.subckt out_buf vdd vss inp inn out ib pd
+* junction areas per finger, 0.34 um end strips and 0.38 um shared strips
 
 * mirror the bias current
-* 10 uA diode, short L for a small gate load
+* 3 um fingers to match XMP, 17 uA diode
 XMB ib ib vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-* twice the diode for a 20 uA tail
-XMT tail ib vdd vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+* 1.75 times the diode for a 30 uA tail
+XMT tail ib vdd vdd sg13_lv_pmos w=10.5u l=0.3u ng=3 as=2.52p ad=2.52p ps=15.4u pd=15.4u
 
 * sense the input
 * The pair well is tied to tail. Body effect would otherwise raise its Vsg and
@@ -21,26 +21,39 @@ XM3 d1 d1 vss vss sg13_lv_nmos w=3u l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.
 XM4 n1 d1 vss vss sg13_lv_nmos w=3u l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * drive the output
-* minimum practical L to keep the gate load on n1 small
-XMN out n1 vss vss sg13_lv_nmos w=24u l=0.25u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
-* 11 times the diode, 110 uA quiescent
-XMP out gp vdd vdd sg13_lv_pmos w=66u l=0.3u ng=6 as=15.8p ad=12.5p ps=90.9u pd=68.3u
+* width that rests n1 within 30 mV of d1 at tt
+XMN out n1 vss vss sg13_lv_nmos w=12u l=0.25u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+* five times the diode, 90 uA quiescent
+XMP out gp vdd vdd sg13_lv_pmos w=30u l=0.3u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
 
 * couple the PMOS gate
-* XCB is over three times the gate load, so most of the n1 swing reaches gp
-XCB n1 gp cap_cmim w=20u l=20u
-XCBP gp vss cparasitic c=60f
-* XMR is a triode PMOS of 0.7 MOhm at slow (0.2 MOhm at fast) that returns gp to
-* the ib diode voltage. Keep R*C at gp below 1 us, so the gate catches up with a
-* supply step within a few microseconds.
-XMR gp vss ib ib sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* XCB is only about twice the gate load. A larger one let n1 move the PMOS with
+* the supply ripple, which cost supply rejection and phase margin.
+XCB n1 gp cap_cmim w=12u l=12u
+* bottom plate and gate wiring
+XCBP gp vss cparasitic c=22f
+* About 140 kOhm returns gp to the diode voltage in about 50 ns. The PMOS gate then
+* follows vdd up to a few MHz, so n1 need not swing against the supply ripple.
+XRR gp ib vss rppd w=0.5u l=250u
 
 * compensate
-* about 4 kOhm, moves the zero into the left half plane
-XRZ n1 nz vss rppd w=1u l=16u
-* 0.34 pF sets about 80 MHz loop crossing
-XCC nz out cap_cmim w=15u l=15u
-XCCP out vss cparasitic c=24f
+* about 5.5 kOhm for a left half-plane zero
+XRZ n1 nz vss rppd w=1u l=20u
+* 0.38 pF for a 100 MHz loop crossing without peaking at hot
+XCC nz out cap_cmim w=16u l=16u
+* bottom plate
+XCCP out vss cparasitic c=27f
+
+* power down
+* minimum length local inverter
+XMI1 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI2 pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wide enough to pull the diode node to vdd
+XMS1 ib pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Keep the gp and n1 switches narrow and long. They hang on the high-impedance
+* nodes in normal operation, where their drain capacitance and leakage would load them.
+XMS2 gp pdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS3 n1 pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * load the wiring
 XCW1 n1 vss cparasitic c=10f

@@ -10,11 +10,12 @@ Block diagram
 
 ::
 
-                  clk rst_n mode[1:0] tune[2:0]
+                  clk rst_n pd mode[1:0] tune[2:0]
                               |
-                         [mode_ctrl]
+                         [mode_ctrl] -- ready
                               |
-                  sig_a..c, ref_a..c to sw_a..c, tune_on[2:0] to the bank gates [g]
+                  sig_a..c, ref_a..c to sw_a..c, tune_on[2:0] to the bank gates [g],
+                  tap_short to vcm_ref; pd also to bias_ref, vcm_ref and out_buf
 
     vin --+--[sw_a]-- R2 -- x --R1--+-- o --[out_buf]-- out (2 pF)
           |                         |
@@ -26,6 +27,7 @@ Block diagram
 
     [core: dvcc + bias_ref, drawn]  y1 = o, y2 = z = Z, X = x
     [vcm_ref] -- vcm (pin, sw_a reference), tap (vref)
+    [bias_ref in core] -- ib_vcm to vcm_ref, ib_buf to out_buf
 
 Ports
 -----
@@ -40,8 +42,10 @@ vcm      output    common-mode reference at vdd/3, for the stage that drives vin
 out      output    filter output, centred on vcm, up to 2 pF
 clk      input     clock of the mode and tune pins, 50 MHz
 rst_n    input     asynchronous reset, active low
+pd       input     asynchronous power-down, active high; low-pass and code 4 while high
 mode1:0  input     mode select, sampled on clk
 tune2:0  input     tuning code k (tune2 is the most significant bit), sampled on clk, 4 at reset
+ready    output    high once the filter has settled after power-up, reset or power-down
 ======== ========= ==============================================================================
 
 Modes
@@ -116,6 +120,47 @@ Banks
 
 Each unit reaches o or z through a transmission gate on its top plate, so every tuning gate sits in series with a capacitor and none meets a resistor. At the worst code of each corner, the gates and the drawn wiring put 4.4 to 5.3% of C1 on o and 4.0 to 4.9% of C2 on z beyond the drawn capacitors (bank testbench on the extracted passives, slow to fast, in the CI run named in the README). The share on o misses the project's own 5% row at fast and hot (5.34% at code 6), because every closed unit brings the channel of its gate and the wiring of its plate, about 9 fF a unit of 160 to 178 fF; the row stands in signoff/pending. The on-resistance of the largest bit's gate sets a zero at 231 MHz or more at slow, with its node anywhere from 0.1 V below to 0.1 V above vcm, in the stop band.
 
+Power-down
+----------
+
+pd high puts the IP in power-down at once, without a clock. bias_ref pulls pbias to vdd and nbias to vss and holds its start-up branch off with no current in its pull-up. The mirror gates that the bias feeds (ib_vcm in vcm_ref, ib_buf and the quasi-floating gate gp in out_buf) are pulled to vdd by their own switches, so no mirror copies leakage, and out_buf's n1 is pulled to vss. vcm_ref opens its ladder at both ends, so the tap keeps most of its charge and no current flows in the ladder. out and vcm are high-impedance. mode_ctrl treats pd as it treats rst_n: it applies low-pass and code 4 at once and keeps that set closed, so vin meets only R2 and off devices, and ready falls at once.
+
+Wake-up runs in two counts of clk cycles, which start once pd is low and rst_n is high, two cycles after the release for the synchroniser:
+
+======================= ============== ============ ===============================================
+Step                    clk cycles     At 50 MHz    What happens
+======================= ============== ============ ===============================================
+first count             256            5.12 us      the bias starts as at power-up; tap_short closes
+                                                    a switch across the tap filter's 3.6 MOhm and
+                                                    the resistor that filters the follower's tail
+                                                    gate, so the tap and the tail settle within it
+mode and code applied   3 to 4         about 0.1 us the short opens, and the mode and code on the
+                                                    pins are applied as a normal change
+second count            256            5.12 us      covers that change's step at slow
+ready rises             515 in all     10.3 us      after pd falls or rst_n rises
+======================= ============== ============ ===============================================
+
+The mode and tune pins act only after the first count, so a mode set on the pins before pd falls takes effect about 5.2 us later. Power-up with pd low runs the same sequence from the release of rst_n. ready falls at once with pd or rst_n. The counts are WAKE_CYCLES and READY_CYCLES in rtl/mode_ctrl.sv. With a slower clock both counts grow in proportion: 256 cycles must cover about 2 us of bias start and tap settling at slow, so clk must be 50 MHz for the 20 us wake-up of the wake_up row.
+
+The power_down testbench holds pd high from the supply ramp and reads the supply current and the current that vin draws as averages from 15 to 20 us of a 20 us transient. The wake_up testbench lets pd fall after 16 us of power-down under a 200 mVpp, 500 kHz low-pass tone and reads out over the period from ready's rising edge against its settled level and amplitude (rows idd_off, idd_off_hot, vin_off, wake_up, wake_level and wake_tone in the characteristics table). ready rises 10.3 us after pd falls at every corner, with out within 0.12 to 0.56 mV of its settled level and the tone within 0.03% of its settled amplitude (`signoff sim` of the wake_up testbench on this release's circuit, outside CI; the CI figures are in the table).
+
+The supply current in power-down by block, from a 20 us transient of the filter with pd high and each block on its own 0 V source from vdd (a probe deck outside CI), in nA:
+
+====== ====== ======= ====== ======= ========== ========= ======
+Corner core   vcm_ref ladder out_buf switches   passives  filter
+====== ====== ======= ====== ======= ========== ========= ======
+tt     19.7   10.6    0.15   10.0    13.0       3.2       57
+slow   0.94   0.53    0.001  0.47    1.29       0.21      3.5
+fast   1148   818     32     746     432        245       3428
+hot    674    412     1.7    389     59         36        1573
+====== ====== ======= ====== ======= ========== ========= ======
+
+At 110 C it is junction and subthreshold leakage of the off devices, and the 110 C corners have their own bar of 10 uA (idd_off_hot). vin draws 2.0 nA at tt and up to 0.22 uA at fast, mostly the leakage of the open bank gates and the off switches on o, which it reaches through R2.
+
+.. image:: wake_up_tt.png
+
+The whole circuit waking from power-down at tt under a 200 mVpp, 500 kHz tone: pd falls at 16 us, tap_short is high for the first count, and ready rises 10.3 us after pd falls.
+
 Operating conditions
 --------------------
 
@@ -131,7 +176,7 @@ Load on out                 2 pF                       used in every testbench
 Clock                       50 MHz                     the flow times 20 ns with a 5% derate
 =========================== ========================== ====================================
 
-Every row is held at four locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 110 C, bcs passives) and hot (fs, 1.08 V, 110 C, bcs passives). The hot corner is where the X and Z stages have the least headroom at the bottom of the swing, so THD, the Z output conductance and the 100 kHz gain are worst there. The vcm tap settles within 10 us of the supply ramp (start-up plot). The whole-circuit testbench first settles the rail at 1.32 V and then steps it to the corner's supply in 100 ns, 8 us before it measures its tone. Block runs of out_buf and vcm_ref during design, which are not part of CI, gave the quasi-floating gate of the output buffer a time constant of 0.6 us or less and the tap filter one of 1.7 to 2.4 us.
+Every row is held at four locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 110 C, bcs passives) and hot (fs, 1.08 V, 110 C, bcs passives). The hot corner is where the X and Z stages have the least headroom at the bottom of the swing, so THD, the Z output conductance and the 100 kHz gain are worst there. vcm and out settle within 10 us of the supply ramp (start-up plot), because the first wake-up count after the release of rst_n shorts the tap filter. The whole-circuit testbench first settles the rail at 1.32 V and then steps it to the corner's supply in 100 ns, 8 us before it measures its tone. The tap filter (3.6 MOhm into 2.5 pF, about 9 us) is slow by design, for supply rejection, so the tap follows a slow supply step with that time constant. The quasi-floating gate of the output buffer returns to its bias through 140 kOhm in about 50 ns.
 
 Electrical characteristics
 --------------------------
@@ -163,6 +208,24 @@ Most of the tracking error is the DC gain of the low-pass, about 1% under unity.
 
 The figures come from `signoff sim signoff/dvcc_filter.toml dc --corner tt,slow,fast,hot` on the circuit of commit c46de3a, with the core, the input switches and the passives extracted from their drawn layouts and vcm_ref and out_buf from their schematics. No row judges them, and CI does not run the dc testbench. The systematic offset of out comes from the output buffer and that of vcm from the vcm follower (design notes, section "DC offset and common mode").
 
+Supply current and supply rejection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply current by block at tt, from an operating point of the filter with each block on its own 0 V source from vdd (a probe deck outside CI, on this release's circuit with the core, the input switches and the passives extracted). mode_ctrl runs in Icarus in the whole-circuit testbenches and draws no current there, so the supply row (characteristics table) adds only a few microamperes of switching on the clk and gate lines.
+
+================================== =========== ================================================
+Block                              uA at tt    Set by
+================================== =========== ================================================
+core: DVCC and bias_ref            194         the X loop's speed and the Z error and THD rows
+vcm_ref: bias diode and tail       231         vcm_impedance, 5% of R2 (about 2.5 mS)
+vcm_ref: ladder                    5.4         wake-up settling of the tap at slow
+out_buf: diode, tail and output    137         90 uA class-AB quiescent, pm_buf and THD
+input switches and passives        under 0.1   leakage
+whole filter                       568
+================================== =========== ================================================
+
+Supply ripple reaches out through every block. A probe deck put the 1 MHz ripple on one block's source at a time: the vcm follower's path is the largest (-38.6 dB at tt, -36.5 dB at hot), then the core's at hot (-40.2 dB) and the ladder's through the tap filter (-51.0 and -48.9 dB). The design notes (section "Supply rejection") give every path before and after the third release.
+
 Typical curves
 --------------
 
@@ -184,6 +247,10 @@ The low-pass stop band to 1 GHz at the four locked corners, with the -30 dB line
 
 Output offset against vcm over the 100 mismatch samples at slow (sigma 2.42 mV).
 
+.. image:: psrr_corners.png
+
+Supply rejection from vdd to out at the four locked corners, from the psrr testbench's AC case (ripple on vdd, vin's source riding on vcm), with the psrr row's 1 MHz point marked.
+
 .. image:: startup_tt.png
 
 Start-up of the whole circuit from a 1 us supply ramp at tt. vcm and out are within 1% of their final values 9.4 us after the ramp starts.
@@ -195,7 +262,7 @@ The whole circuit with its mode logic stepped through the four modes under a 2.4
 Real-number model
 -----------------
 
-model/dvcc_filter.sv is a real-number SystemVerilog model for chip simulation, with the ports of the IP (analog pins as ``real``, mode as ``logic [1:0]`` and tune as ``logic [2:0]``). It contains mode_ctrl itself, so the switch sequence and the applied tuning code are the RTL's. The filter runs in discrete time with a step of STEP_NS (1 ns). Its states are the voltages on C1 and C2, advanced by the trapezoidal rule with f0 prewarped, which is the bilinear form of the biquad.
+model/dvcc_filter.sv is a real-number SystemVerilog model for chip simulation, with the ports of the IP (analog pins as ``real``, mode as ``logic [1:0]``, tune as ``logic [2:0]``, and pd and ready as ``logic``). It contains mode_ctrl itself, so the switch sequence, the applied tuning code, the two wake-up counts and ready are the RTL's. In power-down the model holds every state and out and vcm at their last values, because it has no high impedance, and carries on from them when pd falls. The filter runs in discrete time with a step of STEP_NS (1 ns). Its states are the voltages on C1 and C2, advanced by the trapezoidal rule with f0 prewarped, which is the bilinear form of the biquad.
 
 ============== ====================================================================
 Parameter      Meaning
@@ -232,9 +299,9 @@ Four rows hold the model to the transistors at every corner: model_f0, model_f0_
 Mode logic
 ----------
 
-mode_ctrl (rtl/mode_ctrl.sv) takes both the mode and the tune pins. The flow testbench takes it through the kit's OpenROAD flow (flow/mode_ctrl.sh) to GDS, and the kit's KLayout DRC deck then runs on the routed logic with its main, extra and antenna rules and finds no errors. The density rules are left out, because they apply to a whole chip after its fill. In the run of the flow testbench the routed logic has 2364 um2 of cell area, and timed at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) with a 5% derate, its worst slack is 0.10 ns (hold at fast). The flow counts every slew, capacitance and fanout violator that check_types reports and every unconstrained endpoint as a violation, and it fails on any read_spef warning and on any net left without parasitics. Routing leaves no DRC, antenna or open violation.
+mode_ctrl (rtl/mode_ctrl.sv) takes the mode and the tune pins and pd, and drives tap_short and ready. pd acts as rst_n does, and the two wake-up counts run after either is released (section "Power-down"). The flow testbench takes it through the kit's OpenROAD flow (flow/mode_ctrl.sh) to GDS, and the kit's KLayout DRC deck then runs on the routed logic with its main, extra and antenna rules and finds no errors. The density rules are left out, because they apply to a whole chip after its fill. In the run of the flow testbench the routed logic has 2364 um2 of cell area, and timed at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) with a 5% derate, its worst slack is 0.10 ns (hold at fast). The flow counts every slew, capacitance and fanout violator that check_types reports and every unconstrained endpoint as a violation, and it fails on any read_spef warning and on any net left without parasitics. Routing leaves no DRC, antenna or open violation.
 
-The testbench tb/mode_ctrl_tb.sv checks every mode pair, skewed two-bit changes, break-before-make and reset during a change, and the same cases for the tune code, with code changes during mode changes too. tb/mode_ctrl_reset_tb.sv checks that no output is unknown after reset. The logic testbench runs both on the RTL, and the logic_gates testbench runs them on the routed netlist with the kit's standard-cell Verilog models in Icarus, with its own row (0 failures). The kit's models carry zero path delays, so logic_gates checks the function of the netlist and the flow checks its timing.
+The testbench tb/mode_ctrl_tb.sv checks every mode pair, skewed two-bit changes, break-before-make and reset during a change, and the same cases for the tune code, with code changes during mode changes too. It also checks pd during a mode change, during a code change and during reset, reset with pd low, the length of both wake-up counts and tap_short, and that the mode and tune pins act only after the first count. tb/mode_ctrl_reset_tb.sv checks that no output is unknown after reset and that ready is low in reset and power-down and rises after the two counts. The logic testbench runs both on the RTL, and the logic_gates testbench runs them on the routed netlist with the kit's standard-cell Verilog models in Icarus, with its own row (0 failures). The kit's models carry zero path delays, so logic_gates checks the function of the netlist and the flow checks its timing.
 
 In the whole-circuit testbenches the logic still runs as its RTL in Icarus through ngspice's d_cosim, not as the routed netlist in the kit's standard-cell SPICE.
 
@@ -247,10 +314,14 @@ Block        File                       Content
 dvcc         cells/dvcc.spice           PMOS y and x pairs into an NMOS mirror, cascoded common-source X stage
                                         under a PMOS source, Z copied from the same gates
 bias_ref     cells/bias_ref.spice       beta multiplier on rppd (6.5 uA a branch at tt), start-up that
-                                        turns off, sinks of twice that for vcm_ref and out_buf
+                                        turns off, sinks of twice that for vcm_ref and out_buf; in
+                                        power-down pbias to vdd, nbias to vss and the start-up off
 core         cells/core.spice           dvcc and bias_ref, drawn by layout/core.py (53.0 by 114.7 um)
-vcm_ref      cells/vcm_ref.spice        rppd ladder at vdd/3, tap filter below 100 kHz, 1:4 PMOS-input follower
+vcm_ref      cells/vcm_ref.spice        rppd ladder at vdd/3 opened at both ends in power-down, tap filter
+                                        of 3.6 MOhm into 2.5 pF shorted during the first wake-up count,
+                                        1:4 PMOS-input follower with a filtered tail gate
 out_buf      cells/out_buf.spice        two-stage Miller, PMOS input, quasi-floating-gate class-AB output
+                                        (90 uA quiescent); ib, gp to vdd and n1 to vss in power-down
 in_switch    cells/in_switch.spice      transmission gates to sig and ref, local drivers that interlock them
 passives     cells/passives.spice       R1 and R2 (rppd), C1b and C2b, and banks of 1, 2 and 4 and of 2, 4
                                         and 8 unit capacitors (cap_cmim), each bit on its bank_switch
@@ -259,8 +330,9 @@ bank_switch  cells/bank_switch.spice    transmission gate on a bit's top plate, 
 filter       cells/filter.spice         analog top: input switches, passives, core, vcm_ref, out_buf and
                                         estimated wire loads
 dvcc_filter  cells/dvcc_filter.spice    IP top: filter and mode_ctrl through ngspice's d_cosim
-mode_ctrl    rtl/mode_ctrl.sv           synchroniser for mode and tune, break-before-make, reset to
-                                        low-pass and code 4
+mode_ctrl    rtl/mode_ctrl.sv           synchroniser for mode and tune, break-before-make, reset and
+                                        power-down to low-pass and code 4, two wake-up counts, tap_short
+                                        and ready
 ============ ========================== ====================================================================
 
 Four blocks have one pin more than a plain block would, so that a testbench can break each feedback loop at a gate. The filter ties each pair together.
@@ -320,4 +392,5 @@ What was not run
 - Most rows at codes other than 4. Only the tune rows, tune_change, the modes row at codes 0 and 7, the bank rows and the model's f0 at codes 0 and 7 leave code 4, so THD, noise, PSRR, the offset and the stop band are judged at code 4 alone.
 - A limit on band-pass, high-pass and notch away from tt. The modes row and its runs at codes 0 and 7 are judged at tt, as the specification asks. The crossing runs (doc/crossings.rst) record the modes testbench at eight crossing corners and the AC responses of the three modes at slow and fast.
 - Transistor noise in transients. ngspice's devices are silent there, so the noise row comes from .noise and the model's spectrum record uses the noise row's figure.
-- The block runs of out_buf and vcm_ref that set their time constants, and the AC runs behind the signal on vcm, are not part of CI.
+- The AC runs behind the signal on vcm, and the probe decks behind the supply current and the supply rejection by block and the power-down current by block, are not part of CI.
+- A wake-up with a clock slower than 50 MHz, and a pd pulse shorter than the first count. The logic testbench checks pd during every phase of the counts on the RTL, but the wake_up testbench runs one 16 us power-down at 50 MHz.

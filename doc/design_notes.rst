@@ -49,7 +49,7 @@ The wider xs gate loads x and costs margin, and each step of the tails costs 13 
 Bias
 ----
 
-**Reference current above its design value.** The beta multiplier was sized for 5 uA a branch from the weak-inversion estimate n*Ut*ln(4)/R, but it carries 6.5 uA at tt. The devices sit closer to moderate inversion than assumed. The current stays at 6.5 uA. Every block was sized and every row closed at this current, the supply row keeps 9% margin (680 uA), and a lower current would slow the X loop, whose speed sets the modes row and the stop band, and raise the follower's output impedance. The current rises to about 10 uA at fast and 110 C, which is why the X stage needs its headroom there.
+**Reference current above its design value.** The beta multiplier was sized for 5 uA a branch from the weak-inversion estimate n*Ut*ln(4)/R, but it carries 6.5 uA at tt. The devices sit closer to moderate inversion than assumed. The current stays at 6.5 uA. Every block was sized and every row closed at this current, and the supply current was cut in the blocks that copy it (section "Supply current"). A lower current would slow the X loop, whose speed sets the modes row and the stop band, and raise the follower's output impedance. The current rises to about 10 uA at fast and 110 C, which is why the X stage needs its headroom there.
 
 Output buffer
 -------------
@@ -63,7 +63,9 @@ vcm reference
 
 **Output impedance.** A symmetric five-transistor follower cannot reach 2 mS within 150 uA. The pair and its mirror are now scaled 1:4, so 4/5 of the tail flows in the feedback device. Seen through switch a, the impedance is 3.2 to 4.0% of R2 over the corners (vcmz testbench).
 
-**Tail coupling into the tap.** The output impedance rose by about 10% above the tap filter's corner, because the tail swing coupled into the tap through the wells. The pair's wells are tied to vdd.
+**Tail coupling into the tap.** The output impedance rose by about 10% above the tap filter's corner, because the tail swing coupled into the tap through the wells, and the pair's wells were tied to vdd. With the slower tap of the third release that choice cost the supply rejection instead: the wells then carry vdd's ripple into the tap through XM1's gate-well capacitance, and the psrr row read 12.9 to 13.9 dB. The wells are tied to the tail again, and the tap capacitor is sized against the tail coupling (next entry).
+
+**Tap capacitor against the modes row.** With the tap filter at 24 x 75 kOhm into 8 pF, the ladder path was 56 dB down at 1 MHz, but the modes row read 1.03 dB at tt against its limit of 1 dB (0.98 dB before). Variants of the tap filter alone showed that the resistance does not matter (1.8 and 3.6 MOhm and a single 0.4 MOhm read the same) and the capacitance does: 8 pF gave 1.03 dB, 3.9 pF 1.00 dB, 2 pF 0.95 dB and 1.1 pF 0.88 dB. The tap is the reference of the X loop, and the x pair's vref gate couples the X-loop signal into it, so the stiffer the tap, the further the response moves from the ideal one at the stop-band tones. A small capacitor lets XM1's gate couple the tail into the tap, which raises the follower's output impedance: vcm_impedance read 4.80% at hot with 2 pF and 4.52% with 3 pF. The tap filter is 12 x 300 kOhm into 2.5 pF: modes 0.969 dB at tt, vcm_impedance 4.64% at hot, psrr 37.9 dB at hot. These figures come from `signoff sim` runs of the modes, vcmz and psrr testbenches with the core, the input switches and the passives extracted, outside CI.
 
 **Phase margin.** Without decoupling the follower had 51 to 55 deg. A 1.9 pF cap_cmim on vcm gives 62 deg or more.
 
@@ -215,10 +217,59 @@ The part that grows with the code stayed: each closed unit adds 8.9 fF on o and 
 - bank_z_load reads 4.86% (3.2%) and bank_zero 231 MHz at slow (276 MHz), from the drawn wiring and the narrower gates.
 - mc_offset reads 2.07 mV (2.42 mV), within the standard error of a sigma from 100 samples.
 
+Supply current
+--------------
+
+**Supply current with 9% margin.** The second release drew 680 uA at tt against 750 uA. The table splits it by block, from an operating point of the filter with each block on its own 0 V source from vdd (a probe deck on the circuit of commit 5efc78a and of this release, outside CI, core, input switches and passives extracted). The sinks of bias_ref deliver 17.4 uA to each of vcm_ref and out_buf at tt.
+
+================================= ============== ==============
+Block at tt                       Before (uA)    Now (uA)
+================================= ============== ==============
+core (DVCC and bias_ref)          194            194
+vcm_ref follower: diode and tail  240            231
+vcm_ref ladder                    4.1            5.4
+out_buf: diode, tail and output   241            137
+input switches and passives       under 0.1      under 0.1
+whole filter                      680            568
+================================= ============== ==============
+
+The follower's tail is set by vcm_impedance (5% of R2 needs about 2.5 mS), which held 4.05% at hot and 4.44% at the ss, bcs, 0 C crossing, so it had almost no room and keeps its current but for a 5% cut (a 247 um tail in place of 260 um). The output stage of out_buf drew 191 uA at tt, far above its 110 uA design value, because its 66 um PMOS was sized against a 10 uA diode that runs at 17 uA. The output PMOS is now 30 um (five times the diode, about 90 uA), the NMOS 12 um, so that n1 rests within 30 mV of the mirror diode d1, the tail 30 uA, and the Miller network 5.5 kOhm and 0.38 pF for a 100 MHz crossing. pm_buf reads 57 deg at fast, its worst corner, against 52 deg before. The supply row reads 572 uA at tt (`signoff sim` of the supply testbench); the CI figure is in the README.
+
 Supply rejection
 ----------------
 
-The PSRR stretch row reads 22.8 dB at hot against 30 dB in the CI run named in the README, with the core, the input switches and the passives extracted, and 23.1 to 25.9 dB at the crossing run of commit 5a0b4d7 (23.1 to 26.0 dB at that of commit 8b217b6, on the schematic leaves). Supply ripple reached o through the vdd/3 tap in the first cut, and filtering the tap below 100 kHz raised the row to about 24 dB. The design review of the third-release plan puts the tap path alone at about -29.8 dB at hot and 1 MHz, so the row needs a slower tap, which lengthens the wake-up. No attempt was made in the second release, and the row stands in signoff/pending as a stretch row, which gates nothing.
+**Supply ripple through the tap and the follower.** The PSRR stretch row read 22.8 dB at hot against 30 dB in the second release. A probe deck gave each block of the filter its own 0 V source from vdd (the ladder one of its own) and ran the psrr testbench's AC case with the ripple on one source at a time. The table gives the gain from each source to out at 1 MHz, before (circuit of commit 5efc78a) and now, at tt and hot, with the core, the input switches and the passives extracted. The whole filter reads the same as the psrr testbench.
+
+=============================== ==================== ====================
+Path from vdd to out at 1 MHz   Before, tt / hot     Now, tt / hot
+=============================== ==================== ====================
+whole filter                    -25.1 / -22.8 dB     -42.6 / -37.9 dB
+vcm_ref follower                -26.5 / -25.2 dB     -38.6 / -36.5 dB
+ladder through the tap filter   -31.6 / -30.2 dB     -51.0 / -48.9 dB
+core (DVCC and bias_ref)        -50.3 / -39.5 dB     -53.7 / -40.2 dB
+out_buf                         -42.9 / -40.7 dB     -50.6 / -49.1 dB
+input switches, passives        below -65 dB         below -65 dB
+=============================== ==================== ====================
+
+Three causes were mended. The follower's tail mirrored the ib_vcm line, which picks up ripple in the core's bias, so the tail current carried it to vcm: the tail gate now sits behind a 4 um long PMOS and a 200 um2 gate capacitor to vdd, which hold it to vdd above about 200 kHz (60 kHz at slow), and a switch bypasses that resistor during the first wake-up count. The pair's wells are tied to the tail, not to vdd (section "vcm reference"). The ladder's third of the ripple reached the tap through 0.47 MOhm into 4.1 pF; the tap filter is now 3.6 MOhm into 2.5 pF, which would take about 27 us to settle within 5%, so the wake-up short settles it instead. In out_buf the quasi-floating gate was returned through a triode PMOS of up to 0.7 MOhm behind a 0.6 pF coupling capacitor, so the output PMOS's gate stood still while its source moved with vdd, and n1 had to swing against the ripple. A 140 kOhm rppd return and a 0.22 pF capacitor let the gate follow vdd up to a few MHz. The psrr row now reads 42.6 dB (tt), 43.3 dB (slow), 42.4 dB (fast) and 37.9 dB (hot) in `signoff sim` of the psrr testbench; the CI figures are in the README. The largest path left is the follower.
+
+Power-down
+----------
+
+**vin drew 18 nA with the core alone powered down.** The first power_down run pulled only bias_ref's lines, and vin drew 17.9 nA at tt against 10 nA, with 4.35 uA of supply current: out_buf and vcm_ref were still biased by the leakage of the sinks, and the follower kept driving the reference of input a. With the mirror gates ib_vcm, ib_buf and gp pulled to vdd, out_buf's n1 pulled to vss and the ladder opened at both ends, vin draws 2.0 nA and the supply 0.057 uA at tt.
+
+**Wake-up level read in the wrong unit.** signoff refused the wake_level row on a figure of 0.037 mV, 54 times below its 2 mV limit, as likely printed in another unit. The figure is in millivolts, and the wake_up testbench now declares it as printed.
+
+The supply current in power-down by block, from a transient of the filter with pd high and each block on its own 0 V source (probe deck, outside CI), in nA:
+
+====== ====== ======= ====== ======= ========== ========= ======
+Corner core   vcm_ref ladder out_buf switches   passives  filter
+====== ====== ======= ====== ======= ========== ========= ======
+tt     19.7   10.6    0.15   10.0    13.0       3.2       57
+slow   0.94   0.53    0.001  0.47    1.29       0.21      3.5
+fast   1148   818     32     746     432        245       3428
+hot    674    412     1.7    389     59         36        1573
+====== ====== ======= ====== ======= ========== ========= ======
 
 DC offset and common mode
 -------------------------

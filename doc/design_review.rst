@@ -140,12 +140,12 @@ The built passives were reviewed twice against the specification and the plan, f
     earlier capacitor sizes
 41  swapped_capacitors swapped two instances that no     Low      The fault swaps the 8 and 16 base units                      fault swapped_capacitors (lp_q)
     longer exist
-42  Bases of 7 and 14 units read 1.33 dB on tune_modes  High     The bases stay at 8 and 16 units. tune_modes at code 0       tune_modes (signoff/pending, three recorded
-    at code 0. The band-pass tone at f0/4 follows R              stands unmet with its best figure                            attempts)
+42  Bases of 7 and 14 units read 1.33 dB on tune_modes   High     The bases stay at 8 and 16 units. tune_modes at code 0       tune_modes (signoff/pending, three recorded
+    at code 0. The band-pass tone at f0/4 follows R               stands unmet with its best figure                            attempts)
     times the drawn C2, and a whole-unit base of any
     size balances it against the low-pass tone at 2 f0
     near 1.25 dB
-43  With 7 and 14 units the step from code 0 to 1 is    Medium   The bases stay at 8 and 16 units, where the step is 1/(8 +   tune_step_max
+43  With 7 and 14 units the step from code 0 to 1 is     Medium   The bases stay at 8 and 16 units, where the step is 1/(8 +   tune_step_max
     1/(7 + a), with a the fixed capacitance in units,             a), 12.5% at most
     and crosses 13% once a falls under 0.69
 44  swapped_capacitors did not apply to the 7 and 14     High     The bases stay at 8 and 16 units, which the fault matches    fault swapped_capacitors
@@ -161,11 +161,30 @@ The built passives were reviewed twice against the specification and the plan, f
 Review of the third-release plan
 --------------------------------
 
-The plan of the third release (every analog block drawn, the assembled IP and its views, supply current, PSRR and power-down) was reviewed before it was built. The passives and the input switches are drawn so far, so only the finding on the listing of the drawn leaves is answered here. Findings 31 to 34 concern power-down, the assembled IP and its views, and stand open with those parts.
+The plan of the third release (every analog block drawn, the assembled IP and its views, supply current, PSRR and power-down) was reviewed before it was built. The passives and the input switches are drawn and power-down is built, so the findings on the listing of the drawn leaves and on power-down (31, 33 and 34) are answered here. Finding 32 concerns the assembled IP and its views, and stands open with them.
 
 === ==================================================== ======== ============================================================ ==============================================
 #   Failing case                                         Severity Fix                                                          Covered by
 === ==================================================== ======== ============================================================ ==============================================
+31  ready in its two commonest sequences. With pd tied   High     pd acts on mode_ctrl as rst_n does and keeps the low-pass    wake_up, wake_level and wake_tone (wake_up
+    low, ready waited for a pd edge that never comes, so          set closed. The counts start when pd is low and rst_n high,  testbench, out read at ready's rising edge),
+    it stayed low after power-up and after every reset.           the mode on the pins is applied after the first (256 clk     logic_bench (reset with pd low, both counts,
+    After pd fell, the switches were open during the              cycles), and ready rises after a second of 256 that covers   pins only after the first count), and the
+    count, o and z drifted, and ready rose on the very            that change's step                                           fault mode_ctrl_early_set
+    edge that closed the low-pass set, when out steps by
+    up to 0.3 V
+33  Wake-up at slow after a long power-down. With the    High     The ladder opens at both ends in power-down, and tap_short   wake_up and wake_level at every corner after
+    ladder opened at the bottom the tap parks at vdd,             shorts the tap filter (now 3.6 MOhm into 2.5 pF) and the     16 us of power-down, psrr (38 dB or more at
+    and the tap filter needs 14.1 us to come within 2             follower's tail-gate filter during the first count. The tap  every corner)
+    mV. The tap path alone reaches out at about -29.8 dB          path reads -48.9 dB at hot and 1 MHz
+    at hot and 1 MHz, so PSRR needs a slower tap, which
+    would push wake-up to about 30 us
+34  Power-down at fast and hot. With nbias at vss the    Medium   ib_vcm, ib_buf and gp are pulled to vdd and out_buf's n1 to  idd_off (tt, slow), idd_off_hot (fast, hot)
+    sinks of bias_ref still leak, and out_buf and                 vss in power-down, and the start-up pull-up's gate is pd.    and vin_off (tt) in the power_down testbench,
+    vcm_ref copy that leakage, so out_buf alone draws             The design notes and the datasheet give the power-down       and the fault vcm_ref_ladder_closed
+    1.5 to 5 uA and out and vcm stay driven by leakage-           current by block
+    biased amplifiers. The start-up pull-up keeps
+    flowing at tt
 35  With filter listed in place of its leaves, the       Medium   dvcc_filter.toml lists core, in_switch and passives by their every block row (stab, dvcc, vcmz, switch,
     testbenches that instantiate core, vcm_ref,                   layout keys and never a level above them, and bank_switch    overlap, passives), the model's block runs,
     out_buf and in_switch directly would simulate                 no longer, since it is drawn inside the passives leaf. Each  and the passives and in_switch
@@ -216,7 +235,7 @@ These cases were met while the model, the logic testbench and the flow were buil
 Planted faults
 --------------
 
-Each fault is a patch that signoff applies to a copy of the project. Six change a schematic and the drawing script of its leaf alike, so LVS still matches and a row of the filter or of the leaf must catch the change. One changes a drawing script alone, which LVS must catch, and three change the mode logic or the model. All ten are caught in CI (the last CI run named in the README).
+Each fault is a patch that signoff applies to a copy of the project. Six change a schematic and the drawing script of its leaf alike, so LVS still matches and a row of the filter or of the leaf must catch the change. One changes the schematic of vcm_ref, which is not drawn yet, one changes a drawing script alone, which LVS must catch, and four change the mode logic or the model. All twelve are caught in CI (the last CI run named in the README).
 
 =========================== ============================================================ ==========================
 Fault                       Slip                                                         Caught by
@@ -237,5 +256,9 @@ c2_unit_on_c1               one unit of C2 moved to the C1 side in the passives'
 layout_swapped_x_pair       gates of MB1 and MB2 swapped in layout/core.py               lvs (core configuration)
 mode_ctrl_single_cycle      mode_last loaded from the first synchroniser stage           logic_bench
 mode_ctrl_tune_edges        tune bit 2 applied one clk cycle after bits 1 and 0          logic_bench
+mode_ctrl_early_set         the mode's set closed a few clk cycles after a release of     logic_bench
+                            reset or power-down, before the first wake-up count ends
+vcm_ref_ladder_closed       the ladder switches of vcm_ref held closed, so the ladder     idd_off
+                            stays across the supply in power-down
 model_inverted_q            the model's biquad takes Q where it needs 1/Q                model_gain
 =========================== ============================================================ ==========================

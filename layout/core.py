@@ -16,6 +16,7 @@ SIZES = {
     "M1": (10, 1, 2), "M2": (40, 1, 8), "M3": (4, 2, 1), "M4": (4, 2, 1),
     "MS1": (0.5, 20, 1), "MS2": (10, 1, 2), "MS3": (1, 1, 1),
     "MO1": (20, 1, 4), "MO2": (20, 1, 4),
+    "MND": (1, 0.5, 1), "MSD": (1, 0.5, 1), "MPU": (1, 0.5, 1), "MIN": (1, 0.13, 1), "MIP": (2, 0.13, 1),
 }
 
 # resistors: width, length in um and bends
@@ -33,17 +34,19 @@ NETS = {
     "MPX": ("x", "pbias", "vdd", "vdd"), "MPZ": ("z", "pbias", "vdd", "vdd"),
     "M1": ("nbias", "nbias", "vss", "vss"), "M2": ("pbias", "nbias", "sr", "vss"),
     "M3": ("pbias", "pbias", "vdd", "vdd"), "M4": ("nbias", "pbias", "vdd", "vdd"),
-    "MS1": ("st", "vss", "vdd", "vdd"), "MS2": ("st", "nbias", "vss", "vss"),
+    "MS1": ("st", "pd", "vdd", "vdd"), "MS2": ("st", "nbias", "vss", "vss"),
     "MS3": ("pbias", "st", "vss", "vss"),
     "MO1": ("ib_vcm", "nbias", "vss", "vss"), "MO2": ("ib_buf", "nbias", "vss", "vss"),
+    "MND": ("nbias", "pd", "vss", "vss"), "MSD": ("st", "pd", "vss", "vss"), "MPU": ("pbias", "pdb", "vdd", "vdd"),
+    "MIN": ("pdb", "pd", "vss", "vss"), "MIP": ("pdb", "pd", "vdd", "vdd"),
     "XRS": ("sr", "vss"), "XRCB": ("vbn", "vcr"),
 }
-PORTS = ["vdd", "vss", "y1", "y2", "x", "xs", "z", "vref", "ib_vcm", "ib_buf"]
+PORTS = ["vdd", "vss", "y1", "y2", "x", "xs", "z", "vref", "ib_vcm", "ib_buf", "pd"]
 
 # vertical Metal3 spines, x in um, a net each
 SPINES = {
     "vss": [0.8], "vdd": [2.6], "sr": [5.0], "y1": [6.4], "nr": [7.6], "ib_vcm": [8.8], "y2": [10.0], "sa": [11.2],
-    "nbias": [12.4], "vcr": [14.4], "pbias": [16.2], "st": [17.4], "ib_buf": [19.8], "sb": [21.0], "vref": [22.2],
+    "nbias": [12.4], "pd": [13.4], "vcr": [14.4], "pbias": [16.2], "st": [17.4], "pdb": [18.6], "ib_buf": [19.8], "sb": [21.0], "vref": [22.2],
     "xs": [23.4], "nl": [24.6], "x": [38.0], "vbn": [40.0], "z": [42.0],
 }
 POWER = {"vdd", "vss"}
@@ -92,15 +95,15 @@ def main():
 
     # place the mirror and the X and Z stages
     stages = Band(drawing, "stages", bias.top + 1.0, "vss")
-    stages.add("nmos", ["D", "MM1", "MM2", "D", "|", "MCD", "MS3", "|", "D", *drawing.centroid("MNX", "MNZ"), "D",
+    stages.add("nmos", ["D", "MM1", "MM2", "D", "|", "MCD", "MS3", "|", "MSD", "MND", "MIN", "|", "D", *drawing.centroid("MNX", "MNZ"), "D",
                         "|", "D", *drawing.centroid("MNCX", "MNCZ"), "D"], {"vss"}, "vss", x=x0)
     stages.build()
 
-    # place the input pairs in their own wells and the start-up pull-up
+    # place the input pairs in their own wells, the start-up pull-up and the power-down PMOS
     pairs = Band(drawing, "pairs", stages.top + 1.5)
     pairs.add("pmos", ["D", *drawing.centroid("MA1", "MA2"), "D"], {"sa"}, "sa", "sa", x=x0)
     pairs.add("pmos", ["D", *drawing.centroid("MB1", "MB2"), "D"], {"sb"}, "sb", "sb")
-    pairs.add("pmos", ["MS1"], {"vdd"}, "vdd", "vdd")
+    pairs.add("pmos", ["MS1", "|", "MPU", "MIP"], {"vdd"}, "vdd", "vdd")
     pairs.build()
 
     # Draw the X and Z sources as a common-centroid quad in two rows, under the tails and the reference.

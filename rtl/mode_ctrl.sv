@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module mode_ctrl #(
-    parameter int WAKE_CYCLES  = 384,
+    parameter int WAKE_CYCLES  = 256,
     parameter int READY_CYCLES = 256
 ) (
     input  logic       clk,

@@ -10,7 +10,7 @@ module mode_ctrl_reset_tb;
 
     // Edges after a release at which tap_short rises and falls and ready rises, for the default counts
     // The two edges after the fall move tune_on and the switches, so only their outputs' being known is checked.
-    localparam int WAKE_CYCLES    = 384;
+    localparam int WAKE_CYCLES    = 256;
     localparam int READY_CYCLES   = 256;
     localparam int TAP_RISE_EDGES = 3;
     localparam int TAP_FALL_EDGES = TAP_RISE_EDGES + WAKE_CYCLES;

@@ -10,7 +10,7 @@ module mode_ctrl_tb;
     localparam real PI        = 3.14159265358979;
 
     // Wake-up counts of mode_ctrl, its defaults, which the routed netlist keeps
-    localparam int WAKE_CYCLES  = 384;
+    localparam int WAKE_CYCLES  = 256;
     localparam int READY_CYCLES = 256;
 
     // A change takes four clk edges in mode_ctrl

@@ -731,3 +731,63 @@ def test_series_zero_with_swapped_parts_is_wrong(tmp_path):
 def test_series_zero_without_admittance_fails(tmp_path):
     values, _ = run_deck(tmp_path, zero_deck(300, 1.5e-12).replace("let dy_im = yim", "let other = yim"))
     assert "zero_hz" not in values
+
+
+# input current in power-down
+
+def input_deck(volts, source="Vsig"):
+    return control_deck(f"""V1 vin1 0 0.4
+{source} vin2 vin1 dc {volts}
+R1 vin2 0 100meg
+""", """tran 100n 20u
+""", "input_current")
+
+
+@pytest.mark.parametrize("volts", [-0.5, 0.5])
+def test_input_current_known_answer_either_sign(tmp_path, volts):
+    # 0.4 V plus the source across 100 MOhm
+    values, _ = run_deck(tmp_path, input_deck(volts))
+    assert values["vin_off_na"] == pytest.approx(abs(0.4 + volts) / 100e6 * 1e9, rel=0.001)
+
+
+def test_input_current_without_source_fails(tmp_path):
+    values, _ = run_deck(tmp_path, input_deck(0.5, source="Vother"))
+    assert "vin_off_na" not in values
+
+
+# wake-up from power-down
+
+def wake_deck(ready_at, level_mv, amplitude_ratio, pd_fall=2e-6):
+    """ready rises at ready_at; out carries a 500 kHz tone whose level and amplitude are off by the given
+    amounts for one period from ready_at and settled from then on."""
+    return control_deck(f"""Vready ready 0 pwl(0 0 {ready_at} 0 {ready_at + 1e-9} 1.2)
+Bout out 0 v = 0.4 + (time < {ready_at + 2e-6} ? {level_mv * 1e-3} : 0)
++ + 0.1*(time < {ready_at + 2e-6} ? {amplitude_ratio} : 1)*sin(2*pi*500k*(time-{ready_at}))
+""", f"""tran 2n 20u 0 2n
+let vready = v(ready)
+let vtone = v(out)
+let ftone = 500k
+let settled_periods = 2
+let pd_fall = {pd_fall}
+let ready_threshold = 0.6
+""", "wake_up")
+
+
+@pytest.mark.parametrize("level_mv, ratio", [(3.0, 1.02), (-1.5, 0.97)])
+def test_wake_up_known_answer(tmp_path, level_mv, ratio):
+    values, _ = run_deck(tmp_path, wake_deck(7e-6, level_mv, ratio))
+    assert values["wake_us"] == pytest.approx(5.0, abs=0.01)
+    assert values["level_err_mv"] == pytest.approx(abs(level_mv), rel=0.02)
+    assert values["amp_err_pct"] == pytest.approx(abs(ratio - 1) * 100, rel=0.02)
+
+
+def test_wake_up_settled_reads_zero(tmp_path):
+    values, _ = run_deck(tmp_path, wake_deck(7e-6, 0.0, 1.0))
+    assert values["level_err_mv"] < 0.01
+    assert values["amp_err_pct"] < 0.01
+
+
+def test_wake_up_ready_before_pd_falls_fails(tmp_path):
+    # a ready edge before pd falls is not a wake-up
+    values, _ = run_deck(tmp_path, wake_deck(1e-6, 3.0, 1.02, pd_fall=2e-6))
+    assert "wake_us" not in values

@@ -475,6 +475,64 @@ def plot_mode_change(runs):
     save(figure, "mode_change_tt.png")
 
 
+def plot_psrr(runs):
+    run = runs["psrr"]
+    figure, axes = plt.subplots(figsize=SIZE)
+    views = []
+    for corner in CORNERS:
+        folder = run.run_folder(corner)
+        views.append(core_view(folder))
+        data = read_columns(folder / "psrr.txt")
+        label = f"{corner_label(corner)}: {run.figure(corner, 'psrr_1m_db'):.1f} dB at 1 MHz"
+        axes.semilogx(data["frequency"] / 1e6, data["rejection_db"], color=COLORS[corner], label=label)
+    axes.axvline(1, color="black", linestyle=":", linewidth=0.8)
+    axes.set_xlim(0.01, 100)
+    plain_ticks(axes)
+    axes.set_xlabel("Frequency (MHz)")
+    axes.set_ylabel("Rejection from vdd to out (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title(f"Supply rejection at the four locked corners, low-pass at code 4, {same_view(views)}", fontsize=9)
+    figure.tight_layout(pad=0.4)
+    save(figure, "psrr_corners.png")
+
+
+def plot_wake_up(runs):
+    run = runs["wake_up"]
+    folder = run.run_folder("tt")
+    data = read_columns(folder / "wake_up.txt")
+    microseconds = data["time"] * 1e6
+    supply = corner_setting("tt")["vdd"]
+    wake = run.figure("tt", "wake_us")
+    ready_at = run.figure("tt", "t_ready") * 1e6
+
+    figure, (signal_axes, logic_axes) = plt.subplots(
+        2, 1, figsize=SIZE, sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    signal_axes.plot(microseconds, data["output"], color="tab:blue", linewidth=0.8, label="out")
+    signal_axes.plot(microseconds, data["common_mode"], color="tab:orange", linewidth=0.8, label="vcm")
+    signal_axes.plot(microseconds, data["reference"], color="tab:green", linestyle="--", linewidth=0.8, label="tap")
+    signal_axes.set_ylabel("Voltage (V)")
+    signal_axes.legend(fontsize=7, loc="upper left", ncol=3)
+
+    # stack pd, the tap short and ready as logic traces
+    traces = [("power_down", "pd"), ("tap_short", "tap short"), ("ready_pin", "ready")]
+    for level, (column, name) in enumerate(reversed(traces)):
+        logic_axes.plot(microseconds, level + 0.6 * data[column] / supply, linewidth=0.9)
+    logic_axes.set_yticks([level + 0.3 for level in range(len(traces))])
+    logic_axes.set_yticklabels([name for _, name in reversed(traces)], fontsize=7)
+    logic_axes.set_ylim(-0.3, len(traces) - 0.1)
+    logic_axes.set_xlabel("Time (us)")
+    logic_axes.set_xlim(0, microseconds[-1])
+    for axes in (signal_axes, logic_axes):
+        axes.axvline(ready_at - wake, color="black", linestyle=":", linewidth=0.8)
+        axes.axvline(ready_at, color="black", linestyle=":", linewidth=0.8)
+        axes.grid(True, axis="x", alpha=0.3)
+    signal_axes.set_title(f"Wake-up under a 500 kHz tone at {corner_label('tt')}: ready {wake:.1f} us after pd falls, "
+                          f"whole circuit, {core_view(folder)}", fontsize=8)
+    figure.tight_layout(pad=0.4)
+    save(figure, "wake_up_tt.png")
+
+
 PLOTS = {
     "lowpass": (plot_lowpass, ["lowpass"]),
     "modes": (plot_modes, ["modes"]),
@@ -483,6 +541,8 @@ PLOTS = {
     "offset": (plot_offset, ["offset"]),
     "startup": (plot_startup, ["startup"]),
     "mode_change": (plot_mode_change, ["mode_change"]),
+    "psrr": (plot_psrr, ["psrr"]),
+    "wake_up": (plot_wake_up, ["wake_up"]),
 }
 
 
@@ -496,6 +556,8 @@ def make_runs():
         "lowpass": Run("lowpass", "plot_lowpass", CORNERS),
         "modes": Run("modes", "plot_modes", ["tt"]),
         "tune": Run("tune", "plot_lowpass", ["tt"], sweep=("code", CODES)),
+        "psrr": Run("psrr", "plot_psrr", CORNERS),
+        "wake_up": Run("wake_up", "plot_wake_up", ["tt"]),
     }
 
 
@@ -532,7 +594,7 @@ def main():
                 failures.append(str(error))
     else:
         # simulate what the chosen plots need, in two lanes
-        lanes = [[runs[name] for name in ["offset"] if name in needed],
+        lanes = [[runs[name] for name in ["offset", "wake_up", "psrr"] if name in needed],
                  [runs[name] for name in ["mode_change", "startup", "lowpass", "modes", "tune"] if name in needed]]
         threads = [threading.Thread(target=run_lane, args=(lane, failures)) for lane in lanes if lane]
         for thread in threads:

@@ -4,11 +4,12 @@
 * ramp the supply from 0 over 1 us, as in the start-up testbench
 Vdd vdd 0 pwl(0 0 1u {vdd})
 
-* drive a 50 MHz clock, release reset at 1.5 us and hold low-pass at code 4
+* drive a 50 MHz clock, release reset at 1.5 us, hold pd low and low-pass at code 4
 Vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 9.5n 20n)
 Rclk clk_src clk 100
 Vrst rst_src 0 pwl(0 0 1.5u 0 1.5005u {vdd})
 Rrst rst_src rst_n 100
+Vpd pd 0 0
 Vmode1 mode1 0 0
 Vmode0 mode0 0 0
 Vtune2 tune2 0 {vdd}
@@ -19,8 +20,9 @@ Vtune0 tune0 0 0
 Evin vin1 0 vcm 0 1
 Rsrc vin1 vin 100
 
-Xdut vdd 0 vin vcm out clk rst_n mode1 mode0 tune2 tune1 tune0 dvcc_filter
+Xdut vdd 0 vin vcm out clk rst_n pd mode1 mode0 tune2 tune1 tune0 ready dvcc_filter
 Cload out 0 2p
+Cready ready 0 1p
 
 .control
 save v(vdd) v(vcm) v(out)

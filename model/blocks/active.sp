@@ -6,9 +6,9 @@
 Vdd vdd 0 {vdd}
 
 * core, common-mode reference and buffer, biased as in the filter
-Xcore vdd 0 o z x x z tap ib_vcm ib_buf core
-Xvcm vdd 0 vcm tap vcm ib_vcm vcm_ref
-Xbuf vdd 0 bin out out ib_buf out_buf
+Xcore vdd 0 o z x x z tap ib_vcm ib_buf 0 core
+Xvcm vdd 0 vcm tap vcm ib_vcm 0 0 vcm_ref
+Xbuf vdd 0 bin out out ib_buf 0 out_buf
 Cload out 0 2p
 XCW_out out 0 cparasitic c=30f
 
@@ -38,7 +38,7 @@ XCW_z z 0 cparasitic c={wire_z}
 
 * the filter's DC connection at code 4, for its levels and the offset of o against a
 * Input a sits at vcm through its switch, and nb and nc at vss.
-Xcore_dc vdd 0 o_dc z_dc x_dc x_dc z_dc tap ib_vcm_dc ib_buf_dc core
+Xcore_dc vdd 0 o_dc z_dc x_dc x_dc z_dc tap ib_vcm_dc ib_buf_dc 0 core
 Xpassives_dc vdd 0 o_dc x_dc z_dc a_dc 0 0 vdd 0 0 passives
 Ea_dc a_dc 0 vcm 0 1
 XMload_vcm ib_vcm_dc ib_vcm_dc vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
