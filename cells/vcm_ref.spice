@@ -32,15 +32,18 @@ XMU1 ib pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMU2 pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * compare tap with fb
-* The pair is scaled 1:4 with a matching 1:4 mirror, so 4/5 of the tail flows
-* in the fb device and its gm (about 2.5 mS) sets |Zout| near 430 Ohm.
+* The pair is scaled 1:8 with a matching 1:8 mirror, so 8/9 of the tail flows in the fb
+* device and its gm sets |Zout|. A 1:4 pair read 13% more, from its smaller fb share and
+* from its larger tap gate, which couples the tail into the slow tap.
 * Wells are tied to the tail, so supply ripple is not coupled into the pair through its wells.
-XM1 mirror tap tail tail sg13_lv_pmos w=200u l=0.5u ng=10 as=44p ad=38p ps=244u pd=204u
+XM1 mirror tap tail tail sg13_lv_pmos w=100u l=0.5u ng=5 as=22p ad=22p ps=122.2u pd=122.2u
 XM2 vcm fb tail tail sg13_lv_pmos w=800u l=0.5u ng=40 as=158p ad=152p ps=856u pd=815u
 
 * mirror the tap side onto vcm
-* 5 uA/um at l=1u puts the mirror gate near vcm, which holds the systematic offset below 2.5 mV
-XM3 mirror mirror vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
+* The diode's gate sits about 0.13 V above vcm, the drain of XM4. XM3's 1.25 um fingers
+* against XM4's 2.5 um offset that step and hold vcm within 2.5 mV of vdd/3, so a drawing
+* with equal units moves vcm by about 1.5 mV at hot.
+XM3 mirror mirror vss vss sg13_lv_nmos w=2.5u l=1u ng=2 as=0.85p ad=0.48p ps=6.4u pd=3.26u
 XM4 vcm mirror vss vss sg13_lv_nmos w=20u l=1u ng=8 as=4.55p ad=3.8p ps=28.6u pd=23u
 
 * open the ladder top in power-down
@@ -71,7 +74,7 @@ XMSH ladder tap_short tap vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 * 12 x 300k and 2.5 pF put the corner near 18 kHz, 35 dB below the ladder's ripple at 1 MHz.
 * The capacitor stays small because XM1's gate couples the tail into tap and the x pair's
 * gate couples the X-loop signal into it, and both the modes row and vcm_impedance move with it:
-* 8 pF reads 1.03 dB in modes at tt, 2 pF reads 0.95 dB but 4.80% in vcm_impedance at hot.
+* With the 1:4 pair, 8 pF read 1.03 dB in modes at tt and 2 pF 0.95 dB but 4.80% in vcm_impedance at hot.
 * The line alone takes about 27 us to settle within 5%, so the short above settles it at wake-up.
 XR4 ladder filter1 vss rppd w=0.5u l=576u
 XR5 filter1 filter2 vss rppd w=0.5u l=576u
@@ -88,8 +91,8 @@ XR15 filter11 tap vss rppd w=0.5u l=576u
 XC1 tap vss cap_cmim w=40u l=40u
 
 * decouple vcm
-* 1.9 pF keeps the follower near 60 deg of phase margin against the mirror pole
-XC2 vcm vss cap_cmim w=36u l=36u
+* 5 pF keeps the follower above 60 deg of phase margin against the 1:8 mirror's slower pole
+XC2 vcm vss cap_cmim w=58u l=58u
 
 * add wiring
 * Both cap_cmim bottom plates sit on vss, so their plate parasitic is left out.

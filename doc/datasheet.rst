@@ -142,7 +142,7 @@ ready rises             515 in all     10.3 us      after pd falls or rst_n rise
 
 The mode and tune pins act only after the first count, so a mode set on the pins before pd falls takes effect about 5.2 us later. Power-up with pd low runs the same sequence from the release of rst_n. ready falls at once with pd or rst_n. The counts are WAKE_CYCLES and READY_CYCLES in rtl/mode_ctrl.sv. With a slower clock both counts grow in proportion: 256 cycles must cover about 2 us of bias start and tap settling at slow, so clk must be 50 MHz for the 20 us wake-up of the wake_up row.
 
-The power_down testbench holds pd high from the supply ramp and reads the supply current and the current that vin draws as averages from 15 to 20 us of a 20 us transient. The wake_up testbench lets pd fall after 16 us of power-down under a 200 mVpp, 500 kHz low-pass tone and reads out over the period from ready's rising edge against its settled level and amplitude (rows idd_off, idd_off_hot, vin_off, wake_up, wake_level and wake_tone in the characteristics table). ready rises 10.3 us after pd falls at every corner, with out within 0.12 to 0.56 mV of its settled level and the tone within 0.03% of its settled amplitude (`signoff sim` of the wake_up testbench on this release's circuit, outside CI; the CI figures are in the table).
+The power_down testbench holds pd high from the supply ramp and reads the supply current and the current that vin draws as averages from 15 to 20 us of a 20 us transient. The wake_up testbench lets pd fall after 16 us of power-down under a 200 mVpp, 500 kHz low-pass tone and reads out over the period from ready's rising edge against its settled level and amplitude (rows idd_off, idd_off_hot, vin_off, wake_up, wake_level and wake_tone in the characteristics table). ready rises 10.3 us after pd falls at every corner, with out within 0.10 to 0.36 mV of its settled level and the tone within 0.017% of its settled amplitude (`signoff sim` of the wake_up testbench on this release's circuit, outside CI; the CI figures are in the table).
 
 The supply current in power-down by block, from a 20 us transient of the filter with pd high and each block on its own 0 V source from vdd (a probe deck outside CI), in nA:
 
@@ -155,11 +155,11 @@ fast   1148   818     32     746     432        245       3428
 hot    674    412     1.7    389     59         36        1573
 ====== ====== ======= ====== ======= ========== ========= ======
 
-At 110 C it is junction and subthreshold leakage of the off devices, and the 110 C corners have their own bar of 10 uA (idd_off_hot). vin draws 2.0 nA at tt and up to 0.22 uA at fast, mostly the leakage of the open bank gates and the off switches on o, which it reaches through R2.
+At 110 C it is junction and subthreshold leakage of the off devices, and the 110 C corners have their own bar of 10 uA (idd_off_hot). vin draws 1.1 nA at tt and up to 0.24 uA at fast, mostly the leakage of the open bank gates and the off switches on o, which it reaches through R2.
 
 .. image:: wake_up_tt.png
 
-The whole circuit waking from power-down at tt under a 200 mVpp, 500 kHz tone: pd falls at 16 us, tap_short is high for the first count, and ready rises 10.3 us after pd falls.
+The whole circuit waking from power-down at tt under a 200 mVpp, 500 kHz tone: pd falls at 16 us, tap_short is high for the first count, and ready rises 10.3 us after pd falls. vcm is high-impedance in power-down, and the testbench's source rides on vcm, so vcm wanders before pd falls (down to -0.38 V here, clamped by the junctions on it). A stage that drives vin from vcm must not rely on vcm in power-down.
 
 Operating conditions
 --------------------
@@ -198,15 +198,15 @@ Besides the mismatch offset of the offset row (sigma 2.42 mV at slow, in the tab
 Corner out - vcm,     out - vin,     vcm - vdd/3   Tracking error Tracking error
        vin at vcm     vin at vdd/3                 at 100 mV      at 150 mV
 ====== ============== ============== ============= ============== ==============
-tt     -0.67 mV       -0.65 mV       1.70 mV       0.98 mV        1.74 mV
-slow   0.33 mV        0.36 mV        2.51 mV       1.18 mV        2.07 mV
-fast   -3.93 mV       -3.76 mV       2.05 mV       0.80 mV        1.24 mV
-hot    -2.64 mV       -2.52 mV       3.22 mV       3.31 mV        8.61 mV
+tt     -0.42 mV       -0.43 mV       -0.49 mV      1.03 mV        1.87 mV
+slow   0.52 mV        0.50 mV        -1.32 mV      1.22 mV        2.18 mV
+fast   -3.34 mV       -3.16 mV       2.52 mV       1.13 mV        2.25 mV
+hot    -2.21 mV       -2.10 mV       2.30 mV       3.57 mV        9.35 mV
 ====== ============== ============== ============= ============== ==============
 
-Most of the tracking error is the DC gain of the low-pass, about 1% under unity. At hot the error grows below vcm. It reads 1.2 mV at vcm + 100 mV and 1.7 mV at vcm + 150 mV, but 3.3 mV at vcm - 100 mV and 8.6 mV at vcm - 150 mV, where the gain over the step (-0.51 dB) falls outside the limit of the gain row. The low-pass gain therefore holds from vcm - 100 mV to vcm + 150 mV at every locked corner, which covers the 200 mVpp of the operating conditions, and from vcm - 150 mV at every corner but hot.
+Most of the tracking error is the DC gain of the low-pass, about 1% under unity. At hot the error grows below vcm. It reads 1.3 mV at vcm + 100 mV and 1.9 mV at vcm + 150 mV, but 3.6 mV at vcm - 100 mV and 9.3 mV at vcm - 150 mV, where the gain over the step (-0.56 dB) falls outside the limit of the gain row. The low-pass gain therefore holds from vcm - 100 mV to vcm + 150 mV at every locked corner, which covers the 200 mVpp of the operating conditions, and from vcm - 150 mV at every corner but hot.
 
-The figures come from `signoff sim signoff/dvcc_filter.toml dc --corner tt,slow,fast,hot` on the circuit of commit c46de3a, with the core, the input switches and the passives extracted from their drawn layouts and vcm_ref and out_buf from their schematics. No row judges them, and CI does not run the dc testbench. The systematic offset of out comes from the output buffer and that of vcm from the vcm follower (design notes, section "DC offset and common mode").
+The figures come from `signoff sim signoff/dvcc_filter.toml dc --corner tt,slow,fast,hot` on the circuit of this release, with the core, the input switches and the passives extracted from their drawn layouts and vcm_ref and out_buf from their schematics. No row judges them, and CI does not run the dc testbench. The systematic offset of out comes from the output buffer and that of vcm from the vcm follower (design notes, section "DC offset and common mode").
 
 Supply current and supply rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -224,7 +224,7 @@ input switches and passives        under 0.1   leakage
 whole filter                       568
 ================================== =========== ================================================
 
-Supply ripple reaches out through every block. A probe deck put the 1 MHz ripple on one block's source at a time: the vcm follower's path is the largest (-38.6 dB at tt, -36.5 dB at hot), then the core's at hot (-40.2 dB) and the ladder's through the tap filter (-51.0 and -48.9 dB). The design notes (section "Supply rejection") give every path before and after the third release.
+Supply ripple reaches out through every block. A probe deck put the 1 MHz ripple on one block's source at a time: the vcm follower's path is the largest (-42.4 dB at tt, -39.7 dB at hot), then the core's at hot (-40.5 dB) and the ladder's through the tap filter (-50.8 and -48.8 dB). The design notes (section "Supply rejection") give every path before and after the third release.
 
 Typical curves
 --------------
@@ -319,7 +319,7 @@ bias_ref     cells/bias_ref.spice       beta multiplier on rppd (6.5 uA a branch
 core         cells/core.spice           dvcc and bias_ref, drawn by layout/core.py (53.0 by 114.7 um)
 vcm_ref      cells/vcm_ref.spice        rppd ladder at vdd/3 opened at both ends in power-down, tap filter
                                         of 3.6 MOhm into 2.5 pF shorted during the first wake-up count,
-                                        1:4 PMOS-input follower with a filtered tail gate
+                                        1:8 PMOS-input follower with a filtered tail gate
 out_buf      cells/out_buf.spice        two-stage Miller, PMOS input, quasi-floating-gate class-AB output
                                         (90 uA quiescent); ib, gp to vdd and n1 to vss in power-down
 in_switch    cells/in_switch.spice      transmission gates to sig and ref, local drivers that interlock them

@@ -61,11 +61,13 @@ Output buffer
 vcm reference
 -------------
 
-**Output impedance.** A symmetric five-transistor follower cannot reach 2 mS within 150 uA. The pair and its mirror are now scaled 1:4, so 4/5 of the tail flows in the feedback device. Seen through switch a, the impedance is 3.2 to 4.0% of R2 over the corners (vcmz testbench).
+**Output impedance.** A symmetric five-transistor follower cannot reach 2 mS within 150 uA. The pair and its mirror were scaled 1:4 (1:8 since the third release, below), so 4/5 of the tail flowed in the feedback device. Seen through switch a, the impedance is 3.2 to 4.0% of R2 over the corners (vcmz testbench).
 
 **Tail coupling into the tap.** The output impedance rose by about 10% above the tap filter's corner, because the tail swing coupled into the tap through the wells, and the pair's wells were tied to vdd. With the slower tap of the third release that choice cost the supply rejection instead: the wells then carry vdd's ripple into the tap through XM1's gate-well capacitance, and the psrr row read 12.9 to 13.9 dB. The wells are tied to the tail again, and the tap capacitor is sized against the tail coupling (next entry).
 
-**Tap capacitor against the modes row.** With the tap filter at 24 x 75 kOhm into 8 pF, the ladder path was 56 dB down at 1 MHz, but the modes row read 1.03 dB at tt against its limit of 1 dB (0.98 dB before). Variants of the tap filter alone showed that the resistance does not matter (1.8 and 3.6 MOhm and a single 0.4 MOhm read the same) and the capacitance does: 8 pF gave 1.03 dB, 3.9 pF 1.00 dB, 2 pF 0.95 dB and 1.1 pF 0.88 dB. The tap is the reference of the X loop, and the x pair's vref gate couples the X-loop signal into it, so the stiffer the tap, the further the response moves from the ideal one at the stop-band tones. A small capacitor lets XM1's gate couple the tail into the tap, which raises the follower's output impedance: vcm_impedance read 4.80% at hot with 2 pF and 4.52% with 3 pF. The tap filter is 12 x 300 kOhm into 2.5 pF: modes 0.969 dB at tt, vcm_impedance 4.64% at hot, psrr 37.9 dB at hot. These figures come from `signoff sim` runs of the modes, vcmz and psrr testbenches with the core, the input switches and the passives extracted, outside CI.
+**Tap capacitor against the modes row.** With the tap filter at 24 x 75 kOhm into 8 pF, the psrr row read 53.7 dB at tt, but the modes row read 1.03 dB at tt against its limit of 1 dB (0.98 dB before). Variants of the tap filter alone showed that the resistance does not matter (1.8 and 3.6 MOhm and a single 0.4 MOhm read the same) and the capacitance does: 8 pF gave 1.03 dB, 3.9 pF 1.00 dB, 2 pF 0.95 dB and 1.1 pF 0.88 dB. The tap is the reference of the X loop, and the x pair's vref gate couples the X-loop signal into it, so the stiffer the tap, the further the response moves from the ideal one at the stop-band tones. A small capacitor lets XM1's gate couple the tail into the tap, which raises the follower's output impedance: vcm_impedance read 4.80% at hot with 2 pF and 4.52% with 3 pF. The tap filter is 12 x 300 kOhm into 2.5 pF: modes 0.969 dB at tt, vcm_impedance 4.64% at hot, psrr 37.9 dB at hot. These figures come from `signoff sim` runs of the modes, vcmz and psrr testbenches with the core, the input switches and the passives extracted, outside CI.
+
+**Output impedance over its row at a crossing.** With the 1:4 follower and the slow tap, the crossing run read vcm_impedance 5.02% at ss with bcs passives, 1.08 V and 0 C (4.44% in the second release), where R2 is at its smallest. A 280 um tail (about 29 uA more) read 4.65%, and a 1:4 pair of half the width 5.44%, because its gm fell with the width. The pair and its mirror are now scaled 1:8 (XM1 100 um, XM3 2.5 um, XM2 and XM4 unchanged), so 8/9 of the tail flows in the feedback device and the tap gate that couples the tail into the tap is halved. vcm_impedance reads 4.39% at that crossing and 3.27 to 4.09% at the locked corners. The mirror pole fell with XM3, and pm_vcm read 52.2 deg at fast. The vcm decoupling went from 1.9 to 2.9 pF (55.9 deg) and then, after the review of the change, to 5 pF, which gives 63.0 deg at fast and 65.6 deg at tt against the plan's 60 deg budget. The modes row reads 0.964 dB at tt, psrr 40.8 dB at hot and mc_offset 2.09 mV at slow (`signoff sim` runs outside CI, and the crossing case through crossings/crossings.toml). The change was reviewed against the specification and the plan before it was built (design review, "Review of the 1:8 follower").
 
 **Phase margin.** Without decoupling the follower had 51 to 55 deg. A 1.9 pF cap_cmim on vcm gives 62 deg or more.
 
@@ -243,20 +245,20 @@ Supply rejection
 =============================== ==================== ====================
 Path from vdd to out at 1 MHz   Before, tt / hot     Now, tt / hot
 =============================== ==================== ====================
-whole filter                    -25.1 / -22.8 dB     -42.6 / -37.9 dB
-vcm_ref follower                -26.5 / -25.2 dB     -38.6 / -36.5 dB
-ladder through the tap filter   -31.6 / -30.2 dB     -51.0 / -48.9 dB
-core (DVCC and bias_ref)        -50.3 / -39.5 dB     -53.7 / -40.2 dB
+whole filter                    -25.1 / -22.8 dB     -49.0 / -40.9 dB
+vcm_ref follower                -26.5 / -25.2 dB     -42.4 / -39.7 dB
+ladder through the tap filter   -31.6 / -30.2 dB     -50.8 / -48.8 dB
+core (DVCC and bias_ref)        -50.3 / -39.5 dB     -54.7 / -40.5 dB
 out_buf                         -42.9 / -40.7 dB     -50.6 / -49.1 dB
 input switches, passives        below -65 dB         below -65 dB
 =============================== ==================== ====================
 
-Three causes were mended. The follower's tail mirrored the ib_vcm line, which picks up ripple in the core's bias, so the tail current carried it to vcm: the tail gate now sits behind a 4 um long PMOS and a 200 um2 gate capacitor to vdd, which hold it to vdd above about 200 kHz (60 kHz at slow), and a switch bypasses that resistor during the first wake-up count. The pair's wells are tied to the tail, not to vdd (section "vcm reference"). The ladder's third of the ripple reached the tap through 0.47 MOhm into 4.1 pF; the tap filter is now 3.6 MOhm into 2.5 pF, which would take about 27 us to settle within 5%, so the wake-up short settles it instead. In out_buf the quasi-floating gate was returned through a triode PMOS of up to 0.7 MOhm behind a 0.6 pF coupling capacitor, so the output PMOS's gate stood still while its source moved with vdd, and n1 had to swing against the ripple. A 140 kOhm rppd return and a 0.22 pF capacitor let the gate follow vdd up to a few MHz. The psrr row now reads 42.6 dB (tt), 43.3 dB (slow), 42.4 dB (fast) and 37.9 dB (hot) in `signoff sim` of the psrr testbench; the CI figures are in the README. The largest path left is the follower.
+Four causes were mended. The follower's tail mirrored the ib_vcm line, which picks up ripple in the core's bias, so the tail current carried it to vcm: the tail gate now sits behind a 4 um long PMOS and a 200 um2 gate capacitor to vdd, which hold it to vdd above about 200 kHz (60 kHz at slow), and a switch bypasses that resistor during the first wake-up count. The pair's wells are tied to the tail, not to vdd, and the 1:8 pair of section "vcm reference" couples less of the tail into the tap. The ladder's third of the ripple reached the tap through 0.47 MOhm into 4.1 pF; the tap filter is now 3.6 MOhm into 2.5 pF, which would take about 27 us to settle within 5%, so the wake-up short settles it instead. In out_buf the quasi-floating gate was returned through a triode PMOS of up to 0.7 MOhm behind a 0.6 pF coupling capacitor, so the output PMOS's gate stood still while its source moved with vdd, and n1 had to swing against the ripple. A 140 kOhm rppd return and a 0.22 pF capacitor let the gate follow vdd up to a few MHz. The psrr row now reads 49.0 dB (tt), 50.0 dB (slow), 49.9 dB (fast) and 40.9 dB (hot) in `signoff sim` of the psrr testbench; the CI figures are in the README. The largest paths left are the follower and, at hot, the core.
 
 Power-down
 ----------
 
-**vin drew 18 nA with the core alone powered down.** The first power_down run pulled only bias_ref's lines, and vin drew 17.9 nA at tt against 10 nA, with 4.35 uA of supply current: out_buf and vcm_ref were still biased by the leakage of the sinks, and the follower kept driving the reference of input a. With the mirror gates ib_vcm, ib_buf and gp pulled to vdd, out_buf's n1 pulled to vss and the ladder opened at both ends, vin draws 2.0 nA and the supply 0.057 uA at tt.
+**vin drew 18 nA with the core alone powered down.** The first power_down run pulled only bias_ref's lines, and vin drew 17.9 nA at tt against 10 nA, with 4.35 uA of supply current: out_buf and vcm_ref were still biased by the leakage of the sinks, and the follower kept driving the reference of input a. With the mirror gates ib_vcm, ib_buf and gp pulled to vdd, out_buf's n1 pulled to vss and the ladder opened at both ends, vin draws 1.1 nA and the supply 0.057 uA at tt.
 
 **Wake-up level read in the wrong unit.** signoff refused the wake_level row on a figure of 0.037 mV, 54 times below its 2 mV limit, as likely printed in another unit. The figure is in millivolts, and the wake_up testbench now declares it as printed.
 
@@ -278,7 +280,7 @@ The figures at out and vcm and the tracking errors in this section come from `si
 
 **out below vin, from the output buffer.** out reads -0.65 mV (tt), +0.36 mV (slow), -3.76 mV (fast) and -2.52 mV (hot) against vin, and -0.56, +0.43, -3.48 and -2.26 mV of it lies between o and out. The second stage of the buffer holds n1 at the gate voltage of the 24 by 0.25 um output NMOS at its quiescent current (124 uA at slow to 316 uA at fast), while the mirror diode d1 of the first stage sits at that of a 3 by 1.5 um device at half the tail. n1 lies 22 mV (tt), -18 mV (slow), 112 mV (fast) and 77 mV (hot) below d1, so the output device of the mirror and the inp device of the pair work at other drain voltages than their partners. Their output conductances (3.4 to 8.2 uS and 2.3 to 4.3 uS) turn the step into 0.10 to 1.4 uA of imbalance, which the gm of the pair (0.24 to 0.38 mS) cancels with 0.43 to 3.7 mV at its inputs, within 6% of the offsets read. Most of the rest is leakage on o at 110 C. The pass NMOS of the open bits (13.5 um at code 4, gates at 0 V) conduct 15 nA at hot and 34 nA at fast from o to their shorted plates, which holds o 0.13 and 0.30 mV below x through R1. x sits within 0.14 mV of vin at every corner, which bounds what the Z error current puts into R2.
 
-**vcm above vdd/3, from the vcm follower.** vcm reads 1.70 mV (tt), 2.51 mV (slow), 2.05 mV (fast) and 3.22 mV (hot) above vdd/3. The ladder node is within 0.03 mV of vdd/3, and the gate leakage of the tap device of the follower and of the vref device of the x pair (0.47 and 0.05 nA at fast) raises the tap by 0.01 to 0.18 mV (fast) through the 0.4 MOhm filter. The rest, 1.66 to 3.19 mV, is the systematic offset of the 1:4 follower. Its mirror diode XM3 sits 78 mV (tt), 122 mV (slow), 75 mV (fast) and 128 mV (hot) above vcm, which is the drain of the mirror output XM4, and the fb device XM2 has that much more drain voltage than the tap device XM1. With 47 to 78 uS on XM4 and 16 to 43 uS on XM2, the pair unbalances by 6.6 to 13 uA against the gm of the fb device (3.0 to 4.8 mS), which gives 1.7 to 3.5 mV, within 10% of the offsets read.
+**vcm above vdd/3, from the vcm follower.** With the 1:8 follower of the third release, vcm reads -0.49 mV (tt), -1.32 mV (slow), +2.52 mV (fast) and +2.30 mV (hot) against vdd/3 (dc testbench, `signoff sim` outside CI). The analysis below is of the 1:4 follower of commit c46de3a. vcm read 1.70 mV (tt), 2.51 mV (slow), 2.05 mV (fast) and 3.22 mV (hot) above vdd/3. The ladder node is within 0.03 mV of vdd/3, and the gate leakage of the tap device of the follower and of the vref device of the x pair (0.47 and 0.05 nA at fast) raises the tap by 0.01 to 0.18 mV (fast) through the 0.4 MOhm filter. The rest, 1.66 to 3.19 mV, is the systematic offset of the 1:4 follower. Its mirror diode XM3 sits 78 mV (tt), 122 mV (slow), 75 mV (fast) and 128 mV (hot) above vcm, which is the drain of the mirror output XM4, and the fb device XM2 has that much more drain voltage than the tap device XM1. With 47 to 78 uS on XM4 and 16 to 43 uS on XM2, the pair unbalances by 6.6 to 13 uA against the gm of the fb device (3.0 to 4.8 mS), which gives 1.7 to 3.5 mV, within 10% of the offsets read.
 
 **Tracking below vcm when hot.** Over 100 mV either side of vcm the tracking error is mostly the low-pass DC gain, about 1% under unity, and reads 0.80 to 1.18 mV at tt, slow and fast. At hot it reads 1.2 and 1.7 mV at vcm + 100 and + 150 mV, but 3.3 and 8.6 mV at vcm - 100 and - 150 mV. At vcm - 150 mV, x sits at 0.22 V, the X cascode keeps 27 mV against a saturation voltage of 0.17 V, and the sink below it falls into triode too (nx at 0.20 V against 0.24 V, schematic core). The X stage then carries 1.1 uA less than its Z copy, and that current flows in R2 (8.8 kOhm at hot) as about 9 mV. This is the headroom of "Cascode squeezed hot at the low supply", run out 50 mV beyond the 200 mVpp swing of the THD row.
 

@@ -192,6 +192,36 @@ The plan of the third release (every analog block drawn, the assembled IP and it
     layout                                                        row on the block alone
 === ==================================================== ======== ============================================================ ==============================================
 
+Review of the 1:8 follower
+--------------------------
+
+With the slow tap filter, the vcm follower's output impedance missed its row at the ss, bcs, 0 C crossing, and the 1:4 pair and mirror of the plan's drawn-leaf table were changed to 1:8 (design notes, "Output impedance over its row at a crossing"). One reviewer read the specification, the plan and both netlists, and reran stab and vcmz at the four locked corners and three crossings, offset over 100 samples, noise, modes and tune_modes, and the follower alone with its bias. The power_down, wake_up, startup, psrr, supply and thd testbenches were not part of the review, and ran afterwards at the four corners. No finding blocked the change.
+
+=== ==================================================== ======== ============================================================ ==============================================
+#   Failing case                                         Severity Fix                                                          Covered by
+=== ==================================================== ======== ============================================================ ==============================================
+52  vcm - vdd/3 at hot rests on XM3's 1.25 um fingers    Medium   Open until vcm_ref is drawn. The schematic keeps the narrow  vcm_error (vcm_ref configuration, once drawn);
+    against XM4's 2.5 um, which offset the 0.13 V step            fingers, with a comment on them, and the drawing must either dc testbench, outside CI, for now
+    between the mirror diode and vcm. Drawn with equal            keep the ratio of finger widths or remove the step at its
+    units, the follower alone reads 3.71 mV at hot                source
+    against the 3 mV of the vcm_error row
+53  pm_vcm fell by about 8 deg at every corner with the  Medium   The vcm decoupling is 5 pF. pm_vcm reads 63.0 deg at fast,   pm_vcm (stab) at every corner and crossing
+    1:8 mirror and read 55.9 to 59.0 deg with 2.9 pF on           its worst locked corner, and 65.8 deg or more at the ss and
+    vcm, under the plan's 60 deg budget, and about 1.1            ff bcs crossings
+    deg more goes for every 30 fF of wiring on the
+    mirror node
+54  tune_modes at code 7 moved from 0.935 to 0.975 dB    Medium   R1 = R2 stays (design notes, "R1 raised by the vcm           tune_modes, modes
+    against 1 dB, because the follower's impedance at tt          impedance"). Code 7 stays under 1 dB, and the row stands in
+    fell from 365 to 319 Ohm and input a's reference              signoff/pending for code 0
+    moves
+55  The random offset of vcm against the tap rises from  Low      None. mc_offset, which takes out against vcm, reads 2.09 mV  mc_offset
+    0.71 to 0.94 mV sigma at slow (40 samples of the              before and after
+    follower alone), and no row bounds it
+56  The netlist comments still gave 1:4, 1.9 pF and a    Low      Comments and junction areas corrected                        none (not a circuit check)
+    mirror gate near vcm, and XM1's junction areas did
+    not follow the file's rule for five fingers
+=== ==================================================== ======== ============================================================ ==============================================
+
 Review of the hot-corner and tuned-f0 releases
 ----------------------------------------------
 

@@ -3,10 +3,10 @@
 dvcc_filter is a second-order continuous-time filter IP for IHP SG13G2, built from sg13_lv devices only. One differential voltage current conveyor (DVCC), two rppd resistors and two cap_cmim capacitors form a biquad whose main mode is a 4.8 MHz Butterworth low-pass. A 3-bit code on tune2:0 scales both capacitors, so that the best code centres f0 near 4.8 MHz at every corner. It anti-aliases the droop and current-sense monitor of a tile. Band-pass, high-pass and notch come from the same core by input selection. The IP runs from the tile's 1.2 V rail (1.08 to 1.32 V) over 0 to 110 C, with the signal common mode at one third of the supply.
 
 ```
-               clk rst_n mode[1:0] tune[2:0]
+               clk rst_n pd mode[1:0] tune[2:0]
                       |
-                 [mode_ctrl]  sig_a..c, ref_a..c, tune_on[2:0]
-                      |
+                 [mode_ctrl]  sig_a..c, ref_a..c, tune_on[2:0], tap_short, ready
+                      |       (pd also powers down bias_ref, vcm_ref and out_buf)
  vin --+--[sw_a]-- R2 -- x --R1--+-- o --[out_buf]-- out (2 pF)
        |                         |
        +--[sw_b]-- C1 -----------+      [core: dvcc + bias_ref, drawn]
