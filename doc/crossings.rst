@@ -69,12 +69,14 @@ dc           filter, low-pass   systematic offsets of out and vcm, tracking erro
 passives     passives           C2/(2 C1) at codes 0, 4 and 7 and R1/R2 from AC currents between plates
 model        model and blocks   f0 and gain at f0 of the real-number model against the transistors, f0 at
                                 codes 0 and 7
+power_down   whole IP and logic supply current and vin current with pd high from the supply ramp
+wake_up      whole IP and logic time from pd falling to ready, level and tone of out at ready's rising edge
 mode_ac      filter, 3 modes    band-pass peak, high-pass gain and 3 dB edge, notch depth
 startup_ramp core (bias)        settling after the end of a 50 ns or 1 ms ramp, start-up current left
                                 over
 ============ ================== ========================================================================
 
-The first 21 testbenches run at the eight crossing corners. mode_ac and startup_ramp run at slow and fast. The specification sets noise, idd and modes at tt only, and tune_modes and notch_depth extend modes at tt, so the noise, supply, modes and notch testbenches are judged against those limits at each crossing for information. A miss of these rows at a crossing is not a miss of the specification.
+The first 23 testbenches run at the eight crossing corners. mode_ac and startup_ramp run at slow and fast. The specification sets noise, idd and modes at tt only, and tune_modes and notch_depth extend modes at tt, so the noise, supply, modes and notch testbenches are judged against those limits at each crossing for information. The project sets idd_off at tt and slow, idd_off_hot at fast and hot and vin_off at tt, and the power_down testbench is judged against all three at each crossing for information too. A miss of these rows at a crossing is not a miss of the specification.
 
 mode_ac sets the mode pins of the low-pass fixture to band-pass (a at vcm, b at vss, c at vin), then high-pass (b and c at vin) and then notch (a, b and c at vin), with an AC sweep from 100 kHz to 100 MHz at 1000 points a decade in each. Every figure is read from v(out)/v(vin) at the vin pin. The band-pass peak is the highest point of the sweep. The high-pass gain is read at 4 times the band-pass peak frequency, and its 3 dB edge is the first frequency where the high-pass rises through 3 dB below that gain. The notch depth is the 100 kHz gain less the lowest point of the sweep. For an ideal Butterworth biquad the band-pass peaks at 0 dB at f0, the high-pass is -0.02 dB at 4 f0 and 3 dB down at f0, and the notch lies at f0. The specification sets no limit on these figures, so no row judges them.
 

@@ -71,7 +71,7 @@ Tuning
 
 The code k on tune2:0 switches binary banks of unit capacitors onto o and z. C1 is a base of 8 units and C2 one of 16, and the banks add k units to C1 and 2k to C2, so C1 = C1b (1 + k/8) and C2 = 2 C1 in drawn units at every code, and Q holds while f0 falls with the code. Code 4 is applied at reset and draws 2.14 and 4.27 pF, where the gates' load makes up the first release's f0. The capacitance on o and z that does not scale with the code (about one unit on o and two on z, estimated from f0 at code 0 against code 4) compresses the range, so code 0 gives 1.44 times the f0 of code 4, not 1.5.
 
-The figures in this section come from the CI run named in the README unless they say otherwise. Over the locked corners and both temperature ends, f0 falls at every step by 6.5 to 11.3%, Q stays between 0.668 and 0.731 at every code, and the best code brings f0 within 0.24 to 2.3% of 4.8 MHz. The modes testbench, run against the ideal response at each code's nominal f0 (4.8 MHz x 1.5/(1 + k/8)), reads a worst tone error of 0.98 dB at code 4 and 0.998 dB at code 7. At code 0 it reads 2.20 dB, with the low-pass tone at 2 f0 the worst, because the fixed capacitance on o and z holds f0 under its nominal 7.2 MHz. This own row stands unmet. The notch at out is 33.0 to 53.8 dB deep at codes 0, 4 and 7.
+The figures in this section come from the CI run named in the README unless they say otherwise. Over the locked corners and both temperature ends, f0 falls at every step by 6.5 to 11.2%, Q stays between 0.673 and 0.741 at every code, and the best code brings f0 within 0.18 to 3.1% of 4.8 MHz. The modes testbench, run against the ideal response at each code's nominal f0 (4.8 MHz x 1.5/(1 + k/8)), reads a worst tone error of 0.964 dB at code 4 and 0.975 dB at code 7. At code 0 it reads 2.19 dB, with the low-pass tone at 2 f0 the worst, because the fixed capacitance on o and z holds f0 under its nominal 7.2 MHz. This own row stands unmet. The notch at out is 33.0 to 52.7 dB deep at codes 0, 4 and 7.
 
 .. image:: tune_tt.png
 
@@ -107,13 +107,13 @@ Before it settles, out leaves the range of the tone. In low-pass each joining un
 ====== ================= ========================= ========================
 Corner Back within 1%    Below the trough, 0 to 7  Off the settled waveform
 ====== ================= ========================= ========================
-tt     0.266 us          55.2 mV                   157 mV
-slow   0.298 us          37.0 mV                   136 mV
-fast   0.248 us          82.8 mV                   188 mV
-hot    0.230 us          44.4 mV                   147 mV
+tt     0.266 us          49.9 mV                   153 mV
+slow   0.296 us          31.0 mV                   131 mV
+fast   0.246 us          78.2 mV                   183 mV
+hot    0.228 us          42.8 mV                   146 mV
 ====== ================= ========================= ========================
 
-The figures come from the tune_change testbench in `signoff run signoff/dvcc_filter.toml` on the circuit of commit c46de3a, with the core, the input switches and the passives extracted from their drawn layouts. Choose the code before the sampler behind the filter is in use, as you would the mode, and if you change it under a signal, allow for the excursion within the input range of the sampler.
+The figures come from the tune_change testbench in the CI run of commit abc226a, with the core, the input switches and the passives extracted from their drawn layouts. Choose the code before the sampler behind the filter is in use, as you would the mode, and if you change it under a signal, allow for the excursion within the input range of the sampler.
 
 Banks
 ~~~~~
@@ -140,7 +140,7 @@ second count            256            5.12 us      covers that change's step at
 ready rises             515 in all     10.3 us      after pd falls or rst_n rises
 ======================= ============== ============ ===============================================
 
-The mode and tune pins act only after the first count, so a mode set on the pins before pd falls takes effect about 5.2 us later. Power-up with pd low runs the same sequence from the release of rst_n. ready falls at once with pd or rst_n. The counts are WAKE_CYCLES and READY_CYCLES in rtl/mode_ctrl.sv. With a slower clock both counts grow in proportion: 256 cycles must cover about 2 us of bias start and tap settling at slow, so clk must be 50 MHz for the 20 us wake-up of the wake_up row.
+The mode and tune pins act only after the first count, so a mode set on the pins before pd falls takes effect about 5.2 us later. Power-up with pd low runs the same sequence from the release of rst_n. ready falls at once with pd or rst_n. The counts are WAKE_CYCLES and READY_CYCLES in rtl/mode_ctrl.sv, fixed in clk cycles, so their times scale with the clock period. ready follows pd by 515 cycles, so the 20 us of the wake_up row holds for clk at 26 MHz or faster, and the first count covers the bias start (2.0 us at hot, start-up row) for clk up to about 120 MHz. The testbenches run clk at 50 MHz only.
 
 The power_down testbench holds pd high from the supply ramp and reads the supply current and the current that vin draws as averages from 15 to 20 us of a 20 us transient. The wake_up testbench lets pd fall after 16 us of power-down under a 200 mVpp, 500 kHz low-pass tone and reads out over the period from ready's rising edge against its settled level and amplitude (rows idd_off, idd_off_hot, vin_off, wake_up, wake_level and wake_tone in the characteristics table). ready rises 10.3 us after pd falls at every corner, with out within 0.10 to 0.36 mV of its settled level and the tone within 0.017% of its settled amplitude (`signoff sim` of the wake_up testbench on this release's circuit, outside CI; the CI figures are in the table).
 
@@ -159,7 +159,7 @@ At 110 C it is junction and subthreshold leakage of the off devices, and the 110
 
 .. image:: wake_up_tt.png
 
-The whole circuit waking from power-down at tt under a 200 mVpp, 500 kHz tone: pd falls at 16 us, tap_short is high for the first count, and ready rises 10.3 us after pd falls. vcm is high-impedance in power-down, and the testbench's source rides on vcm, so vcm wanders before pd falls (down to -0.38 V here, clamped by the junctions on it). A stage that drives vin from vcm must not rely on vcm in power-down.
+The whole circuit waking from power-down at tt under a 200 mVpp, 500 kHz tone: pd falls at 16 us, tap_short is high for the first count, and ready rises 10.3 us after pd falls. vcm is high-impedance in power-down, and the testbench's source rides on vcm, so vcm wanders by tens of millivolts before pd falls. A stage that drives vin from vcm must not rely on vcm in power-down.
 
 Operating conditions
 --------------------
@@ -176,7 +176,7 @@ Load on out                 2 pF                       used in every testbench
 Clock                       50 MHz                     the flow times 20 ns with a 5% derate
 =========================== ========================== ====================================
 
-Every row is held at four locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 110 C, bcs passives) and hot (fs, 1.08 V, 110 C, bcs passives). The hot corner is where the X and Z stages have the least headroom at the bottom of the swing, so THD, the Z output conductance and the 100 kHz gain are worst there. vcm and out settle within 10 us of the supply ramp (start-up plot), because the first wake-up count after the release of rst_n shorts the tap filter. The whole-circuit testbench first settles the rail at 1.32 V and then steps it to the corner's supply in 100 ns, 8 us before it measures its tone. The tap filter (3.6 MOhm into 2.5 pF, about 9 us) is slow by design, for supply rejection, so the tap follows a slow supply step with that time constant. The quasi-floating gate of the output buffer returns to its bias through 140 kOhm in about 50 ns.
+Every row is held at four locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives), fast (ff, 1.32 V, 110 C, bcs passives) and hot (fs, 1.08 V, 110 C, bcs passives). The hot corner is where the X and Z stages have the least headroom at the bottom of the swing, so THD, the Z output conductance and the 100 kHz gain are worst there. vcm and out settle within 2.4 us of the supply ramp at tt (start-up plot), because the first wake-up count after the release of rst_n shorts the tap filter. The whole-circuit testbench first settles the rail at 1.32 V and then steps it to the corner's supply in 100 ns, 8 us before it measures its tone. The tap filter (3.6 MOhm into 2.5 pF, about 9 us) is slow by design, for supply rejection, so the tap follows a slow supply step with that time constant. The quasi-floating gate of the output buffer returns to its bias through 140 kOhm in about 50 ns.
 
 Electrical characteristics
 --------------------------
@@ -192,7 +192,7 @@ The plateau stays because each way of lowering it costs a binding row (dvcc_filt
 Offset and input range
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Besides the mismatch offset of the offset row (sigma 2.42 mV at slow, in the table above), out carries a systematic offset against vcm, and vcm sits a few millivolts above vdd/3. The dc testbench settles the whole filter in low-pass at code 4 after a 1 ms supply ramp. With vin at exactly vdd/3 through 100 Ohm, it reads out - vin and vcm - vdd/3. With vin at vcm it reads out - vcm, the systematic part of the offset row's figure. It then moves vin from vcm by 100 and 150 mV either way and gives the tracking error, the change of out - vin from its value at vcm, for the worse of the two signs.
+Besides the mismatch offset of the offset row (sigma 2.09 mV at slow, in the table above), out carries a systematic offset against vcm, and vcm sits a few millivolts above vdd/3. The dc testbench settles the whole filter in low-pass at code 4 after a 1 ms supply ramp. With vin at exactly vdd/3 through 100 Ohm, it reads out - vin and vcm - vdd/3. With vin at vcm it reads out - vcm, the systematic part of the offset row's figure. It then moves vin from vcm by 100 and 150 mV either way and gives the tracking error, the change of out - vin from its value at vcm, for the worse of the two signs.
 
 ====== ============== ============== ============= ============== ==============
 Corner out - vcm,     out - vin,     vcm - vdd/3   Tracking error Tracking error
@@ -229,7 +229,7 @@ Supply ripple reaches out through every block. A probe deck put the 1 MHz ripple
 Typical curves
 --------------
 
-The curves come from `make plots` (doc/plots/make_plots.py) on the circuit of commit 0a07e6f. Each runs through signoff at the corner named in its title, with the extracted core.
+The curves come from `make plots` (doc/plots/make_plots.py) on the circuit of commit abc226a. Each runs through signoff at the corner named in its title, with the extracted core.
 
 .. image:: lowpass_corners.png
 
@@ -237,7 +237,7 @@ Low-pass magnitude and phase at out against vin at the four locked corners. The 
 
 .. image:: modes_tt.png
 
-The four modes at tt. The band-pass peak is -0.52 dB at 4.99 MHz, and the notch is 55.3 dB deep at 4.94 MHz.
+The four modes at tt. The band-pass peak is -0.57 dB at 4.97 MHz, and the notch is 52.7 dB deep at 4.95 MHz.
 
 .. image:: stopband_corners.png
 
@@ -245,7 +245,7 @@ The low-pass stop band to 1 GHz at the four locked corners, with the -30 dB line
 
 .. image:: offset_slow.png
 
-Output offset against vcm over the 100 mismatch samples at slow (sigma 2.42 mV).
+Output offset against vcm over the 100 mismatch samples at slow (sigma 2.09 mV).
 
 .. image:: psrr_corners.png
 
@@ -253,7 +253,7 @@ Supply rejection from vdd to out at the four locked corners, from the psrr testb
 
 .. image:: startup_tt.png
 
-Start-up of the whole circuit from a 1 us supply ramp at tt. vcm and out are within 1% of their final values 9.4 us after the ramp starts.
+Start-up of the whole circuit from a 1 us supply ramp at tt. rst_n rises at 1.5 us, and the first wake-up count shorts the tap filter, so vcm and out are within 1% of their final values 2.4 us after the ramp starts.
 
 .. image:: mode_change_tt.png
 
@@ -283,15 +283,15 @@ VDD_MIN/MAX    supply range; outside it the model prints a warning
 
 A new code changes the rates of the two capacitor voltages on the step where mode_ctrl applies it, and the voltages carry on from their last values, so out does not step by itself. The charge that a joining bank unit shares with o or z is not modelled. The per-code values are ratios, so if you override F0_HZ alone, every code moves with it. The input noise is set at the reset code and held, so the output noise grows with f0 at the lower codes as kT/C does.
 
-The model testbench (model/model_f0.py) derives the parameters at each corner from block runs: the passives block with its bank switches as admittances between o, x, a and z at each of the eight codes, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0, with codes 4, 0 and 7 on its tune pins, and compares its f0 at out, and at code 4 its gain at that f0, with those of the whole transistor filter at the same code, each read at its own -90 degree crossing. The parameters below come from the CI run of commit b4a4a51, with the core, the input switches and the passives extracted. At codes 0 and 7 the model's f0 lies within 0.11 to 0.28% of the transistors' at every corner.
+The model testbench (model/model_f0.py) derives the parameters at each corner from block runs: the passives block with its bank switches as admittances between o, x, a and z at each of the eight codes, the core with its wire loads as a three-port, and the output buffer's gain and input admittance. It takes the input switches as ideal. It then runs the model in Icarus on tones around f0, with codes 4, 0 and 7 on its tune pins, and compares its f0 at out, and at code 4 its gain at that f0, with those of the whole transistor filter at the same code, each read at its own -90 degree crossing. The parameters below come from the CI run of commit abc226a, with the core, the input switches and the passives extracted. At codes 0 and 7 the model's f0 lies within 0.06 to 0.21% of the transistors' at every corner.
 
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
 Corner F0_HZ    Q      GAIN   F_BUF_HZ OFFSET_V  FLOOR  f0 model/filter    model_f0 model_gain
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
-tt     5.000e6  0.699  0.991  118.6e6  -0.66 mV  0.047  4.874 / 4.865 MHz  0.18%    0.001 dB
-slow   4.204e6  0.695  0.990  83.7e6   0.33 mV   0.044  4.072 / 4.066 MHz  0.15%    0.035 dB
-fast   5.999e6  0.666  0.993  154.1e6  -3.78 mV  0.054  5.862 / 5.847 MHz  0.25%    0.064 dB
-hot    5.969e6  0.704  0.985  122.3e6  -2.57 mV  0.071  5.810 / 5.799 MHz  0.20%    0.043 dB
+tt     5.006e6  0.702  0.991  99.3e6   -0.42 mV  0.048  4.852 / 4.844 MHz  0.15%    0.005 dB
+slow   4.203e6  0.698  0.989  69.2e6   0.52 mV   0.043  4.042 / 4.037 MHz  0.12%    0.033 dB
+fast   6.004e6  0.669  0.991  130.3e6  -3.18 mV  0.055  5.837 / 5.825 MHz  0.21%    0.062 dB
+hot    5.967e6  0.707  0.984  102.1e6  -2.13 mV  0.072  5.771 / 5.763 MHz  0.15%    0.041 dB
 ====== ======== ====== ====== ======== ========= ====== ================== ======== ==========
 
 Four rows hold the model to the transistors at every corner: model_f0, model_f0_code0 and model_f0_code7 on f0 at codes 4, 0 and 7 (within 3%), and model_gain on the gain at f0 at code 4, each side read at its own f0 (within 0.5 dB), which holds Q. `make model-records` runs the model for records too long for CI, low-pass linearity from 10 mVpp to 0.9 Vpp, a spectrum of 2^20 samples with noise, and every ordered mode change under a tone. doc/model_records.rst gives the results and the command.
@@ -299,7 +299,7 @@ Four rows hold the model to the transistors at every corner: model_f0, model_f0_
 Mode logic
 ----------
 
-mode_ctrl (rtl/mode_ctrl.sv) takes the mode and the tune pins and pd, and drives tap_short and ready. pd acts as rst_n does, and the two wake-up counts run after either is released (section "Power-down"). The flow testbench takes it through the kit's OpenROAD flow (flow/mode_ctrl.sh) to GDS, and the kit's KLayout DRC deck then runs on the routed logic with its main, extra and antenna rules and finds no errors. The density rules are left out, because they apply to a whole chip after its fill. In the run of the flow testbench the routed logic has 2364 um2 of cell area, and timed at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) with a 5% derate, its worst slack is 0.10 ns (hold at fast). The flow counts every slew, capacitance and fanout violator that check_types reports and every unconstrained endpoint as a violation, and it fails on any read_spef warning and on any net left without parasitics. Routing leaves no DRC, antenna or open violation.
+mode_ctrl (rtl/mode_ctrl.sv) takes the mode and the tune pins and pd, and drives tap_short and ready. pd acts as rst_n does, and the two wake-up counts run after either is released (section "Power-down"). The flow testbench takes it through the kit's OpenROAD flow (flow/mode_ctrl.sh) to GDS, and the kit's KLayout DRC deck then runs on the routed logic with its main, extra and antenna rules and finds no errors. The density rules are left out, because they apply to a whole chip after its fill. In the run of the flow testbench the routed logic has 3473 um2 of cell area, and timed at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) with a 5% derate, its worst slack is 0.10 ns (hold at fast). The flow counts every slew, capacitance and fanout violator that check_types reports and every unconstrained endpoint as a violation, and it fails on any read_spef warning and on any net left without parasitics. Routing leaves no DRC, antenna or open violation.
 
 The testbench tb/mode_ctrl_tb.sv checks every mode pair, skewed two-bit changes, break-before-make and reset during a change, and the same cases for the tune code, with code changes during mode changes too. It also checks pd during a mode change, during a code change and during reset, reset with pd low, the length of both wake-up counts and tap_short, and that the mode and tune pins act only after the first count. tb/mode_ctrl_reset_tb.sv checks that no output is unknown after reset and that ready is low in reset and power-down and rises after the two counts. The logic testbench runs both on the RTL, and the logic_gates testbench runs them on the routed netlist with the kit's standard-cell Verilog models in Icarus, with its own row (0 failures). The kit's models carry zero path delays, so logic_gates checks the function of the netlist and the flow checks its timing.
 
@@ -316,7 +316,7 @@ dvcc         cells/dvcc.spice           PMOS y and x pairs into an NMOS mirror, 
 bias_ref     cells/bias_ref.spice       beta multiplier on rppd (6.5 uA a branch at tt), start-up that
                                         turns off, sinks of twice that for vcm_ref and out_buf; in
                                         power-down pbias to vdd, nbias to vss and the start-up off
-core         cells/core.spice           dvcc and bias_ref, drawn by layout/core.py (53.0 by 114.7 um)
+core         cells/core.spice           dvcc and bias_ref, drawn by layout/core.py (57.0 by 118.9 um)
 vcm_ref      cells/vcm_ref.spice        rppd ladder at vdd/3 opened at both ends in power-down, tap filter
                                         of 3.6 MOhm into 2.5 pF shorted during the first wake-up count,
                                         1:8 PMOS-input follower with a filtered tail gate
@@ -368,7 +368,7 @@ Three leaves are drawn, each by its own short script in layout/ that places the 
 ========= ===================== ========== ==============================================================
 Leaf      Script                Area       Matching
 ========= ===================== ========== ==============================================================
-core      layout/core.py        6072 um2   input pairs common-centroid with dummies, X and Z stages and
+core      layout/core.py        6779 um2   input pairs common-centroid with dummies, X and Z stages and
                                            mirror interdigitated, PMOS sources a common-centroid quad
 in_switch layout/in_switch.py   924 um2    pass devices above the drivers that close them, the interlock
                                            stages between the drivers of the two gates
@@ -378,7 +378,7 @@ passives  layout/passives.py    31119 um2  R1 and R2 side by side between dummie
                                            in a row above the array over the channels of their plates
 ========= ===================== ========== ==============================================================
 
-Each area is the bounding box that `signoff run` reports for the leaf's own configuration (signoff/core.toml, signoff/in_switch.toml, signoff/passives.toml) on commit c46de3a.
+Each area is the bounding box that `signoff run` reports for the leaf's own configuration (signoff/core.toml, signoff/in_switch.toml, signoff/passives.toml) in the CI run of commit abc226a.
 
 .. image:: passives_layout.png
 

@@ -106,7 +106,7 @@ Testbenches
 Layout
 ------
 
-The core is drawn by layout/core.py from the kit's PCells (5710 um2, core configuration run in CI). Each trap below was met by the kit's DRC deck or by LVS in `signoff run signoff/core.toml`.
+The core is drawn by layout/core.py from the kit's PCells (5710 um2 at first, 6779 um2 with the power-down devices of bias_ref, core configuration run in CI). Each trap below was met by the kit's DRC deck or by LVS in `signoff run signoff/core.toml`.
 
 - The rppd PCell's l is one stripe's length. The bent cascode-bias resistor sets l = (135 - 3 x 2.18)/4 um, so its centre line is 135 um. The model counts each bend as 2/1.85 squares, so the drawn resistor simulates about 2% low, which lowers the cascode bias by about 5 mV.
 - An rppd with an odd number of bends and ps of 0.4 um raises an exception in the kit's code, and KLayout goes on with a broken cell. The script stops on any PCell failure.
@@ -260,7 +260,9 @@ Power-down
 
 **vin drew 18 nA with the core alone powered down.** The first power_down run pulled only bias_ref's lines, and vin drew 17.9 nA at tt against 10 nA, with 4.35 uA of supply current: out_buf and vcm_ref were still biased by the leakage of the sinks, and the follower kept driving the reference of input a. With the mirror gates ib_vcm, ib_buf and gp pulled to vdd, out_buf's n1 pulled to vss and the ladder opened at both ends, vin draws 1.1 nA and the supply 0.057 uA at tt.
 
-**Wake-up level read in the wrong unit.** signoff refused the wake_level row on a figure of 0.037 mV, 54 times below its 2 mV limit, as likely printed in another unit. The figure is in millivolts, and the wake_up testbench now declares it as printed.
+**Wake-up level read in the wrong unit.** signoff refused the wake_level row on a figure of 0.037 mV, 54 times below its 2 mV limit, as likely printed in another unit. The figure is in millivolts, and the wake_up testbench now declares it as printed. The crossing run then refused idd_off_hot at ss, bcs, 0 C for the same reason (3.5 nA against 10 uA), so the power_down testbench declares its two figures as printed too.
+
+**Margins after power-down.** In the CI run of commit abc226a, against that of commit b4a4a51 before power-down and the cuts in supply current, the Z error sigma reads 167 nA at slow (157 nA) against 180 nA, THD -44.9 dB at hot (-45.5 dB), pm_buf 56.9 deg at fast (52.0 deg) and pm_vcm 63.0 deg (62.3 deg). The Z error change was not traced. The drawn core gained the power-down devices of bias_ref, and the X and Z stages are unchanged.
 
 The supply current in power-down by block, from a transient of the filter with pd high and each block on its own 0 V source (probe deck, outside CI), in nA:
 
