@@ -29,7 +29,7 @@ Running
 
 You start every case with ``make crossings``. It rebuilds the GDS of the three drawn leaves (``make layout``), because signoff extracts the core, the input switch and the passives from them, and the mode logic (``make rtl``), which the whole-circuit testbenches run. It then runs ``python3 crossings/run_crossings.py --workers 2``. The script reads the testbenches from crossings/crossings.toml and the files it includes, and it runs every one that has corners (all but logic and flow, which set no_corners) at every crossing corner. A testbench added to signoff/dvcc_filter.toml is therefore run without a change to the script. mode_ac and startup_ramp run at slow and fast only.
 
-The 174 cases (21 testbenches at 8 corners, 2 mode_ac runs and 4 startup_ramp runs) take about 130 minutes of CPU time, 23 minutes with seven workers on eight cores. The modes testbench (codes 4, 0 and 7) takes about 9 minutes a case, tune_change about 3.5 minutes and func about a minute. Each worker runs one ``signoff sim`` with ``-j 1``, so the default of two workers keeps to two cores. You set another count with ``make crossings CROSSING_WORKERS=4``. The cases finish out of order when more than one worker runs, but the summary always lists them in the order of the case list.
+The 190 cases (23 testbenches at 8 corners, 2 mode_ac runs and 4 startup_ramp runs) take about 187 minutes of CPU time, 28 minutes with eight workers on eight cores. The modes testbench (codes 4, 0 and 7) takes about 9 minutes a case, tune_change about 3.5 minutes and func about a minute. Each worker runs one ``signoff sim`` with ``-j 1``, so the default of two workers keeps to two cores. You set another count with ``make crossings CROSSING_WORKERS=4``. The cases finish out of order when more than one worker runs, but the summary always lists them in the order of the case list.
 
 Each case is one ``signoff sim`` call with ``--samples 0``, and its temperature and supply are pinned to the corner's with ``--at``, because lp_f0 and lp_q would otherwise add runs at 0 and 110 C, and lowvdd_f0 and lowvdd_func a run at 1.0 V. Rows over mismatch samples (mc_f0, mc_gain, mc_offset and z_error) are left out, so offset prints its nominal offset with no row, and the Z error current of dvcc is a single nominal run. For example, you repeat one case by hand with::
 
@@ -85,10 +85,10 @@ startup_ramp uses the low-pass fixture with ramp_time set through ``--at``. The 
 Results
 -------
 
-The run of commit 5a0b4d7 simulates the core, the input switches and the passives from their drawn layouts. Every row that the specification sets at every corner is met at every crossing, and so are the project's own rows except lp_stop, tune_modes and bank_o_load. THD is -49.7 dB or lower at the three low-supply hot crossings, and the Z output conductance is 2.55 uS at ff_bcs_low_hot, its worst crossing, against its 3 uS budget. The tuning rows hold at every crossing. The largest step between codes reads 11.34% at ff_wcs_hot against 13%, Q stays between 0.666 and 0.737 at every code, and the settling after a code change reads 0.33 us at ff_wcs_hot against 5 us. The notch is 24.0 dB deep or more at every crossing, against the 20 dB that its row sets at tt. On the drawn leaves, the reset overlap reads 3.97 fC or less, C2/(2 C1) and R1/R2 hold within 0.09%, and the zero of the largest bank bit stays at 279 MHz or more.
+The run of commit de8b695 simulates the core, the input switches and the passives from their drawn layouts, and vcm_ref and out_buf from their schematics. Every row that the specification sets at every corner is met at every crossing, the PSRR stretch row included (41.9 dB or more), and so are the project's own rows except lp_stop, tune_modes and bank_o_load. THD is -47.7 dB or lower at every crossing, and the Z output conductance is 2.50 uS at ff_bcs_low_hot, its worst crossing, against its 3 uS budget. vcm_impedance reads 4.39% at ss_bcs_cold, its worst crossing, where the 1:4 follower of commit 1efafb9 read 5.02% (design notes, "Output impedance over its row at a crossing"). The tuning rows hold at every crossing. The largest step between codes reads 11.25% at ff_wcs_hot against 13%, Q stays between 0.670 and 0.748 at every code, and the settling after a code change reads 0.33 us at ff_wcs_hot against 5 us. The notch is 24.0 dB deep or more at every crossing, against the 20 dB that its row sets at tt. On the drawn leaves, the reset overlap reads 3.97 fC or less, C2/(2 C1) and R1/R2 hold within 0.09%, and the zero of the largest bank bit stays at 279 MHz or more. Power-down and wake-up hold at every crossing: idd_off_hot reads 3.38 uA at ff_wcs_hot at the most, ready rises 10.3 us after pd falls, and out is within 0.39 mV and the tone within 0.023% of their settled values at ready.
 
-lp_stop misses at every crossing, as it does at the locked corners (signoff/pending), and the PSRR stretch row misses at every crossing. tune_modes misses at every crossing, as it does at tt at code 0. bank_o_load misses at ss_bcs_cold (5.32%) and ff_bcs_low_hot (5.32%), the crossings with bcs passives, as it does at fast and hot. idd and modes miss at some crossings, where the specification does not set them. The supply current grows with the supply and the temperature, and the modes testbench compares each tone with the ideal response at the code's nominal f0, while f0 moves with the passives and the temperature. modes is met at fs_typ (0.98 dB) and sf_typ (0.98 dB).
+lp_stop misses at every crossing, as it does at the locked corners (signoff/pending). tune_modes misses at every crossing, as it does at tt at code 0. bank_o_load misses at ss_bcs_cold (5.32%) and ff_bcs_low_hot (5.32%), the crossings with bcs passives, as it does at fast and hot. idd and modes miss at some crossings, where the specification does not set them. The supply current grows with the supply and the temperature (776 uA at ff_bcs_low_hot), and the modes testbench compares each tone with the ideal response at the code's nominal f0, while f0 moves with the passives and the temperature. modes is met at fs_typ and sf_typ. idd_off and vin_off, which the project sets at tt and slow and at tt, miss at the 110 C crossings, where leakage rules and the idd_off_hot bar of 10 uA applies. vcm - vdd/3 reads 4.28 mV at ff_bcs_low_hot in the dc testbench, which no row bounds yet. It is above the 3 mV that the plan sets for the vcm_error row of the drawn vcm_ref (design review, finding 52).
 
-The commits after the run outside doc change README.md, the rows and reasons in signoff/pending, two tests and the form of the plate-ratio measure, whose figure is unchanged, so no simulated element changed.
+The commits after the run outside doc change README.md only.
 
 .. include:: crossings_results.rst

@@ -1,6 +1,6 @@
 .. Written by ``make crossings-table`` (crossings/crossings_table.py) from build/crossings/summary.json. Edit the generator, not this file.
 
-The run below was made with ``make crossings`` on commit 5a0b4d7, with 7 workers, in 23 min (130 min of CPU time). All 174 cases ran.
+The run below was made with ``make crossings`` on commit de8b695, with 8 workers, in 28 min (187 min of CPU time). All 190 cases ran.
 
 signoff simulated out_buf and vcm_ref from their schematics wherever a testbench holds them, and every other block from its extracted layout. Its other netlist notes were: Configured netlists.
 
@@ -24,39 +24,39 @@ Rows
    * - lp_f0
      - locked
      - at least 3.5, at most 6.5 MHz
-     - 3.993 MHz
+     - 3.964 MHz
      - ac at ss_wcs_hot
      - none of 8
    * - lp_q
      - locked
      - at least 0.6, at most 0.85
-     - 0.6705
+     - 0.6752
      - ac at ff_wcs_hot
      - none of 8
    * - lp_gain
      - locked
      - at least -0.5, at most 0.3 dB
-     - -0.07694 dB
-     - ac at ff_wcs_hot
+     - -0.1319 dB
+     - ac at ss_wcs_hot
      - none of 8
    * - thd
      - locked
      - at most -40 dB
-     - -49.73 dB
+     - -47.71 dB
      - thd at tt_low_hot
      - none of 8
    * - noise
      - locked, tt only
      - at most 300 uV
-     - 144 uV
-     - noise at tt_low_hot
+     - 147.2 uV
+     - noise at ff_bcs_low_hot
      - none of 8
    * - idd
      - locked, tt only
      - at most 750 uA
-     - 927.7 uA
+     - 775.8 uA
      - supply at ff_bcs_low_hot
-     - 4 of 8: ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot
+     - 2 of 8: ff_wcs_hot, ff_bcs_low_hot
    * - switch_ron
      - locked
      - at most 2 %
@@ -66,79 +66,79 @@ Rows
    * - func
      - locked
      - at least -0.5, at most 0.3 dB
-     - -0.1514 dB
+     - -0.1701 dB
      - func at ss_wcs_hot
      - none of 8
    * - modes
      - locked, tt only
      - at most 1 dB
-     - 5.891 dB
+     - 5.962 dB
      - modes at ss_wcs_hot
      - 6 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot
    * - pm_dvcc
      - locked
      - at least 45 deg
-     - 55.59 deg
+     - 55.42 deg
      - stab at sf_typ
      - none of 8
    * - pm_buf
      - locked
      - at least 45 deg
-     - 50.89 deg
+     - 58.53 deg
      - stab at ff_wcs_hot
      - none of 8
    * - pm_vcm
      - locked
      - at least 45 deg
-     - 63.6 deg
+     - 65.4 deg
      - stab at ff_wcs_hot
      - none of 8
    * - startup
      - locked
      - at most 10 us
-     - 1.86 us
+     - 1.887 us
      - startup at tt_low_hot
      - none of 8
    * - startup_off
      - locked
      - at most 1 %
-     - 0.2031 %
+     - 0.2037 %
      - startup at ff_wcs_hot
      - none of 8
    * - model_f0
      - locked
      - at most 3 %
-     - 0.2317 %
-     - model at ff_bcs_low_hot
+     - 0.1844 %
+     - model at ss_bcs_cold
      - none of 8
    * - psrr
      - stretch
      - at least 30 dB
-     - 23.1 dB
+     - 41.89 dB
      - psrr at ff_bcs_low_hot
-     - 8 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot, fs_typ, sf_typ
+     - none of 8
    * - lp_stop
      - project
      - at most -30 dB
-     - -23.67 dB
+     - -23.58 dB
      - ac at ss_bcs_cold
      - 8 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot, fs_typ, sf_typ
    * - z_transfer
      - project
      - at most 2 %
-     - 1.101 %
+     - 1.126 %
      - dvcc at ss_wcs_hot
      - none of 8
    * - z_conductance
      - project
      - at most 3 uS
-     - 2.545 uS
+     - 2.495 uS
      - dvcc at ff_bcs_low_hot
      - none of 8
    * - vcm_impedance
      - project
      - at most 5 %
-     - 4.435 %
+     - 4.394 %
      - vcmz at ss_bcs_cold
      - none of 8
    * - overlap
@@ -150,67 +150,67 @@ Rows
    * - model_gain
      - project
      - at most 0.5 dB
-     - 0.057 dB
+     - 0.0569 dB
      - model at ff_bcs_low_hot
      - none of 8
    * - model_f0_code0
      - project
      - at most 3 %
-     - 0.2364 %
+     - 0.1708 %
      - model at ss_bcs_cold
      - none of 8
    * - model_f0_code7
      - project
      - at most 3 %
-     - 0.2403 %
+     - 0.2106 %
      - model at ss_bcs_cold
      - none of 8
    * - tune_step_max
      - project
      - at most 13 %
-     - 11.34 %
+     - 11.25 %
      - tune at ff_wcs_hot
      - none of 8
    * - tune_step_min
      - project
      - at least 3 %
-     - 6.51 %
+     - 6.476 %
      - tune at ss_bcs_cold
      - none of 8
    * - tune_reach
      - project
      - at most 6.5 %
-     - 2.277 %
+     - 3.078 %
      - tune at ss_wcs_hot
      - none of 8
    * - tune_q_low
      - project
      - at least 0.6
-     - 0.6661
+     - 0.6702
      - tune at ff_wcs_hot
      - none of 8
    * - tune_q_high
      - project
      - at most 0.85
-     - 0.7368
+     - 0.7476
      - tune at ss_bcs_cold
      - none of 8
    * - tune_modes
      - project, tt only
      - at most 1 dB
-     - 8.662 dB
+     - 8.749 dB
      - modes at ss_wcs_hot
      - 8 of 8: ss_bcs_cold, ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot, fs_typ, sf_typ
    * - tune_change
      - project
      - at most 5 us
-     - 0.334 us
+     - 0.332 us
      - tune_change at ff_wcs_hot
      - none of 8
    * - notch_depth
      - project, tt only
      - at least 20 dB
-     - 24.02 dB
+     - 24.01 dB
      - notch at ff_low_hot
      - none of 8
    * - bank_o_load
@@ -237,16 +237,52 @@ Rows
      - 279.1 MHz
      - bank at ss_bcs_cold
      - none of 8
+   * - idd_off
+     - project, tt and slow only
+     - at most 1 uA
+     - 3.381 uA
+     - power_down at ff_wcs_hot
+     - 4 of 8: ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot
+   * - idd_off_hot
+     - project, fast and hot only
+     - at most 10 uA
+     - 3.381 uA
+     - power_down at ff_wcs_hot
+     - none of 8
+   * - vin_off
+     - project, tt only
+     - at most 10 nA
+     - 260.5 nA
+     - power_down at ff_bcs_low_hot
+     - 5 of 8: ff_wcs_hot, ff_low_hot, tt_low_hot, ff_bcs_low_hot, ss_wcs_hot
+   * - wake_up
+     - project
+     - at most 20 us
+     - 10.3 us
+     - wake_up at ss_bcs_cold
+     - none of 8
+   * - wake_level
+     - project
+     - at most 2 mV
+     - 0.3853 mV
+     - wake_up at ff_low_hot
+     - none of 8
+   * - wake_tone
+     - project
+     - at most 1 %
+     - 0.0226 %
+     - wake_up at ff_bcs_low_hot
+     - none of 8
    * - ramp_startup
      - crossing
      - at most 10 us
-     - 0.7864 us
+     - 0.8211 us
      - startup_ramp at fast, ramp_time=50n
      - none of 4
    * - ramp_startup_off
      - crossing
      - at most 1 %
-     - 0.1612 %
+     - 0.1616 %
      - startup_ramp at fast, ramp_time=50n
      - none of 4
 
@@ -262,45 +298,45 @@ ac (rows)
      - lp_gain (dB)
      - lp_stop (dB)
    * - ss_bcs_cold
-     - 5.894
-     - 0.7169
-     - -0.09738
-     - -23.67 missed
+     - 5.848
+     - 0.7256
+     - -0.09973
+     - -23.58 missed
    * - ff_wcs_hot
-     - 4.032
-     - 0.6705
-     - -0.07694
-     - -28.49 missed
+     - 4.017
+     - 0.6752
+     - -0.08435
+     - -28.3 missed
    * - ff_low_hot
-     - 4.797
-     - 0.6841
-     - -0.1011
-     - -26.08 missed
+     - 4.772
+     - 0.6901
+     - -0.116
+     - -26.05 missed
    * - tt_low_hot
-     - 4.779
-     - 0.7044
-     - -0.1124
+     - 4.752
+     - 0.7107
+     - -0.1247
      - -25.19 missed
    * - ff_bcs_low_hot
-     - 5.821
-     - 0.6905
-     - -0.09608
-     - -24.24 missed
+     - 5.791
+     - 0.697
+     - -0.1153
+     - -24.15 missed
    * - ss_wcs_hot
-     - 3.993
-     - 0.7094
-     - -0.1224
-     - -26.06 missed
+     - 3.964
+     - 0.7162
+     - -0.1319
+     - -26.16 missed
    * - fs_typ
-     - 4.867
-     - 0.7065
-     - -0.07785
-     - -26.54 missed
+     - 4.845
+     - 0.7122
+     - -0.07968
+     - -26.43 missed
    * - sf_typ
-     - 4.862
-     - 0.7061
-     - -0.08011
-     - -26.63 missed
+     - 4.843
+     - 0.7117
+     - -0.08332
+     - -26.51 missed
 
 offset (figures, no row)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -312,29 +348,29 @@ offset (figures, no row)
      - vos_avg
      - vos_mv
    * - ss_bcs_cold
-     - 0.00020825
-     - 0.20825
+     - 0.00040863
+     - 0.40863
    * - ff_wcs_hot
-     - -0.0033655
-     - -3.3655
+     - -0.0028577
+     - -2.8577
    * - ff_low_hot
-     - -0.0034062
-     - -3.4062
+     - -0.002854
+     - -2.854
    * - tt_low_hot
-     - -0.0024442
-     - -2.4442
+     - -0.0020022
+     - -2.0022
    * - ff_bcs_low_hot
-     - -0.0037457
-     - -3.7457
+     - -0.0031391
+     - -3.1391
    * - ss_wcs_hot
-     - -0.0015597
-     - -1.5597
+     - -0.0011898
+     - -1.1898
    * - fs_typ
-     - -0.00073365
-     - -0.73365
+     - -0.00050632
+     - -0.50632
    * - sf_typ
-     - -0.00060623
-     - -0.60623
+     - -0.00034312
+     - -0.34312
 
 thd (rows)
 ~~~~~~~~~~
@@ -345,21 +381,21 @@ thd (rows)
    * - Case
      - thd (dB)
    * - ss_bcs_cold
-     - -58.84
+     - -57.74
    * - ff_wcs_hot
-     - -52.84
+     - -52.83
    * - ff_low_hot
-     - -51.17
+     - -48.09
    * - tt_low_hot
-     - -49.73
+     - -47.71
    * - ff_bcs_low_hot
-     - -52.93
+     - -47.99
    * - ss_wcs_hot
-     - -51.81
+     - -50.24
    * - fs_typ
-     - -58.37
+     - -57.78
    * - sf_typ
-     - -57.12
+     - -56.91
 
 noise (rows)
 ~~~~~~~~~~~~
@@ -370,21 +406,21 @@ noise (rows)
    * - Case
      - noise (uV)
    * - ss_bcs_cold
-     - 123.1
+     - 126.6
    * - ff_wcs_hot
-     - 138
+     - 140.6
    * - ff_low_hot
-     - 141.6
+     - 144.7
    * - tt_low_hot
-     - 144
+     - 147.2
    * - ff_bcs_low_hot
-     - 143.8
+     - 147.2
    * - ss_wcs_hot
-     - 143.5
+     - 146.5
    * - fs_typ
-     - 126.7
+     - 129.6
    * - sf_typ
-     - 126.3
+     - 129.2
 
 supply (rows)
 ~~~~~~~~~~~~~
@@ -395,21 +431,21 @@ supply (rows)
    * - Case
      - idd (uA)
    * - ss_bcs_cold
-     - 537.3
+     - 457
    * - ff_wcs_hot
-     - 925.8 missed
+     - 769 missed
    * - ff_low_hot
-     - 846.4 missed
+     - 708.7
    * - tt_low_hot
-     - 771.6 missed
+     - 655
    * - ff_bcs_low_hot
-     - 927.7 missed
+     - 775.8 missed
    * - ss_wcs_hot
-     - 640.6
+     - 550.3
    * - fs_typ
-     - 674.2
+     - 567.7
    * - sf_typ
-     - 682
+     - 574
 
 psrr (rows)
 ~~~~~~~~~~~
@@ -420,21 +456,21 @@ psrr (rows)
    * - Case
      - psrr (dB)
    * - ss_bcs_cold
-     - 23.3 missed
+     - 43.72
    * - ff_wcs_hot
-     - 25.93 missed
+     - 48.13
    * - ff_low_hot
-     - 24.18 missed
+     - 44.32
    * - tt_low_hot
-     - 24.01 missed
+     - 42.75
    * - ff_bcs_low_hot
-     - 23.1 missed
+     - 41.89
    * - ss_wcs_hot
-     - 24.79 missed
+     - 43.43
    * - fs_typ
-     - 25.01 missed
+     - 49.5
    * - sf_typ
-     - 25.22 missed
+     - 48.46
 
 switch (rows)
 ~~~~~~~~~~~~~
@@ -472,37 +508,37 @@ stab (rows)
      - pm_buf (deg)
      - pm_vcm (deg)
    * - ss_bcs_cold
-     - 60.09
-     - 60.37
-     - 66.28
+     - 59.74
+     - 61.55
+     - 66
    * - ff_wcs_hot
-     - 58.87
-     - 50.89
-     - 63.6
+     - 58.99
+     - 58.53
+     - 65.4
    * - ff_low_hot
-     - 62.66
-     - 60.72
-     - 65.24
+     - 62.69
+     - 63.9
+     - 66.75
    * - tt_low_hot
-     - 60.89
-     - 62.94
-     - 65.91
+     - 60.86
+     - 65.22
+     - 67.03
    * - ff_bcs_low_hot
-     - 64.1
-     - 58.26
-     - 64.79
+     - 64.11
+     - 60.64
+     - 65.81
    * - ss_wcs_hot
-     - 59.94
-     - 68.24
-     - 67.34
+     - 59.82
+     - 69.92
+     - 68.64
    * - fs_typ
-     - 55.84
-     - 58.35
-     - 64.63
+     - 55.72
+     - 63.02
+     - 65.5
    * - sf_typ
-     - 55.59
-     - 57.83
-     - 64.78
+     - 55.42
+     - 62.61
+     - 65.7
 
 startup (rows)
 ~~~~~~~~~~~~~~
@@ -514,28 +550,28 @@ startup (rows)
      - startup (us)
      - startup_off (%)
    * - ss_bcs_cold
-     - 1.423
+     - 1.453
      - 0.0001129
    * - ff_wcs_hot
-     - 1.702
-     - 0.2031
+     - 1.73
+     - 0.2037
    * - ff_low_hot
-     - 1.788
-     - 0.1786
+     - 1.817
+     - 0.1792
    * - tt_low_hot
-     - 1.86
-     - 0.05752
+     - 1.887
+     - 0.05759
    * - ff_bcs_low_hot
-     - 1.757
-     - 0.1586
+     - 1.782
+     - 0.1591
    * - ss_wcs_hot
-     - 1.779
-     - 0.01851
+     - 1.809
+     - 0.01853
    * - fs_typ
-     - 1.435
-     - 0.005834
+     - 1.475
+     - 0.005836
    * - sf_typ
-     - 1.447
+     - 1.477
      - 0.001269
 
 func (rows)
@@ -547,21 +583,21 @@ func (rows)
    * - Case
      - func (dB)
    * - ss_bcs_cold
-     - -0.09969
+     - -0.1037
    * - ff_wcs_hot
-     - -0.0861
+     - -0.09779
    * - ff_low_hot
-     - -0.1255
+     - -0.1572
    * - tt_low_hot
-     - -0.1446
+     - -0.1693
    * - ff_bcs_low_hot
-     - -0.1132
+     - -0.1554
    * - ss_wcs_hot
-     - -0.1514
+     - -0.1701
    * - fs_typ
-     - -0.08148
+     - -0.08443
    * - sf_typ
-     - -0.08364
+     - -0.08801
 
 modes (rows)
 ~~~~~~~~~~~~
@@ -573,29 +609,29 @@ modes (rows)
      - modes (dB)
      - tune_modes (dB)
    * - ss_bcs_cold
-     - 4.073 missed
-     - 4.23 missed
+     - 4.016 missed
+     - 4.176 missed
    * - ff_wcs_hot
-     - 5.28 missed
-     - 6.947 missed
+     - 5.325 missed
+     - 6.996 missed
    * - ff_low_hot
-     - 2.175 missed
-     - 3.794 missed
+     - 2.191 missed
+     - 3.82 missed
    * - tt_low_hot
-     - 2.039 missed
-     - 3.832 missed
+     - 2.06 missed
+     - 3.861 missed
    * - ff_bcs_low_hot
-     - 2.953 missed
-     - 3.111 missed
+     - 2.939 missed
+     - 3.103 missed
    * - ss_wcs_hot
-     - 5.891 missed
-     - 8.662 missed
+     - 5.962 missed
+     - 8.749 missed
    * - fs_typ
-     - 0.984
+     - 0.9767
      - 2.223 missed
    * - sf_typ
-     - 0.9765
-     - 2.191 missed
+     - 0.9627
+     - 2.184 missed
 
 dvcc (rows)
 ~~~~~~~~~~~
@@ -607,29 +643,29 @@ dvcc (rows)
      - z_transfer (%)
      - z_conductance (uS)
    * - ss_bcs_cold
-     - 0.6878
+     - 0.7052
      - 1.341
    * - ff_wcs_hot
-     - 0.6396
-     - 1.097
+     - 0.6583
+     - 1.091
    * - ff_low_hot
-     - 0.8173
-     - 2.051
+     - 0.8349
+     - 2.015
    * - tt_low_hot
-     - 0.931
-     - 2.034
+     - 0.9515
+     - 2.022
    * - ff_bcs_low_hot
-     - 0.8091
-     - 2.545
+     - 0.823
+     - 2.495
    * - ss_wcs_hot
-     - 1.101
-     - 1.737
+     - 1.126
+     - 1.735
    * - fs_typ
-     - 0.5646
+     - 0.5802
      - 0.9742
    * - sf_typ
-     - 0.5596
-     - 1.015
+     - 0.5746
+     - 1.014
 
 vcmz (rows)
 ~~~~~~~~~~~
@@ -640,21 +676,21 @@ vcmz (rows)
    * - Case
      - vcm_impedance (%)
    * - ss_bcs_cold
-     - 4.435
+     - 4.394
    * - ff_wcs_hot
-     - 2.869
+     - 2.917
    * - ff_low_hot
-     - 3.56
+     - 3.667
    * - tt_low_hot
-     - 3.86
+     - 3.918
    * - ff_bcs_low_hot
-     - 3.777
+     - 3.91
    * - ss_wcs_hot
-     - 4.027
+     - 4.052
    * - fs_typ
-     - 3.376
+     - 3.353
    * - sf_typ
-     - 3.433
+     - 3.419
 
 overlap (rows)
 ~~~~~~~~~~~~~~
@@ -694,53 +730,53 @@ tune (rows)
      - tune_q_low
      - tune_q_high
    * - ss_bcs_cold
-     - 10.93
-     - 6.51
-     - 0.3759
-     - 0.7094
-     - 0.7368
+     - 10.83
+     - 6.476
+     - 0.283
+     - 0.7171
+     - 0.7476
    * - ff_wcs_hot
-     - 11.34
-     - 6.681
-     - 1.047
-     - 0.6661
-     - 0.6823
+     - 11.25
+     - 6.648
+     - 1.506
+     - 0.6702
+     - 0.6883
    * - ff_low_hot
-     - 11.1
-     - 6.582
-     - 0.07025
-     - 0.6783
-     - 0.6997
+     - 11
+     - 6.554
+     - 0.573
+     - 0.6835
+     - 0.7073
    * - tt_low_hot
-     - 11.06
-     - 6.568
-     - 0.4303
-     - 0.698
-     - 0.7211
-   * - ff_bcs_low_hot
      - 10.96
-     - 6.529
-     - 0.9265
-     - 0.6838
-     - 0.7083
+     - 6.533
+     - 1.008
+     - 0.7035
+     - 0.7292
+   * - ff_bcs_low_hot
+     - 10.88
+     - 6.49
+     - 1.321
+     - 0.6894
+     - 0.7166
    * - ss_wcs_hot
-     - 11.1
-     - 6.585
-     - 2.277
-     - 0.7031
-     - 0.7259
+     - 11
+     - 6.554
+     - 3.078
+     - 0.7091
+     - 0.7343
    * - fs_typ
-     - 11.24
-     - 6.632
-     - 1.397
-     - 0.7012
-     - 0.7202
+     - 11.14
+     - 6.594
+     - 0.9443
+     - 0.7062
+     - 0.7275
    * - sf_typ
-     - 11.22
-     - 6.63
-     - 1.302
-     - 0.7008
-     - 0.72
+     - 11.13
+     - 6.593
+     - 0.9034
+     - 0.7057
+     - 0.7272
 
 tune_change (rows)
 ~~~~~~~~~~~~~~~~~~
@@ -753,15 +789,15 @@ tune_change (rows)
    * - ss_bcs_cold
      - 0.22
    * - ff_wcs_hot
-     - 0.334
+     - 0.332
    * - ff_low_hot
-     - 0.28
+     - 0.278
    * - tt_low_hot
      - 0.268
    * - ff_bcs_low_hot
      - 0.238
    * - ss_wcs_hot
-     - 0.304
+     - 0.302
    * - fs_typ
      - 0.264
    * - sf_typ
@@ -776,21 +812,21 @@ notch (rows)
    * - Case
      - notch_depth (dB)
    * - ss_bcs_cold
-     - 26.03
+     - 26.12
    * - ff_wcs_hot
-     - 24.07
+     - 24.03
    * - ff_low_hot
-     - 24.02
+     - 24.01
    * - tt_low_hot
-     - 29.57
+     - 29.43
    * - ff_bcs_low_hot
      - 24.87
    * - ss_wcs_hot
-     - 32.06
+     - 31.76
    * - fs_typ
-     - 32.66
+     - 32.69
    * - sf_typ
-     - 33.34
+     - 33.36
 
 bank (rows)
 ~~~~~~~~~~~
@@ -856,117 +892,117 @@ dc (figures, no row)
      - track_100_mv
      - track_150_mv
    * - ss_bcs_cold
-     - 0.00024185
-     - 0.002891
-     - 0.00020825
-     - 0.00020953
-     - -0.00081045
-     - 0.0014778
-     - -0.0012362
-     - 0.0025059
-     - 0.20825
-     - 0.24185
-     - 2.891
-     - 1.2682
-     - 2.2964
+     - 0.00040071
+     - -0.00077025
+     - 0.00040863
+     - 0.00040949
+     - -0.00064009
+     - 0.0017251
+     - -0.0010879
+     - 0.0028418
+     - 0.40863
+     - 0.40071
+     - -0.77025
+     - 1.3156
+     - 2.4324
    * - ff_wcs_hot
-     - -0.0032041
-     - 0.0012404
-     - -0.0033655
-     - -0.003215
-     - -0.0041229
-     - -0.0021686
-     - -0.0046088
-     - -0.0012303
-     - -3.3655
-     - -3.2041
-     - 1.2404
-     - 1.0464
-     - 1.9847
+     - -0.0026942
+     - 0.0013277
+     - -0.0028578
+     - -0.0027074
+     - -0.0036799
+     - -0.00147
+     - -0.0041854
+     - -0.00013823
+     - -2.8578
+     - -2.6942
+     - 1.3277
+     - 1.2374
+     - 2.5691
    * - ff_low_hot
-     - -0.0032314
-     - 0.0030506
-     - -0.0034062
-     - -0.0032672
-     - -0.0043092
-     - -0.0012743
-     - -0.0048439
-     - -0.00038222
-     - -3.4062
-     - -3.2314
-     - 3.0506
-     - 1.9929
-     - 2.885
+     - -0.002667
+     - 0.0035521
+     - -0.002854
+     - -0.0027151
+     - -0.0038652
+     - -7.2273e-05
+     - -0.0044298
+     - 0.002835
+     - -2.854
+     - -2.667
+     - 3.5521
+     - 2.6428
+     - 5.55
    * - tt_low_hot
-     - -0.0023574
-     - 0.0035114
-     - -0.0024442
-     - -0.0024032
-     - -0.0035429
-     - 3.5231e-05
-     - -0.0040859
-     - 0.0030959
-     - -2.4442
-     - -2.3574
-     - 3.5114
-     - 2.4384
-     - 5.4991
+     - -0.0019262
+     - 0.0024444
+     - -0.0020022
+     - -0.0019616
+     - -0.0031935
+     - 0.00092901
+     - -0.0037664
+     - 0.0051625
+     - -2.0022
+     - -1.9262
+     - 2.4444
+     - 2.8906
+     - 7.1241
    * - ff_bcs_low_hot
-     - -0.0035658
-     - 0.0035535
-     - -0.0037457
-     - -0.0036055
-     - -0.0046061
-     - -0.0018771
-     - -0.0051302
-     - -0.0023229
-     - -3.7457
-     - -3.5658
-     - 3.5535
-     - 1.7284
-     - 1.5247
+     - -0.0029408
+     - 0.0042784
+     - -0.003139
+     - -0.0029989
+     - -0.0041334
+     - -0.00034928
+     - -0.0046939
+     - 0.0020636
+     - -3.139
+     - -2.9408
+     - 4.2784
+     - 2.6496
+     - 5.0625
    * - ss_wcs_hot
-     - -0.0014976
-     - 0.0036923
-     - -0.0015597
-     - -0.00155
-     - -0.0028041
-     - 0.00087356
-     - -0.0033655
-     - 0.0046008
-     - -1.5597
-     - -1.4976
-     - 3.6923
-     - 2.4236
-     - 6.1508
+     - -0.0011637
+     - 0.0010968
+     - -0.0011898
+     - -0.0011805
+     - -0.0025067
+     - 0.001557
+     - -0.0030973
+     - 0.0059821
+     - -1.1898
+     - -1.1637
+     - 1.0968
+     - 2.7375
+     - 7.1627
    * - fs_typ
-     - -0.00071953
-     - 0.0011643
-     - -0.00073365
-     - -0.00072987
-     - -0.0015905
-     - 0.00023059
-     - -0.0020042
-     - 0.0010027
-     - -0.73365
-     - -0.71953
-     - 1.1643
-     - 0.96046
-     - 1.7326
+     - -0.00050939
+     - -0.00074901
+     - -0.00050632
+     - -0.00050271
+     - -0.0013877
+     - 0.00049832
+     - -0.0018122
+     - 0.0013257
+     - -0.50632
+     - -0.50939
+     - -0.74901
+     - 1.001
+     - 1.8284
    * - sf_typ
-     - -0.00058369
-     - 0.002292
-     - -0.00060623
-     - -0.00060462
-     - -0.0014974
-     - 0.00036472
-     - -0.0019356
-     - 0.0010892
-     - -0.60623
-     - -0.58369
-     - 2.292
-     - 0.96935
-     - 1.6939
+     - -0.00034204
+     - -4.6911e-05
+     - -0.00034312
+     - -0.00034178
+     - -0.0012691
+     - 0.00070282
+     - -0.0017195
+     - 0.0015497
+     - -0.34312
+     - -0.34204
+     - -0.046911
+     - 1.0446
+     - 1.8914
 
 passives (rows)
 ~~~~~~~~~~~~~~~
@@ -993,6 +1029,92 @@ passives (rows)
    * - sf_typ
      - 0.0804
 
+power_down (rows)
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - idd_off (uA)
+     - idd_off_hot (uA)
+     - vin_off (nA)
+   * - ss_bcs_cold
+     - 0.003523
+     - 0.003523
+     - 0.1395
+   * - ff_wcs_hot
+     - 3.381 missed
+     - 3.381
+     - 234.4 missed
+   * - ff_low_hot
+     - 3.005 missed
+     - 3.005
+     - 257.9 missed
+   * - tt_low_hot
+     - 1.053 missed
+     - 1.053
+     - 72.31 missed
+   * - ff_bcs_low_hot
+     - 3.025 missed
+     - 3.025
+     - 260.5 missed
+   * - ss_wcs_hot
+     - 0.3403
+     - 0.3403
+     - 17.49 missed
+   * - fs_typ
+     - 0.1041
+     - 0.1041
+     - 2.701
+   * - sf_typ
+     - 0.03643
+     - 0.03643
+     - 0.3974
+
+wake_up (rows)
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - wake_up (us)
+     - wake_level (mV)
+     - wake_tone (%)
+   * - ss_bcs_cold
+     - 10.3
+     - 0.0829
+     - 0.002968
+   * - ff_wcs_hot
+     - 10.3
+     - 0.3797
+     - 0.01197
+   * - ff_low_hot
+     - 10.3
+     - 0.3853
+     - 0.01966
+   * - tt_low_hot
+     - 10.3
+     - 0.1922
+     - 0.009728
+   * - ff_bcs_low_hot
+     - 10.3
+     - 0.3806
+     - 0.0226
+   * - ss_wcs_hot
+     - 10.3
+     - 0.1265
+     - 0.003967
+   * - fs_typ
+     - 10.3
+     - 0.1323
+     - 0.004408
+   * - sf_typ
+     - 10.3
+     - 0.1768
+     - 0.006155
+
 model (rows)
 ~~~~~~~~~~~~
 
@@ -1005,45 +1127,45 @@ model (rows)
      - model_f0_code0 (%)
      - model_f0_code7 (%)
    * - ss_bcs_cold
-     - 0.2249
-     - 0.0348
-     - 0.2364
-     - 0.2403
+     - 0.1844
+     - 0.0336
+     - 0.1708
+     - 0.2106
    * - ff_wcs_hot
-     - 0.1558
-     - 0.0464
-     - 0.1518
-     - 0.1501
+     - 0.1307
+     - 0.0459
+     - 0.1089
+     - 0.1329
    * - ff_low_hot
-     - 0.1692
-     - 0.0338
-     - 0.1725
-     - 0.1771
+     - 0.1352
+     - 0.0313
+     - 0.1152
+     - 0.1597
    * - tt_low_hot
-     - 0.1703
-     - 0.0229
-     - 0.1802
-     - 0.1869
+     - 0.1375
+     - 0.0154
+     - 0.1203
+     - 0.166
    * - ff_bcs_low_hot
-     - 0.2317
-     - 0.057
-     - 0.2204
-     - 0.2213
+     - 0.1835
+     - 0.0569
+     - 0.1476
+     - 0.1897
    * - ss_wcs_hot
-     - 0.1575
-     - 0.0244
-     - 0.1032
-     - 0.1655
+     - 0.13
+     - 0.0171
+     - 0.04
+     - 0.1506
    * - fs_typ
-     - 0.1684
-     - 0.0009
-     - 0.1842
-     - 0.1653
+     - 0.1408
+     - 0.0058
+     - 0.1295
+     - 0.142
    * - sf_typ
-     - 0.1929
-     - 0.0003
-     - 0.2122
-     - 0.1906
+     - 0.1644
+     - 0.0037
+     - 0.1614
+     - 0.1666
 
 mode_ac (figures, no row)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1061,23 +1183,23 @@ mode_ac (figures, no row)
      - notch_depth_db
      - notch_mhz
    * - slow
-     - -0.5095
-     - 4.1591
-     - -0.27079
-     - 4.062e+06
-     - 4.062
-     - -0.096815
-     - 48.449
+     - -0.47794
+     - 4.1495
+     - -0.31072
+     - 4.0269e+06
+     - 4.0269
+     - -0.098782
+     - 47.376
      - 4.14
    * - fast
-     - -1.0068
+     - -0.95997
      - 5.7016
-     - -0.1782
-     - 5.5835e+06
-     - 5.5835
-     - -0.061343
-     - 26.19
-     - 5.6494
+     - -0.20058
+     - 5.5573e+06
+     - 5.5573
+     - -0.072538
+     - 26.151
+     - 5.6624
 
 startup_ramp (rows)
 ~~~~~~~~~~~~~~~~~~~
@@ -1089,14 +1211,14 @@ startup_ramp (rows)
      - ramp_startup (us)
      - ramp_startup_off (%)
    * - slow, ramp_time=50n
-     - 0.3767
-     - 0.0001444
+     - 0.3091
+     - 0.0001445
    * - slow, ramp_time=1m
      - 0
      - 0.0001444
    * - fast, ramp_time=50n
-     - 0.7864
-     - 0.1612
+     - 0.8211
+     - 0.1616
    * - fast, ramp_time=1m
      - 0
-     - 0.1612
+     - 0.1616

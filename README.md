@@ -86,7 +86,7 @@ The project's own rows, from the budgets of the architecture and the reviews:
 | Input switch alone: reset overlap (signoff/in_switch.toml) | below 10 fC | 3.98 fC | fast | 3.98 fC | met |
 | Passives alone: C2/(2 C1) and R1/R2 (signoff/passives.toml) | within 1% | 0.09% | hot | 0.09% | met |
 
-Each drawn leaf also shows no DRC error in the kit's deck and an LVS match in its own configuration, which ends in SIGNOFF PASS (core 6779 um2, in_switch 924 um2, passives 31119 um2), and `make check` runs the project's own LU.b and wide-metal scripts on the three GDS files with no violation. dvcc_filter ends in SIGNOFF OPEN: every row that is not met is listed, with its best figure and reason, in signoff/pending, which CI prints. The twelve planted faults (six in circuits with their drawings, one in the schematic of vcm_ref, one in the core layout, three in the mode logic and one in the model) are all caught in the same run. CROSSINGS_SENTENCE
+Each drawn leaf also shows no DRC error in the kit's deck and an LVS match in its own configuration, which ends in SIGNOFF PASS (core 6779 um2, in_switch 924 um2, passives 31119 um2), and `make check` runs the project's own LU.b and wide-metal scripts on the three GDS files with no violation. dvcc_filter ends in SIGNOFF OPEN: every row that is not met is listed, with its best figure and reason, in signoff/pending, which CI prints. The twelve planted faults (six in circuits with their drawings, one in the schematic of vcm_ref, one in the core layout, three in the mode logic and one in the model) are all caught in the same run. The crossing runs of commit de8b695 (doc/crossings.rst) ran every testbench at eight crossing corners with the drawn leaves, in 28 minutes on eight workers. They meet every locked row that the specification sets at every corner, the PSRR stretch row, and every own row but lp_stop, tune_modes and bank_o_load, which miss there as at the locked corners. idd and modes, which the specification sets at tt only, and idd_off and vin_off, which the project sets at tt and slow, miss at some crossings (doc/crossings.rst gives the reasons).
 
 ## Sign-off
 
