@@ -134,7 +134,7 @@ first count             256            5.12 us      the bias starts as at power-
                                                     a switch across the tap filter's 3.6 MOhm and
                                                     the resistor that filters the follower's tail
                                                     gate, so the tap and the tail settle within it
-mode and code applied   3 to 4         about 0.1 us the short opens, and the mode and code on the
+mode and code applied   2              40 ns        the short opens, and the mode and code on the
                                                     pins are applied as a normal change
 second count            256            5.12 us      covers that change's step at slow
 ready rises             515 in all     10.3 us      after pd falls or rst_n rises
@@ -155,7 +155,7 @@ fast   1148   818     32     746     432        245       3428
 hot    674    412     1.7    389     59         36        1573
 ====== ====== ======= ====== ======= ========== ========= ======
 
-At 110 C it is junction and subthreshold leakage of the off devices, and the 110 C corners have their own bar of 10 uA (idd_off_hot). vin draws 1.1 nA at tt and up to 0.24 uA at fast, mostly the leakage of the open bank gates and the off switches on o, which it reaches through R2.
+At 110 C it is junction and subthreshold leakage of the off devices, and the 110 C corners have their own bar of 10 uA (idd_off_hot). vin draws 1.1 nA at tt and up to 0.24 uA at fast, where vin_off sets no bar.
 
 .. image:: wake_up_tt.png
 
