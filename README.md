@@ -22,7 +22,7 @@ The datasheet (doc/datasheet.rst) gives the ports, modes, operating conditions, 
 
 ## Results
 
-The figures below come from the CI run of commit abc226a (`bash .ci/run` on a clean clone with HOME unset, which runs the tests and `signoff run` on signoff/core.toml, signoff/dvcc_filter.toml, signoff/in_switch.toml and signoff/passives.toml). It took 1029 s (17 minutes) on eight cores, with nothing else running. Three leaves are drawn, and every testbench simulates them from their layouts, extracted with capacitance only: the core (dvcc and bias_ref), the input switch (placed three times) and the passives with their bank switches. vcm_ref and out_buf are simulated from their schematics with junction areas and estimated wire loads, so signoff labels the rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks. Each figure is the one nearest its limit over the four locked corners (tt 1.2 V 27 C, slow ss 1.08 V 0 C with wcs passives, fast ff 1.32 V 110 C with bcs passives, hot fs 1.08 V 110 C with bcs passives), and over both temperature ends where the row asks for them. Every row of the specification runs at the reset code, code 4, powered up. The column Before gives the CI run of commit b4a4a51, before power-down and the cuts in supply current.
+The figures below come from the CI run of commit abc226a (`bash .ci/run` on a clean clone with HOME unset, which runs the tests and `signoff run` on signoff/core.toml, signoff/dvcc_filter.toml, signoff/in_switch.toml and signoff/passives.toml). It took 1029 s (17 minutes) on eight cores, with nothing else running. The later CI run of commit ae3db09, which adds the crossing results to the documents, ended the same way in 989 s. Three leaves are drawn, and every testbench simulates them from their layouts, extracted with capacitance only: the core (dvcc and bias_ref), the input switch (placed three times) and the passives with their bank switches. vcm_ref and out_buf are simulated from their schematics with junction areas and estimated wire loads, so signoff labels the rows as met on the schematic. The wire loads in cells/filter.spice stand for the wiring between the blocks. Each figure is the one nearest its limit over the four locked corners (tt 1.2 V 27 C, slow ss 1.08 V 0 C with wcs passives, fast ff 1.32 V 110 C with bcs passives, hot fs 1.08 V 110 C with bcs passives), and over both temperature ends where the row asks for them. Every row of the specification runs at the reset code, code 4, powered up. The column Before gives the CI run of commit b4a4a51, before power-down and the cuts in supply current.
 
 | Row | Limit | Worst | Where | Before (b4a4a51) | Status |
 |---|---|---|---|---|---|
