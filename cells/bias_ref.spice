@@ -20,7 +20,7 @@ XMS1 st pd vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMS2 st nbias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMS3 pbias st vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* 13 uA sinks for vcm_ref and out_buf
+* sinks for vcm_ref and out_buf, 17 uA at tt
 XMO1 ib_vcm nbias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 XMO2 ib_buf nbias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 

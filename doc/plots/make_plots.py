@@ -416,6 +416,15 @@ def plot_startup(runs):
     save(figure, "startup_tt.png")
 
 
+def stack_logic(axes, microseconds, traces, supply):
+    """Draw each (trace, name) as a logic trace, the first at the top."""
+    for level, (trace, name) in enumerate(reversed(traces)):
+        axes.plot(microseconds, level + 0.6 * trace / supply, linewidth=0.9)
+    axes.set_yticks([level + 0.3 for level in range(len(traces))])
+    axes.set_yticklabels([name for _, name in reversed(traces)], fontsize=7)
+    axes.set_ylim(-0.3, len(traces) - 0.1)
+
+
 def mode_starts(data, supply):
     """Times in us at which the mode pins take each code of MODES in turn."""
     code = 2 * (data["mode1"] > supply / 2) + (data["mode0"] > supply / 2)
@@ -459,11 +468,7 @@ def plot_mode_change(runs):
 
     # stack the six enables as logic traces
     enables = ["sig_a", "sig_b", "sig_c", "ref_a", "ref_b", "ref_c"]
-    for level, name in enumerate(reversed(enables)):
-        enable_axes.plot(microseconds[shown], level + 0.6 * data[name][shown] / supply, linewidth=0.9)
-    enable_axes.set_yticks([level + 0.3 for level in range(len(enables))])
-    enable_axes.set_yticklabels(list(reversed(enables)), fontsize=7)
-    enable_axes.set_ylim(-0.3, len(enables) - 0.1)
+    stack_logic(enable_axes, microseconds[shown], [(data[name][shown], name) for name in enables], supply)
     enable_axes.set_xlabel("Time (us)")
     enable_axes.set_xlim(SHOWN_FROM_US, microseconds[-1])
     for axes in (signal_axes, enable_axes):
@@ -516,11 +521,7 @@ def plot_wake_up(runs):
 
     # stack pd, the tap short and ready as logic traces
     traces = [("power_down", "pd"), ("tap_short", "tap short"), ("ready_pin", "ready")]
-    for level, (column, name) in enumerate(reversed(traces)):
-        logic_axes.plot(microseconds, level + 0.6 * data[column] / supply, linewidth=0.9)
-    logic_axes.set_yticks([level + 0.3 for level in range(len(traces))])
-    logic_axes.set_yticklabels([name for _, name in reversed(traces)], fontsize=7)
-    logic_axes.set_ylim(-0.3, len(traces) - 0.1)
+    stack_logic(logic_axes, microseconds, [(data[column], name) for column, name in traces], supply)
     logic_axes.set_xlabel("Time (us)")
     logic_axes.set_xlim(0, microseconds[-1])
     for axes in (signal_axes, logic_axes):
