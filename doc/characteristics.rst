@@ -48,7 +48,7 @@ Worst error of C2/(2 C1) at codes 0, 4 and 7 and of R1/R2, from AC currents betw
 Zero of the largest bank bit in series with its gate, lowest over vcm - 0.1 V to vcm + 0.1 V               231       965.6              2068     MHz  at least 200               extracted passives
 Supply current in power-down, pd high from the supply ramp                                                 0.003532  0.05682            0.05682  uA   at most 1                  extracted leaves
 Supply current in power-down at 110 C, pd high from the supply ramp                                        1.574                        3.426    uA   at most 10                 extracted leaves
-Current drawn by the vin pin in power-down                                                                 1.149     1.149              1.149    nA   at most 10                 extracted leaves
+Current drawn by the vin pin in power-down, vin near vss (source on vcm); fails with vin held at vdd/3     1.149     1.149              1.149    nA   at most 10                 extracted leaves
 Time from pd falling to ready rising, after 16 us of power-down from the supply ramp                       10.3      10.3               10.3     us   at most 20                 extracted leaves
 Level of out over the tone period from ready's rising edge, against its settled level                      0.1035    0.146              0.3619   mV   at most 2                  extracted leaves
 Low-pass tone amplitude at out over the period from ready's rising edge, against its settled amplitude     0.002416  0.004963           0.01683  %    at most 1                  extracted leaves

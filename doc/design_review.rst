@@ -222,8 +222,8 @@ With the slow tap filter, the vcm follower's output impedance missed its row at 
     not follow the file's rule for five fingers
 === ==================================================== ======== ============================================================ ==============================================
 
-Review of the hot-corner and tuned-f0 releases
-----------------------------------------------
+Review of the hot-corner, tuned-f0 and power-down releases
+----------------------------------------------------------
 
 These cases came from runs of the released circuit outside CI. They changed testbenches, the default target and the datasheet, not the architecture.
 
@@ -243,6 +243,9 @@ These cases came from runs of the released circuit outside CI. They changed test
     below the tone's trough at fast, which no figure              within 1 us of each change. Parking the open units at vcm    changes"
     showed                                                        removes it but loads vcm with the open units in band-pass
                                                                   and costs the modes row 0.06 dB, so it was not taken
+57  vin_off holds only with vin near vss, where the      Low      The datasheet, the README and the row's description name     none (no testbench holds vin at vdd/3)
+    power_down source follows vcm down; held at vdd/3,            vin's level and the failure
+    vin fails 10 nA at tt
 === ==================================================== ======== ============================================================ ==============================================
 
 Model and logic
