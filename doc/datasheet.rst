@@ -155,7 +155,7 @@ fast   1148   818     32     746     432        245       3428
 hot    674    412     1.7    389     59         36        1573
 ====== ====== ======= ====== ======= ========== ========= ======
 
-At 110 C it is junction and subthreshold leakage of the off devices, and the 110 C corners have their own bar of 10 uA (idd_off_hot). With vin near vss, as in the power_down testbench, whose source rides on vcm and so falls towards vss in power-down, vin draws 1.1 nA at tt and up to 0.24 uA at fast, where vin_off sets no bar. Held at vdd/3, vin draws more, through R2 into the leakage of the X stage, and fails vin_off's 10 nA at tt (runs of this release's circuit outside CI). No testbench holds vin at vdd/3 in power-down, so CI does not check that case.
+At 110 C it is junction and subthreshold leakage of the off devices, and the 110 C corners have their own bar of 10 uA (idd_off_hot). With vin near vss, as in the power_down testbench, whose source rides on vcm and so falls towards vss in power-down, vin draws 1.1 nA at tt and up to 0.24 uA at fast, where vin_off sets no bar (CI run of commit abc226a, with the core, the input switches and the passives extracted and vcm_ref and out_buf from their schematics). Held at vdd/3, vin draws more, through R2 into the leakage of the X stage, and fails vin_off's 10 nA at tt (runs outside CI on the same circuit). No testbench holds vin at vdd/3 in power-down, so CI does not check that case.
 
 .. image:: wake_up_tt.png
 

@@ -78,7 +78,7 @@ The project's own rows, from the budgets of the architecture and the reviews:
 | Routed mode logic netlist with the kit's cell models | 0 failures | 0 | Icarus | 0 | met |
 | Supply current in power-down, tt and slow | below 1 uA | 0.057 uA | tt |  | met |
 | Supply current in power-down, fast and hot (110 C) | below 10 uA | 3.43 uA | fast |  | met |
-| vin current in power-down, vin near vss (source on vcm) | below 10 nA | 1.15 nA | tt |  | met with vin near vss; fails with vin held at vdd/3 |
+| vin current in power-down, vin near vss (source on vcm) | below 10 nA | 1.15 nA | tt |  | met; fails with vin held at vdd/3 |
 | Wake-up, pd falling to ready | within 20 us | 10.3 us | every corner |  | met |
 | Level of out at ready against its settled level | within 2 mV | 0.36 mV | fast |  | met |
 | Tone at out at ready against its settled amplitude | within 1% | 0.017% | fast |  | met |
